@@ -1,0 +1,105 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import jinja2
+
+from .geometry import um
+from .kit import ParameterError
+from .mirror import Mirror
+from .params import read_toml
+from .rings import Ring
+
+PRIMITIVES = {"mirror": Mirror, "ring": Ring}
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.PackageLoader("petrel", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+def load(path):
+    """The primitive that a parameter file describes."""
+    where = str(path)
+    table = read_toml(path)
+    if "primitive" not in table:
+        raise ParameterError(f"{where}: missing key 'primitive'")
+    kind = table["primitive"]
+    if kind not in PRIMITIVES:
+        raise ParameterError(f"{where}: 'primitive' must be one of {', '.join(PRIMITIVES)}, not {kind!r}")
+    return PRIMITIVES[kind].from_table(table, where)
+
+
+def spice(primitive, source):
+    return TEMPLATES.get_template("cell.spice.j2").render(source=source, **primitive.spice_context())
+
+
+def tcl(primitive, gds):
+    return TEMPLATES.get_template("layout.tcl.j2").render(d=primitive.drawing(), um=um, gds=gds)
+
+
+def magicrc(kit):
+    return os.path.expandvars(kit.magicrc)
+
+
+def run_magic(script, workdir, rcfile, target):
+    """Run a Magic script in batch; fails unless the script finished and wrote target."""
+    target = Path(target)
+    target.unlink(missing_ok=True)
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", rcfile, str(script)],
+        cwd=workdir, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    (Path(workdir) / "magic.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"magic exited {result.returncode} on {script}:\n{result.stderr[-2000:]}")
+    if not target.exists():
+        raise RuntimeError(f"magic wrote no {target}")
+
+
+def build(path, out="build"):
+    """Netlist and layout of one parameter file, under out/. A bad parameter set writes nothing."""
+    primitive = load(path)
+    out = Path(out).resolve()
+    gds = out / "gds" / f"{primitive.name}.gds"
+    script_text = tcl(primitive, gds)
+    netlist = spice(primitive, Path(path).as_posix())
+    workdir = out / "mag" / primitive.name
+    shutil.rmtree(workdir, ignore_errors=True)
+    workdir.mkdir(parents=True)
+    for folder in ("spice", "gds"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    script = workdir / f"{primitive.name}.tcl"
+    script.write_text(script_text)
+    run_magic(script.name, workdir, magicrc(primitive.kit), gds)
+    (out / "spice" / f"{primitive.name}.spice").write_text(netlist)
+    return primitive
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        print("usage: python -m petrel.build DESIGN.toml ... [--out build]", file=sys.stderr)
+        return 2
+    out = "build"
+    if "--out" in argv:
+        i = argv.index("--out")
+        out = argv[i + 1]
+        argv = argv[:i] + argv[i + 2:]
+    status = 0
+    for path in argv:
+        try:
+            primitive = build(path, out)
+            print(f"built {primitive.name}")
+        except (ParameterError, RuntimeError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
