@@ -30,7 +30,7 @@ def load(path):
     if "primitive" not in table:
         raise ParameterError(f"{where}: missing key 'primitive'")
     kind = table["primitive"]
-    if kind not in PRIMITIVES:
+    if not isinstance(kind, str) or kind not in PRIMITIVES:
         raise ParameterError(f"{where}: 'primitive' must be one of {', '.join(PRIMITIVES)}, not {kind!r}")
     return PRIMITIVES[kind].from_table(table, where)
 

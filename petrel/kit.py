@@ -29,6 +29,6 @@ KITS = {SKY130.name: SKY130}
 
 
 def kit_named(name):
-    if name not in KITS:
+    if not isinstance(name, str) or name not in KITS:
         raise ParameterError(f"kit: '{name}' is not a kit of this library (known: {', '.join(KITS)})")
     return KITS[name]

@@ -24,16 +24,21 @@ DEFAULT_RING_WIDTH = 800
 
 
 def interleave(counts):
-    """Order of branch indices along a row, each branch spread evenly."""
+    """Order of branch indices along a row, each branch spread evenly about the centre.
+
+    Unit j of a branch of c units has the ideal slot (j + 1/2) N/c - 1/2. Slots are filled
+    in order of ideal slot, and ties go to the lower branch in the left half and to the
+    higher branch in the right half, so equal branches come out mirrored (ABBA, not ABAB).
+    """
     total = sum(counts)
-    placed = [0] * len(counts)
-    order = []
-    for slot in range(total):
-        due = [(slot + 0.5) * c / total - p for c, p in zip(counts, placed)]
-        best = max(range(len(counts)), key=lambda i: (due[i], -i))
-        placed[best] += 1
-        order.append(best)
-    return order
+    centre = (total - 1) / 2
+    wanted = []
+    for branch, units in enumerate(counts):
+        for j in range(units):
+            ideal = (j + 0.5) * total / units - 0.5
+            tie = branch if ideal <= centre else -branch
+            wanted.append((ideal, tie, branch))
+    return [branch for _, _, branch in sorted(wanted)]
 
 
 @dataclass

@@ -1,3 +1,4 @@
+import math
 import tomllib
 from pathlib import Path
 
@@ -11,7 +12,9 @@ def read_toml(path):
             return tomllib.load(stream)
     except FileNotFoundError:
         raise ParameterError(f"{path}: no such parameter file") from None
-    except tomllib.TOMLDecodeError as error:
+    except OSError as error:
+        raise ParameterError(f"{path}: cannot be read ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ParameterError(f"{path}: not TOML ({error})") from None
 
 
@@ -29,6 +32,8 @@ def length_nm(table, key, minimum_nm, kit, where):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParameterError(f"{where}: '{key}' must be a length in um, not {value!r}")
+    if not math.isfinite(value):
+        raise ParameterError(f"{where}: '{key}' must be a finite length, not {value}")
     nm = value * 1000.0
     whole = round(nm)
     if abs(nm - whole) > 1e-6 or whole % kit.grid_nm:
@@ -64,5 +69,8 @@ def cell_name(table, where):
 
 def header(table, where):
     """The keys that every parameter set has: primitive, name and kit."""
-    kit = kit_named(table["kit"])
+    try:
+        kit = kit_named(table["kit"])
+    except ParameterError as error:
+        raise ParameterError(f"{where}: {error}") from None
     return cell_name(table, where), kit

@@ -1,0 +1,35 @@
+PYTHON ?= python3
+DESIGNS := $(wildcard designs/*.toml)
+CELLS := $(basename $(notdir $(DESIGNS)))
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
+CONFIGS := primitives
+
+.PHONY: all setup layouts check-layout test signoff clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+layouts: $(GDS)
+
+build/gds/%.gds: designs/%.toml $(SOURCES) | build/.setup
+	$(PYTHON) -m petrel.build $<
+
+check-layout: layouts
+	$(PYTHON) -m petrel.layoutcheck $(GDS)
+
+test: layouts
+	$(PYTHON) -m pytest tests -q
+
+signoff: layouts
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,101 @@
+mirror primitives: output current against the drawn ratio, outputs held at the input gate voltage
+
+* supply
+Vsupply vdd 0 {vdd}
+
+* mirror_n_small, 1:2 at 1 uA
+Iin_n_small vdd in_n_small_feed 1u
+Vin_n_small in_n_small_feed in_n_small 0
+xn_small in_n_small out1_n_small 0 mirror_n_small
+Vout1_n_small out1_n_small_held out1_n_small 0
+Eout1_n_small out1_n_small_held 0 in_n_small 0 1
+
+* mirror_tvc_n, 1:1 at 70 nA
+Iin_tvc_n vdd in_tvc_n_feed 70n
+Vin_tvc_n in_tvc_n_feed in_tvc_n 0
+xtvc_n in_tvc_n out1_tvc_n 0 mirror_tvc_n
+Vout1_tvc_n out1_tvc_n_held out1_tvc_n 0
+Eout1_tvc_n out1_tvc_n_held 0 in_tvc_n 0 1
+
+* mirror_p_small, 1:1:2 at 1 uA
+Vin_p_small in_p_small in_p_small_sink 0
+Iin_p_small in_p_small_sink 0 1u
+xp_small in_p_small out1_p_small out2_p_small casc_p_small vdd mirror_p_small
+Vout1_p_small out1_p_small out1_p_small_held 0
+Eout1_p_small out1_p_small_held 0 in_p_small 0 1
+Vout2_p_small out2_p_small out2_p_small_held 0
+Vdrain2_p_small out2_p_small_held 0 0.6
+
+* cascode bias, one unit at 1 uA
+* The replica's source follows V(IN) with its body on vdd, as the cascode's source
+* should sit, so its gate lands where the cascode holds the mirror drain at V(IN).
+Ereplica_p_small replica_p_small 0 in_p_small 0 1
+xreplica_p_small casc_p_small casc_p_small replica_p_small vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
+Ireplica_p_small casc_p_small 0 1u
+
+* mirror_tvc_p, 4:4:1 at 70 nA
+Vin_tvc_p in_tvc_p in_tvc_p_sink 0
+Iin_tvc_p in_tvc_p_sink 0 70n
+xtvc_p in_tvc_p out1_tvc_p out2_tvc_p casc_tvc_p vdd mirror_tvc_p
+Vout1_tvc_p out1_tvc_p out1_tvc_p_held 0
+Vdrain1_tvc_p out1_tvc_p_held 0 0.6
+Vout2_tvc_p out2_tvc_p out2_tvc_p_held 0
+Vdrain2_tvc_p out2_tvc_p_held 0 0.6
+
+* cascode bias, one unit of four fingers at 17.5 nA
+Ereplica_tvc_p replica_tvc_p 0 in_tvc_p 0 1
+xreplica_tvc_p_0 casc_tvc_p casc_tvc_p replica_tvc_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
+xreplica_tvc_p_1 casc_tvc_p casc_tvc_p replica_tvc_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
+xreplica_tvc_p_2 casc_tvc_p casc_tvc_p replica_tvc_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
+xreplica_tvc_p_3 casc_tvc_p casc_tvc_p replica_tvc_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
+Ireplica_tvc_p casc_tvc_p 0 17.5n
+
+.control
+set num_threads=1
+op
+
+* branch currents
+let i_in_n_small = i(vin_n_small)
+let i_out1_n_small = i(vout1_n_small)
+let i_in_tvc_n = i(vin_tvc_n)
+let i_out1_tvc_n = i(vout1_tvc_n)
+let i_in_p_small = i(vin_p_small)
+let i_out1_p_small = i(vout1_p_small)
+let i_out2_p_small = i(vout2_p_small)
+let i_in_tvc_p = i(vin_tvc_p)
+let i_out1_tvc_p = i(vout1_tvc_p)
+let i_out2_tvc_p = i(vout2_tvc_p)
+print i_in_n_small i_out1_n_small i_in_tvc_n i_out1_tvc_n
+print i_in_p_small i_out1_p_small i_out2_p_small i_in_tvc_p i_out1_tvc_p i_out2_tvc_p
+
+* cascode headroom and mirror drains
+let casc_p_small_sd_v = v(in_p_small) - v(out2_p_small)
+let casc_tvc_p_sd_v = v(in_tvc_p) - v(out1_tvc_p)
+let mid2_p_small_offset_mv = 1000 * (v(xp_small.mid2) - v(in_p_small))
+let mid1_tvc_p_offset_mv = 1000 * (v(xtvc_p.mid1) - v(in_tvc_p))
+let mid2_tvc_p_offset_mv = 1000 * (v(xtvc_p.mid2) - v(in_tvc_p))
+print casc_p_small_sd_v casc_tvc_p_sd_v
+print mid2_p_small_offset_mv mid1_tvc_p_offset_mv mid2_tvc_p_offset_mv
+
+* ratio errors, one line per output branch
+echo mirror_n_small OUT1
+let ratio_error_pct = 100 * abs(i_out1_n_small / (2 * i_in_n_small) - 1)
+print ratio_error_pct
+echo mirror_tvc_n OUT1
+let ratio_error_pct = 100 * abs(i_out1_tvc_n / (1 * i_in_tvc_n) - 1)
+print ratio_error_pct
+echo mirror_p_small OUT1
+let ratio_error_pct = 100 * abs(i_out1_p_small / (1 * i_in_p_small) - 1)
+print ratio_error_pct
+echo mirror_p_small OUT2
+let ratio_error_pct = 100 * abs(i_out2_p_small / (2 * i_in_p_small) - 1)
+print ratio_error_pct
+echo mirror_tvc_p OUT1
+let ratio_error_pct = 100 * abs(i_out1_tvc_p / (1 * i_in_tvc_p) - 1)
+print ratio_error_pct
+echo mirror_tvc_p OUT2
+let ratio_error_pct = 100 * abs(i_out2_tvc_p / (0.25 * i_in_tvc_p) - 1)
+print ratio_error_pct
+.endc
+
+.end

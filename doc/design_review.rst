@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed twice before any block was built. The first review, by three readers who each looked for one kind of failure, left twelve findings, and the plan was changed for each. The second review listed two cases read from the plan and the specification without simulation. Every finding is kept here with the test or run that covers it. A row whose part is not built yet says so, and the part is on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - Without its start-up the core decays at 0 C towards the off state, and a settling time judged against the end of the run reports a pass.
+     - high
+     - The final value is the started operating point. The run lasts 2 ms, and a bias that never settles reports the end of the run.
+     - Not built yet. The start-up fault entry and a unit test of the settling measure on a decaying trace come with the converter.
+   * - 2
+     - The start-up bench read the current of M6, which has no name in the extracted netlist, and a 0 V probe in the cell would be an ideal element.
+     - high
+     - The bias is read as the voltage across R, on the net VR labelled in the top cell.
+     - Not built yet. The start-up row on the extracted netlist comes with the converter.
+   * - 3
+     - Line regulation failed at ss, ff and sf with L = 4 um, because the drain of M5 follows VDD.
+     - high
+     - M5 and M7 are cascoded. The mirror primitive has cascoded outputs for this, and the converter's PMOS mirror (cell ``mirror_tvc_p``) cascodes both outputs.
+     - The cascoded mirror passes DRC and LVS in ``signoff run signoff/primitives.toml``. The line row at five corners is not built yet.
+   * - 4
+     - Equation (1) against the current in M6 was 14 to 18 % off, because the drain voltage of M5 put more current in M6 than in R.
+     - high
+     - m is taken from M2 as I_D/(g_m kT/q), and the model is compared with both currents after the cascode.
+     - Not built yet. The model test comes with the converter's sizing.
+   * - 5
+     - 700 squares of 0.35 um res_xhigh_po simulate as 1.807 MOhm, not 1.4 MOhm, and ngspice applies no temperature coefficient to this device.
+     - medium
+     - R is about 190 um long, and the model uses the kit's formula with no coefficient. A study bench applies the coefficient.
+     - Not built yet. The resistor array and its hand calculation come next.
+   * - 6
+     - A weak-inversion test of g_m kT/(q I_D) at least 0.5 can never pass for the NMOS devices.
+     - medium
+     - Weak inversion means g_m/I_D within 10 % of its value at a tenth of the current.
+     - Not built yet. A unit test of the sizing script's check comes with the sizing.
+   * - 7
+     - A start-up that does not shut off when hot is gated by nothing, because the supply current row runs only at 27 C.
+     - medium
+     - The startup_leakage row holds the supply current at the end of the start-up run at 0 and 100 C.
+     - Not built yet. The row is in the locked specification and on the pending list.
+   * - 8
+     - Magic exits 0 after a Tcl error, so a failed layout passes make, and a fault copy whose layout did not rebuild keeps the clean GDS.
+     - medium
+     - Every generated script runs inside a catch that exits 1, and the target GDS is deleted before Magic runs.
+     - ``tests/test_build.py`` runs a script with a bad command and expects the build to fail and the stale GDS to be gone.
+   * - 9
+     - The ramp mirror at minimum L with W kept runs at 2 to 4 uA, so its fault escapes and a ramp that fast voids a bench sampled for 150 us.
+     - high
+     - The patch keeps W/L, and the ramp bench measures crossing times.
+     - Not built yet. The ramp fault and a unit test of the INL measure come with the converter.
+   * - 10
+     - A met2 shield under the MiM puts 4.9 to 6 % on the bottom plate against the 5 % row.
+     - high
+     - The shield is in met1 and the smallest unit is 10 um.
+     - Not built yet. The mim_parasitic row is on the pending list.
+   * - 11
+     - A small pair of two 1 x 0.5 um units per side has a 3-sigma offset of 51 mV against the 6 mV row.
+     - medium
+     - A pair has at least 115 um² of gate per side (PMOS) or 53 um² (NMOS).
+     - Not built yet. The pair_offset row is on the pending list.
+   * - 12
+     - The CI budget rows added up to the whole 60 minutes.
+     - medium
+     - CI is budgeted at 45 minutes with 15 in reserve.
+     - The time of each whole CI run is recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - case
+     - rule carried into the design
+     - state
+   * - 1
+     - The ramp current copies I_r, which rises as kT/q, so the ramp slope grows by about 37 % from 0 to 100 C. The time at which VRAMP crosses Vsen then bends by about 4 C from a straight line while the linearity row (Vsen only) and the ramp row (one ramp at 27 C) both pass.
+     - The converter either gets a temperature-flat ramp current or a stated decoding of the crossing time. An own row holds the crossing time from 0 to 100 C, with R's drift applied, to 1.5 C. The rule is in the converter's design note.
+     - The case holds for the plan. ``python3 doc/studies/ramp_crossing.py``, with the planned Vsen taken as straight and the slope following absolute temperature, gives crossings of 375 us at 0 C to 166 us at 100 C and a largest residual of 5.05 C from the least-squares line over 0 to 100 C in 10 C steps. The converter is not built yet, and the row ``tvc:spec:crossing_linearity`` is on the pending list.
+   * - 2
+     - The op-amp has no bias source. Biased from an ideal current in its bench it passes every row but nothing in the library can drive it. Self-biased, it has a zero-current state and no start-up row.
+     - The converter gets a bias output copied from I_r and the op-amp a matching input. The two are benched together from a 0 V supply ramp, and the bias current counts within the op-amp's 5 uA. The rule is in the op-amp's design note.
+     - Not built yet. The row ``opamp:spec:startup`` is on the pending list.

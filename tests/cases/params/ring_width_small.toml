@@ -1,0 +1,8 @@
+primitive = "ring"
+name = "ring_ptap_small"
+kit = "sky130"
+kind = "ptap"
+inner_width = 10.0
+inner_height = 10.0
+ring_width = 0.595
+net = "VSS"

@@ -1,0 +1,101 @@
+import os
+import shutil
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from petrel.build import load, run_magic, spice, tcl
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGNS = ROOT / "designs"
+BAD_COMMAND = ROOT / "tests" / "cases" / "build" / "bad_command.tcl"
+
+
+def design(name):
+    return load(DESIGNS / f"{name}.toml")
+
+
+def netlist(name):
+    """Ports and devices of the SPICE rendered for a design."""
+    path = DESIGNS / f"{name}.toml"
+    text = spice(load(path), path.as_posix())
+    lines = text.splitlines()
+    subckt = next(line for line in lines if line.startswith(".subckt"))
+    devices = []
+    for line in lines:
+        if line.startswith("X"):
+            name, d, g, s, b, model, *values = line.split()
+            devices.append({"name": name[1:], "d": d, "g": g, "s": s, "b": b,
+                            "model": model, "values": values})
+    return text, subckt.split()[2:], devices
+
+
+def wrapper(text):
+    lines = text.rstrip("\n").splitlines()
+    return lines[0], lines[-5:]
+
+
+def run_bad_command(workdir):
+    assert shutil.which("magic"), "magic is not on PATH"
+    run_magic(BAD_COMMAND, workdir, os.devnull, workdir / "broken.gds")
+
+
+# magic failure
+
+def test_bad_command_case_uses_the_template_wrapper(tmp_path):
+    rendered = tcl(design("mirror_n_small"), tmp_path / "mirror_n_small.gds")
+    assert wrapper(BAD_COMMAND.read_text()) == wrapper(rendered)
+
+
+def test_magic_error_inside_catch_raises(tmp_path):
+    with pytest.raises(RuntimeError, match="exited 1"):
+        run_bad_command(tmp_path)
+    assert "no_such_command" in (tmp_path / "magic.out").read_text()
+
+
+def test_stale_target_is_gone_after_failed_run(tmp_path):
+    stale = tmp_path / "broken.gds"
+    stale.write_bytes(b"stale layout")
+    with pytest.raises(RuntimeError):
+        run_bad_command(tmp_path)
+    assert not stale.exists()
+
+
+@pytest.mark.parametrize("name", ["mirror_n_small", "mirror_tvc_p", "ring_ptap_small"])
+def test_rendered_script_runs_inside_catch(name, tmp_path):
+    rendered = tcl(design(name), tmp_path / f"{name}.gds")
+    assert rendered.startswith("if {[catch {\n")
+    assert "    exit 1\n" in rendered
+
+
+# netlist
+
+def test_cascoded_pmos_mirror_netlist():
+    mirror = design("mirror_tvc_p")
+    text, ports, devices = netlist("mirror_tvc_p")
+    assert ports == ["IN", "OUT1", "OUT2", "CASC", "VDD"]
+
+    # units per row, dummies included
+    row_one = mirror.input_units + sum(mirror.output_units) + 2
+    row_two = sum(n for n, c in zip(mirror.output_units, mirror.cascoded) if c) + 2
+    rows = Counter(device["name"].split("_")[0] for device in devices)
+    assert rows == {"row1": row_one * mirror.fingers, "row2": row_two * mirror.fingers}
+    assert sum(device["d"] == "IN" for device in devices) == mirror.input_units * mirror.fingers
+
+    # one model and size, no multiplier
+    assert all(device["model"] == "sky130_fd_pr__pfet_g5v0d10v5" for device in devices)
+    assert all(device["values"] == ["w=20", "l=4"] for device in devices)
+    assert not any(word.startswith("m=") for line in text.splitlines() for word in line.split())
+
+
+def test_nmos_mirror_dummies_are_tied_to_vss():
+    mirror = design("mirror_n_small")
+    _, _, devices = netlist("mirror_n_small")
+    last = mirror.input_units + sum(mirror.output_units) + 1
+    dummy_units = {"row1_0", f"row1_{last}"}
+
+    dummies = [device for device in devices if device["name"].rsplit("_", 1)[0] in dummy_units]
+    assert len(dummies) == 2 * mirror.fingers
+    assert all({device[t] for t in "dgsb"} == {"VSS"} for device in dummies)
+    assert sum(device["d"] == "VSS" for device in devices) == len(dummies)

@@ -1,0 +1,132 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from petrel.build import build, load
+from petrel.kit import SKY130, ParameterError
+from petrel.rings import RING_WIDTH_MIN
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGNS = ROOT / "designs"
+CASES = ROOT / "tests" / "cases" / "params"
+
+
+def edited(tmp_path, design, **lines):
+    """Copy of a design with the given keys set to TOML text, or dropped when None."""
+    text = (DESIGNS / f"{design}.toml").read_text().splitlines()
+    kept = [line for line in text if line.split(" = ")[0] not in lines]
+    kept += [f"{key} = {value}" for key, value in lines.items() if value is not None]
+    path = tmp_path / f"{design}.toml"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def assert_rejected(path, tmp_path, *words):
+    out = tmp_path / "out"
+    with pytest.raises(ParameterError) as caught:
+        build(path, out)
+    for word in words:
+        assert re.search(rf"\b{re.escape(word)}\b", str(caught.value)), str(caught.value)
+    assert not out.exists() or not any(out.iterdir())
+
+
+def um_text(nm):
+    return f"{nm / 1000:g}"
+
+
+# case files in tests/cases/params
+
+@pytest.mark.parametrize("case, key", [
+    ("unknown_key", "multiplier"),
+    ("missing_fingers", "fingers"),
+    ("wrong_kit", "kit"),
+    ("unknown_polarity", "polarity"),
+    ("output_units_empty", "output_units"),
+    ("output_units_scalar", "output_units"),
+    ("cascoded_short", "cascoded"),
+    ("ring_width_small", "ring_width"),
+])
+def test_case_file_is_rejected_by_key(case, key, tmp_path):
+    assert_rejected(CASES / f"{case}.toml", tmp_path, key)
+
+
+def test_case_file_not_toml_is_rejected(tmp_path):
+    assert_rejected(CASES / "not_toml.toml", tmp_path, "not_toml.toml", "not TOML")
+
+
+def test_missing_file_is_rejected(tmp_path):
+    path = CASES / "no_such_design.toml"
+    assert_rejected(path, tmp_path, "no_such_design.toml", "no such parameter file")
+
+
+# edited copies of designs/mirror_n_small.toml and designs/ring_ptap_small.toml
+
+@pytest.mark.parametrize("key, rule", [("unit_w", "w_min_nm"), ("unit_l", "l_min_nm")])
+def test_edited_length_one_grid_step_below_minimum_is_rejected(key, rule, tmp_path):
+    minimum = SKY130.mos["nmos"][rule]
+    path = edited(tmp_path, "mirror_n_small", **{key: um_text(minimum - SKY130.grid_nm)})
+    assert_rejected(path, tmp_path, key, "minimum")
+
+
+@pytest.mark.parametrize("key, rule", [("unit_w", "w_min_nm"), ("unit_l", "l_min_nm")])
+def test_edited_length_at_minimum_loads(key, rule, tmp_path):
+    minimum = SKY130.mos["nmos"][rule]
+    mirror = load(edited(tmp_path, "mirror_n_small", **{key: um_text(minimum)}))
+    assert getattr(mirror, key.removeprefix("unit_")) == minimum
+
+
+def test_kit_minimums_are_the_thick_oxide_rules():
+    for polarity in ("nmos", "pmos"):
+        assert SKY130.mos[polarity]["w_min_nm"] == 420
+        assert SKY130.mos[polarity]["l_min_nm"] == 500
+    assert SKY130.grid_nm == 5
+
+
+def test_edited_length_off_grid_is_rejected(tmp_path):
+    assert_rejected(edited(tmp_path, "mirror_n_small", unit_l="1.002"), tmp_path, "unit_l", "grid")
+
+
+@pytest.mark.parametrize("value", ["0", "2.5", '"2"', "true"])
+@pytest.mark.parametrize("key, text", [("input_units", "{}"), ("fingers", "{}"), ("output_units", "[{}]")])
+def test_edited_count_not_a_positive_whole_number_is_rejected(key, text, value, tmp_path):
+    path = edited(tmp_path, "mirror_n_small", **{key: text.format(value)})
+    assert_rejected(path, tmp_path, key)
+
+
+def test_edited_mirror_ring_width_below_minimum_is_rejected(tmp_path):
+    path = edited(tmp_path, "mirror_n_small", ring_width=um_text(RING_WIDTH_MIN - SKY130.grid_nm))
+    assert_rejected(path, tmp_path, "ring_width", "minimum")
+
+
+@pytest.mark.parametrize("design", ["mirror_n_small", "ring_ptap_small"])
+def test_edited_ring_width_at_minimum_loads(design, tmp_path):
+    primitive = load(edited(tmp_path, design, ring_width=um_text(RING_WIDTH_MIN)))
+    width = primitive.spec.width if design.startswith("ring") else primitive.ring_width
+    assert width == RING_WIDTH_MIN
+
+
+# inputs of the wrong kind
+
+def test_file_not_utf8_is_rejected(tmp_path):
+    path = tmp_path / "latin1.toml"
+    text = "# lengths in \u00b5m\n" + (DESIGNS / "mirror_n_small.toml").read_text()
+    path.write_bytes(text.encode("latin-1"))
+    assert_rejected(path, tmp_path, "not TOML")
+
+
+def test_folder_is_rejected(tmp_path):
+    folder = tmp_path / "design.toml"
+    folder.mkdir()
+    with pytest.raises(ParameterError):
+        load(folder)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("kit", '["sky130"]'),
+    ("primitive", '{ kind = "mirror" }'),
+    ("unit_w", "inf"),
+    ("unit_w", "nan"),
+])
+def test_edited_value_of_wrong_kind_is_rejected(key, value, tmp_path):
+    assert_rejected(edited(tmp_path, "mirror_n_small", **{key: value}), tmp_path, key)

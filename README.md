@@ -1,0 +1,36 @@
+# petrel-cells
+
+petrel-cells is a library of thick-oxide analog layout primitives for SKY130, and of the blocks built from them, for battery-assisted UHF sensor tags that run from a 3.0 to 3.6 V lithium cell. Every device is a 5 V gate-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5) run at 3.3 V. Each primitive is described by one parameter set in `designs/`, from which the library writes a SPICE subcircuit and a Magic Tcl script that places the kit's own device generators, draws the primitive's guard ring and dummies, and wires it. Magic runs the script in batch and writes the layout.
+
+The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs) and the p-tap and n-well guard rings. The temperature-to-voltage converter with its ramp generator, and a two-stage Miller op-amp, follow. What is not built or not met yet is listed in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | installs the Python packages, builds every layout and netlist from `designs/`, and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | installs the Python packages, builds the layouts, and runs the tests with pytest |
+
+`make layouts` builds only the layouts and netlists (under `build/`), and `make check-layout` runs the project's own layout check on them.
+
+## Tools
+
+The flow needs Magic, ngspice, netgen, KLayout and the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is not part of this repository. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics, and holds the benches' figures to the specification over corners. Only its last line `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+The Python packages are listed in `requirements.txt`. The plan also names sympy, for the sizing script, which is not written yet, so it is not installed yet.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `petrel/` | the Python package: parameter sets, primitives, layout and netlist writer, own layout check |
+| `petrel/templates/` | Jinja2 templates of the SPICE subcircuit and the Magic script |
+| `designs/` | parameter sets of the signed-off cells |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | configurations, the locked limits files and the pending list |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest, with `tests/cases/` for own inputs and `tests/faults/` for planted patches |
+
+## CI
+
+`.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test` and `make signoff`, and prints `signoff/pending`. It fails when a test fails or when a sign-off run ends in `SIGNOFF FAIL`.
