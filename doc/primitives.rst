@@ -54,4 +54,53 @@ A ring alone is a primitive too (``primitive = "ring"``), with ``kind`` (``ptap`
 Own layout check
 ----------------
 
-``python3 -m petrel.layoutcheck GDS ...`` (``make check-layout``) reads each GDS with KLayout. It fails, naming the cell, when a device gate is not inside a closed tap ring of its own type, when a cell without devices holds no closed ring, or when a row of two or more units lacks a dummy at either end. A dummy is a unit whose gates and diffusion pieces all lie on one net, found by connectivity through the contacts and metals. A file that is missing, is not GDS or lacks its top cell fails too. The planted patches ``tests/faults/no_ring.patch`` and ``tests/faults/no_dummies.patch`` are [[fault]] entries of ``signoff/primitives.toml``, and the check must fail on each.
+``python3 -m petrel.layoutcheck GDS ...`` (``make check-layout``) reads each GDS with KLayout. It fails, naming the cell, when a device gate is not inside a closed tap ring of its own type, when a cell without devices holds no closed ring, when a closed tap ring is on no net that carries a port label, or when a row of two or more units lacks a dummy at either end. A dummy is a unit whose gates and diffusion pieces all lie on one net, found by connectivity through the contacts and metals. A file that is missing, is not GDS or lacks its top cell fails too. signoff's LVS refuses a schematic without devices, so for the bare rings this check stands in for LVS (the rows are on ``signoff/pending`` with a reason starting 'tool:'). The planted patches ``tests/faults/no_ring.patch`` and ``tests/faults/no_dummies.patch`` are [[fault]] entries of ``signoff/primitives.toml``, and the check must fail on each.
+
+Mirror bench
+------------
+
+``benches/primitives/mirror.sp`` instantiates the four signed-off mirrors and prints ``ratio_error_pct`` once for every output, as 100 |I_out/(ratio I_in) - 1|. Each input is driven by an ideal current (1 uA for the small mirrors, 70 nA for the converter's), measured in a 0 V source. A plain output is held at the input's gate voltage by an E source. A cascoded output is held at 0.6 V, the top of the converter's Vsen range, and CASC is taken from a diode-connected replica of one unit whose source is held at V(IN), so that the cascode keeps the drain of the mirror device near the input's gate voltage.
+
+.. list-table:: ratio_error_pct, extracted netlists, ``signoff sim signoff/primitives.toml mirror --corner C`` for each corner (0, 27 and 100 C)
+   :header-rows: 1
+
+   * - corner
+     - mirror_n_small OUT1
+     - mirror_tvc_n OUT1
+     - mirror_p_small OUT1
+     - mirror_p_small OUT2
+     - mirror_tvc_p OUT1, OUT2
+   * - tt
+     - below 1e-6
+     - below 1e-6
+     - below 1e-6
+     - 0.0069 / 0.0111 / 0.0252
+     - 0.0900 / 0.0900 / 0.1023
+   * - ss
+     - below 1e-6
+     - below 1e-6
+     - below 1e-6
+     - 0.0029 / 0.0067 / 0.0190
+     - 0.0897 / 0.0897 / 0.1019
+   * - ff
+     - below 1e-6
+     - below 1e-6
+     - below 1e-6
+     - 0.0115 / 0.0163 / 0.0327
+     - 0.0903 / 0.0902 / 0.1028
+   * - sf
+     - below 1e-6
+     - below 1e-6
+     - below 1e-6
+     - 0.0003 / 0.0033 / 0.0150
+     - 0.0894 / 0.0894 / 0.1014
+   * - fs
+     - below 1e-6
+     - below 1e-6
+     - below 1e-6
+     - 0.0151 / 0.0201 / 0.0374
+     - 0.0907 / 0.0907 / 0.1037
+
+The row's limit is 1.0 %. A plain output held at V(IN) copies an input unit exactly at DC, so its figure is solver noise. Mismatch is not part of this row. The cascoded output of ``mirror_p_small`` is off by DIBL, because the replica works at V_SD = V_SG while the cascode works at 1.5 to 1.8 V, which leaves the mirror drain within 3.4 mV of V(IN). The converter's mirror carries 4.4 nA a finger, and about 3.5 pA of n-well junction leakage (mostly from the cascode drain, reverse-biased by 2.7 V) makes up most of its 0.09 %. A scratch run at tt and 27 C that removed the drain offset lowered it only from 0.090 to 0.081 %. Extraction adds drain area and raises the figure at 100 C from 0.091 % (schematic) to 0.102 %.
+
+The measure was compared once with scratch copies of the deck run directly in ngspice at tt and 27 C on the schematic netlists. One finger added in parallel with the output of ``mirror_n_small`` read 24.9999 % against 25 % expected. 7 nA drawn from OUT1 of ``mirror_tvc_p`` read 9.9096 % against 9.9095 %, and 1.75 nA injected into its OUT2 read 10.0904 % against 10.0904 %, which fixes the sense of the meters. A ratio of 2.02 in place of 2 for OUT2 of ``mirror_p_small`` read 0.9792 % against 0.9792 %.

@@ -27,8 +27,8 @@ Vout2_p_small out2_p_small out2_p_small_held 0
 Vdrain2_p_small out2_p_small_held 0 0.6
 
 * cascode bias, one unit at 1 uA
-* The replica's source follows V(IN) with its body on vdd, as the cascode's source
-* should sit, so its gate lands where the cascode holds the mirror drain at V(IN).
+* the replica's source follows v(in) with its body on vdd, where the cascode's source
+* should sit, so its gate lands where the cascode holds the mirror drain at v(in)
 Ereplica_p_small replica_p_small 0 in_p_small 0 1
 xreplica_p_small casc_p_small casc_p_small replica_p_small vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 Ireplica_p_small casc_p_small 0 1u

@@ -1,0 +1,210 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# sky130 gds layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+ROW_TOLERANCE_UM = 0.05
+
+
+class CheckError(Exception):
+    """A cell that cannot be checked, which therefore fails."""
+
+
+def read_top(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no such file {path}")
+    with path.open("rb") as stream:
+        header = stream.read(len(GDS_HEADER))
+    # klayout guesses the format, so a stray oasis or dxf file would read without complaint
+    if header != GDS_HEADER:
+        raise CheckError(f"{path} is not a GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path} cannot be read: {str(error).splitlines()[0]}") from None
+    top = layout.cell(path.stem)
+    if top is None:
+        raise CheckError(f"{path} has no top cell {path.stem}")
+    return layout, top
+
+
+def region(top, layer):
+    return db.Region(top.begin_shapes_rec(top.layout().layer(*layer)))
+
+
+def holes(taps):
+    """Each hole of each merged tap polygon, one region per hole."""
+    result = []
+    for polygon in taps.merged().each():
+        for index in range(polygon.holes()):
+            result.append(db.Region(db.Polygon(list(polygon.each_point_hole(index)))))
+    return result
+
+
+def unenclosed(gates, loops):
+    for loop in loops:
+        gates = gates.not_inside(loop)
+    return gates
+
+
+def where(polygon, dbu):
+    centre = polygon.bbox().center()
+    return f"x={round(centre.x * dbu, 3)}, y={round(centre.y * dbu, 3)} um"
+
+
+def check_ring(top, gates):
+    tap = region(top, TAP)
+    nwell = region(top, NWELL)
+    problems = []
+    pmos = gates.overlapping(nwell)
+    nmos = gates.not_overlapping(nwell)
+    for kind, devices, implant, label in (("NMOS", nmos, PSDM, "p+"), ("PMOS", pmos, NSDM, "n+")):
+        loose = unenclosed(devices, holes(tap & region(top, implant)))
+        if not loose.is_empty():
+            first = next(iter(loose.each()))
+            problems.append(f"{loose.count()} {kind} gates not inside a closed {label} tap ring "
+                            f"(one at {where(first, top.layout().dbu)})")
+
+    # bare guard-ring cell
+    if gates.is_empty() and not holes(tap & (region(top, PSDM) + region(top, NSDM))):
+        problems.append("no gates and no closed tap loop")
+    return problems
+
+
+def extract(layout, top):
+    """Connectivity from diffusion and poly up to metal 2."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    names = {"diff": DIFF, "tap": TAP, "poly": POLY, "licon": LICON, "li1": LI1,
+             "mcon": MCON, "met1": MET1, "via": VIA, "met2": MET2}
+    layers = {name: l2n.make_layer(layout.layer(*layer), name) for name, layer in names.items()}
+    layers["sd"] = layers["diff"] - layers["poly"]
+    l2n.register(layers["sd"], "sd")
+
+    stack = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li1"),
+             ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+    for name in {name for pair in stack for name in pair}:
+        l2n.connect(layers[name])
+    for lower, upper in stack:
+        l2n.connect(layers[lower], layers[upper])
+    for name, layer in LABELS.items():
+        l2n.connect(layers[name], l2n.make_text_layer(layout.layer(*layer), f"{name}_label"))
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def inner_point(polygon):
+    # the box centre of a trapezoid with horizontal parallel edges lies inside it
+    return polygon.decompose_trapezoids()[0].bbox().center()
+
+
+def nets(l2n, layer, pieces):
+    result = set()
+    for polygon in pieces.each():
+        net = l2n.probe_net(layer, inner_point(polygon))
+        result.add(None if net is None else net.cluster_id)
+    return result
+
+
+def is_dummy(unit, gates, poly, l2n, layers):
+    shape = db.Region(unit)
+    found = nets(l2n, layers["poly"], gates & shape) | nets(l2n, layers["sd"], shape - poly)
+    return len(found) == 1 and None not in found
+
+
+def rows(units, tolerance):
+    """Units grouped by the y centre of their diffusion, each row ordered left to right."""
+    groups = []
+    for unit in sorted(units, key=lambda u: u.bbox().center().y):
+        y = unit.bbox().center().y
+        if groups and y - groups[-1][-1].bbox().center().y <= tolerance:
+            groups[-1].append(unit)
+        else:
+            groups.append([unit])
+    return [sorted(group, key=lambda u: u.bbox().center().x) for group in groups]
+
+
+def check_dummies(layout, top, gates):
+    poly = region(top, POLY)
+    units = list(region(top, DIFF).merged().interacting(gates).each())
+    matched = [row for row in rows(units, ROW_TOLERANCE_UM / layout.dbu) if len(row) > 1]
+    if not matched:
+        return [], 0
+    l2n, layers = extract(layout, top)
+    problems = []
+    for row in matched:
+        y = round(row[0].bbox().center().y * layout.dbu, 3)
+        for end, unit in (("left", row[0]), ("right", row[-1])):
+            if not is_dummy(unit, gates, poly, l2n, layers):
+                problems.append(f"row at y={y} um has no dummy at its {end} end")
+    return problems, len(matched)
+
+
+def check_ties(layout, top):
+    """Every closed tap loop must be on a net that carries a port label."""
+    l2n, layers = extract(layout, top)
+    problems = []
+    for polygon in region(top, TAP).merged().each():
+        if polygon.holes() == 0:
+            continue
+        net = l2n.probe_net(layers["tap"], inner_point(polygon))
+        if net is None or not net.name:
+            problems.append(f"tap ring at {where(polygon, layout.dbu)} is tied to no port label")
+    return problems
+
+
+def check(path):
+    """Problems found in one cell, and a summary for a pass."""
+    layout, top = read_top(path)
+    top.flatten(True)
+    gates = region(top, POLY) & region(top, DIFF)
+    problems = check_ring(top, gates)
+    dummy_problems, count = check_dummies(layout, top, gates)
+    problems += dummy_problems
+    problems += check_ties(layout, top)
+    if gates.is_empty():
+        return problems, "closed tap loop, no gates"
+    rows_text = "1 row" if count == 1 else f"{count} rows"
+    summary = f"ring closed around {gates.count()} gates; {rows_text} with dummies at both ends"
+    return problems, summary
+
+
+def main(argv=None):
+    paths = sys.argv[1:] if argv is None else argv
+    if not paths:
+        print("usage: python -m petrel.layoutcheck CELL.gds ...", file=sys.stderr)
+        return 2
+    status = 0
+    for path in paths:
+        name = Path(path).stem
+        try:
+            problems, summary = check(path)
+        except CheckError as error:
+            problems = [str(error)]
+        if problems:
+            print(f"layoutcheck: {name}: FAIL {'; '.join(problems)}")
+            status = 1
+        else:
+            print(f"layoutcheck: {name}: pass ({summary})")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

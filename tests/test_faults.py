@@ -1,0 +1,55 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FAULTS = [
+    ("no_ring.patch", "mirror_n_small", "not inside a closed p+ tap ring"),
+    ("no_ring.patch", "mirror_p_small", "not inside a closed n+ tap ring"),
+    ("no_ring.patch", "ring_ptap_small", "no closed tap loop"),
+    ("no_dummies.patch", "mirror_n_small", "has no dummy at its left end"),
+    ("no_dummies.patch", "mirror_p_small", "has no dummy at its right end"),
+]
+
+
+def planted_copy(tmp_path, patch):
+    copy = tmp_path / "copy"
+    for folder in ("petrel", "designs"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    with (ROOT / "tests" / "faults" / patch).open() as stream:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=stream, check=True)
+    return copy
+
+
+def run(copy, *args):
+    return subprocess.run([sys.executable, "-m", *args], cwd=copy, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("patch", sorted({f[0] for f in FAULTS}))
+def test_patch_says_it_is_a_test_bug(patch):
+    first = (ROOT / "tests" / "faults" / patch).read_text().splitlines()[0]
+    assert "deliberate test bug" in first.lower()
+
+
+@pytest.mark.parametrize("patch, cell, says", FAULTS)
+def test_layout_check_fails_on_planted_fault(tmp_path, patch, cell, says):
+    copy = planted_copy(tmp_path, patch)
+    built = run(copy, "petrel.build", f"designs/{cell}.toml", "--out", "build")
+    assert built.returncode == 0, built.stderr
+    checked = run(copy, "petrel.layoutcheck", f"build/gds/{cell}.gds")
+    assert checked.returncode == 1
+    assert says in checked.stdout
+
+
+def test_layout_check_passes_on_clean_copy(tmp_path):
+    copy = tmp_path / "copy"
+    for folder in ("petrel", "designs"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    for cell in ("mirror_n_small", "ring_ptap_small"):
+        assert run(copy, "petrel.build", f"designs/{cell}.toml", "--out", "build").returncode == 0
+        checked = run(copy, "petrel.layoutcheck", f"build/gds/{cell}.gds")
+        assert checked.returncode == 0, checked.stdout
