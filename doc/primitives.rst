@@ -51,6 +51,43 @@ Guard rings
 
 A ring alone is a primitive too (``primitive = "ring"``), with ``kind`` (``ptap`` or ``ntap``), ``inner_width`` and ``inner_height`` (the free space inside), ``ring_width`` and ``net`` (the single port). An n+ tap ring draws its n-well 0.4 um beyond the tap.
 
+Cells
+-----
+
+.. list-table:: Cells of ``signoff/primitives.toml``, figures from ``signoff run signoff/primitives.toml`` on 2026-12-22
+   :header-rows: 1
+
+   * - cell
+     - primitive
+     - area (um²)
+     - drc, lvs, pex
+   * - ``mirror_n_small``
+     - NMOS 1:2, unit 2/1 um x 2 fingers
+     - 227
+     - pass
+   * - ``mirror_p_small``
+     - PMOS 1:1:2, OUT2 cascoded, unit 4/1 um
+     - 369
+     - pass
+   * - ``mirror_tvc_n``
+     - NMOS 1:1, the converter's core mirror (M3, M4), unit 10/8 um x 2 fingers
+     - 2,050
+     - pass
+   * - ``mirror_tvc_p``
+     - PMOS 4:4:1, both outputs cascoded, the converter's M2, M5 and M7, unit 20/4 um x 4 fingers
+     - 11,105
+     - pass
+   * - ``ring_ptap_small``
+     - p+ tap ring, 10 x 10 um inside
+     - 143
+     - drc and pex pass; lvs is on the pending list (tool)
+   * - ``ring_ntap_small``
+     - n+ tap ring in n-well, 10 x 10 um inside
+     - 154
+     - drc and pex pass; lvs is on the pending list (tool)
+
+The converter's PMOS mirror alone is larger than the plan's 10,000 um² for the converter's core and sensor. Its units are the 80/4 um PMOS units of the plan's Vsen spread estimate, and the converter's sizing must weigh that area against the spread.
+
 Own layout check
 ----------------
 
