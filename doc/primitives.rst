@@ -16,7 +16,7 @@ Ratioed current mirror
    * - ``polarity``
      - ``nmos`` or ``pmos``
    * - ``unit_w``, ``unit_l``
-     - width of one finger and gate length, in um, on a 10 nm grid (the generator centres the device)
+     - width of one finger and gate length, in um, on a 10 nm grid (the generator centres the device). An NMOS finger must be at least 0.47 um wide, above the kit's 0.42 um, because Magic widens a thick-oxide marker narrower than 0.84 um unevenly and a row of narrower units failed hvi.2a (a scratch ``signoff run --only drc`` on units 0.42 and 0.45 um wide). A PMOS row lies in one n-well, whose marker is wide, and 0.42 um passed there.
    * - ``fingers``
      - fingers of one unit
    * - ``input_units``

@@ -18,8 +18,10 @@ SKY130 = Kit(
     name="sky130",
     grid_nm=5,
     mos={
-        "nmos": {"device": "sky130_fd_pr__nfet_g5v0d10v5", "w_min_nm": 420, "l_min_nm": 500},
-        "pmos": {"device": "sky130_fd_pr__pfet_g5v0d10v5", "w_min_nm": 420, "l_min_nm": 500},
+        "nmos": {"device": "sky130_fd_pr__nfet_g5v0d10v5", "w_min_nm": 420, "l_min_nm": 500,
+                 "row_w_min_nm": 470},
+        "pmos": {"device": "sky130_fd_pr__pfet_g5v0d10v5", "w_min_nm": 420, "l_min_nm": 500,
+                 "row_w_min_nm": 420},
     },
     magicrc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc",
     models="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",

@@ -80,6 +80,12 @@ class Mirror:
                 raise ParameterError(
                     f"{where}: '{key}' must be a multiple of {2 * kit.grid_nm} nm, "
                     "because the generator centres the device on the grid")
+        # magic grows a thick-oxide marker narrower than 0.84 um to that width unevenly, which
+        # leaves hvi.2a notches between nmos units narrower than 0.47 um (0.84 less 2 x 0.185)
+        if w < rules["row_w_min_nm"]:
+            raise ParameterError(
+                f"{where}: 'unit_w' = {w / 1000:g} um is below {rules['row_w_min_nm'] / 1000:g} um, "
+                f"the narrowest {polarity} unit whose thick-oxide marker a row keeps clean")
         fingers = count(table, "fingers", where)
         input_units = count(table, "input_units", where)
         outputs = table["output_units"]
@@ -315,9 +321,15 @@ class Mirror:
 
 
 def clash(a, b):
-    """Two strips of different nets closer than the metal 1 rules allow."""
+    """Two strips closer than the metal 1 rules allow.
+
+    Strips of one net may share an x, but not stand slightly apart, because the
+    notch between their pads would break the spacing rule as surely as another net.
+    """
     xa, lowa, higha, neta = a
     xb, lowb, highb, netb = b
-    if neta == netb or higha < lowb - 200 or highb < lowa - 200:
+    if higha < lowb - 200 or highb < lowa - 200:
+        return False
+    if neta == netb and xa == xb:
         return False
     return abs(xa - xb) < PAD + 200

@@ -58,5 +58,11 @@ def test_clash_at_vertical_gap(gap, expected):
     assert both_orders(a, b) == (expected, expected)
 
 
-def test_same_net_never_clashes():
+def test_same_net_at_same_x_does_not_clash():
     assert both_orders(strip(1000, "VSS"), strip(1000, "VSS")) == (False, False)
+
+
+@pytest.mark.parametrize("distance, expected", [(5, True), (625, True), (630, False)])
+def test_same_net_slightly_apart_clashes(distance, expected):
+    a, b = strip(1000, "MID1"), strip(1000 + distance, "MID1")
+    assert both_orders(a, b) == (expected, expected)

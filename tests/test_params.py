@@ -69,11 +69,24 @@ def test_edited_length_one_grid_step_below_minimum_is_rejected(key, rule, tmp_pa
     assert_rejected(path, tmp_path, key, "minimum")
 
 
-@pytest.mark.parametrize("key, rule", [("unit_w", "w_min_nm"), ("unit_l", "l_min_nm")])
-def test_edited_length_at_minimum_loads(key, rule, tmp_path):
-    minimum = SKY130.mos["nmos"][rule]
-    mirror = load(edited(tmp_path, "mirror_n_small", **{key: um_text(minimum)}))
+@pytest.mark.parametrize("design, polarity, key, rule", [
+    ("mirror_p_small", "pmos", "unit_w", "w_min_nm"),
+    ("mirror_n_small", "nmos", "unit_l", "l_min_nm"),
+])
+def test_edited_length_at_minimum_loads(design, polarity, key, rule, tmp_path):
+    minimum = SKY130.mos[polarity][rule]
+    mirror = load(edited(tmp_path, design, **{key: um_text(minimum)}))
     assert getattr(mirror, key.removeprefix("unit_")) == minimum
+
+
+def test_edited_nmos_width_below_row_minimum_is_rejected(tmp_path):
+    path = edited(tmp_path, "mirror_n_small", unit_w="0.46")
+    assert_rejected(path, tmp_path, "unit_w", "thick-oxide")
+
+
+def test_edited_nmos_width_at_row_minimum_loads(tmp_path):
+    mirror = load(edited(tmp_path, "mirror_n_small", unit_w="0.47"))
+    assert mirror.w == SKY130.mos["nmos"]["row_w_min_nm"] == 470
 
 
 def test_kit_minimums_are_the_thick_oxide_rules():
