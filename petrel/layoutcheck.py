@@ -141,13 +141,12 @@ def rows(units, tolerance):
     return [sorted(group, key=lambda u: u.bbox().center().x) for group in groups]
 
 
-def check_dummies(layout, top, gates):
+def check_dummies(layout, top, gates, l2n, layers):
     poly = region(top, POLY)
     units = list(region(top, DIFF).merged().interacting(gates).each())
     matched = [row for row in rows(units, ROW_TOLERANCE_UM / layout.dbu) if len(row) > 1]
     if not matched:
         return [], 0
-    l2n, layers = extract(layout, top)
     problems = []
     for row in matched:
         y = round(row[0].bbox().center().y * layout.dbu, 3)
@@ -157,9 +156,8 @@ def check_dummies(layout, top, gates):
     return problems, len(matched)
 
 
-def check_ties(layout, top):
+def check_ties(layout, top, l2n, layers):
     """Every closed tap loop must be on a net that carries a port label."""
-    l2n, layers = extract(layout, top)
     problems = []
     for polygon in region(top, TAP).merged().each():
         if polygon.holes() == 0:
@@ -176,9 +174,10 @@ def check(path):
     top.flatten(True)
     gates = region(top, POLY) & region(top, DIFF)
     problems = check_ring(top, gates)
-    dummy_problems, count = check_dummies(layout, top, gates)
+    l2n, layers = extract(layout, top)
+    dummy_problems, count = check_dummies(layout, top, gates, l2n, layers)
     problems += dummy_problems
-    problems += check_ties(layout, top)
+    problems += check_ties(layout, top, l2n, layers)
     if gates.is_empty():
         return problems, "closed tap loop, no gates"
     rows_text = "1 row" if count == 1 else f"{count} rows"
