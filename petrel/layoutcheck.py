@@ -180,8 +180,11 @@ def check(path):
     problems += check_ties(layout, top, l2n, layers)
     if gates.is_empty():
         return problems, "closed tap loop, no gates"
+    gates_text = "1 gate" if gates.count() == 1 else f"{gates.count()} gates"
+    if count == 0:
+        return problems, f"ring closed around {gates_text}; no row of two or more units"
     rows_text = "1 row" if count == 1 else f"{count} rows"
-    summary = f"ring closed around {gates.count()} gates; {rows_text} with dummies at both ends"
+    summary = f"ring closed around {gates_text}; {rows_text} with dummies at both ends"
     return problems, summary
 
 

@@ -1,25 +1,13 @@
 from dataclasses import dataclass
 
-from .geometry import Device, Drawing, Rect, centred
+from .geometry import Drawing, Rect, centred
+from .generator import (BUS, BUS_FIRST, BUS_PITCH, DIFF_GAP, GATE_BAR_HIGH, GATE_BAR_LOW,
+                        GATE_CONTACT_SHIFT, MCON, PAD, STRIP_HALF, TAP_GAP, TAP_STRIP, VIA,
+                        column_pitch, columns, diff_width, unit_device, unit_size)
 from .kit import ParameterError
 from .params import check_keys, choice, count, header, length_nm
 from .rings import DEVICE_CLEARANCE, RING_WIDTH_MIN, RingSpec, draw_ring, draw_tap_strip
 
-# generator geometry in nm (sky130 g5v0d10v5, guard ring off, full metal)
-CONTACT_PITCH_EXTRA = 290   # column pitch is L plus this
-DIFF_GAP = 600              # diffusion to diffusion between units
-GATE_BAR_LOW = 160          # above the diffusion edge
-GATE_BAR_HIGH = 640
-STRIP_HALF = 115
-PAD = 430
-VIA = 260
-MCON = 170
-BUS = 480
-BUS_PITCH = 1000
-TAP_GAP = 800               # diffusion edge to a tap strip in the channel
-TAP_STRIP = 500
-BUS_FIRST = TAP_GAP + TAP_STRIP + 800   # diffusion edge to the centre of the first bus
-GATE_CONTACT_SHIFT = 155    # the generator centres its bounding box, which holds one gate contact row
 DEFAULT_RING_WIDTH = 800
 
 
@@ -73,13 +61,7 @@ class Mirror:
         name, kit = header(table, where)
         polarity = choice(table, "polarity", tuple(kit.mos), where)
         rules = kit.mos[polarity]
-        w = length_nm(table, "unit_w", rules["w_min_nm"], kit, where)
-        l = length_nm(table, "unit_l", rules["l_min_nm"], kit, where)
-        for key, value in (("unit_w", w), ("unit_l", l)):
-            if value % (2 * kit.grid_nm):
-                raise ParameterError(
-                    f"{where}: '{key}' must be a multiple of {2 * kit.grid_nm} nm, "
-                    "because the generator centres the device on the grid")
+        w, l = unit_size(table, "unit_w", "unit_l", polarity, kit, where)
         # magic grows a thick-oxide marker narrower than 0.84 um to that width unevenly, which
         # leaves hvi.2a notches between nmos units narrower than 0.47 um (0.84 less 2 x 0.185)
         if w < rules["row_w_min_nm"]:
@@ -131,19 +113,18 @@ class Mirror:
 
     @property
     def column_pitch(self):
-        return self.l + CONTACT_PITCH_EXTRA
+        return column_pitch(self.l)
 
     @property
     def diff_width(self):
-        return self.fingers * self.column_pitch + CONTACT_PITCH_EXTRA
+        return diff_width(self.l, self.fingers)
 
     @property
     def pitch(self):
         return self.diff_width + DIFF_GAP
 
     def columns(self):
-        half = self.fingers * self.column_pitch // 2
-        return [-half + k * self.column_pitch for k in range(self.fingers + 1)]
+        return columns(self.l, self.fingers)
 
     def bus_y(self):
         top = -self.w // 2 - BUS_FIRST
@@ -237,10 +218,7 @@ class Mirror:
 
     def drawing(self):
         drawing = Drawing(self.name)
-        device = self.kit.mos[self.polarity]["device"]
-        drawing.add_device(Device("unit", f"sky130::{device}", {
-            "w": self.w / 1000, "l": self.l / 1000, "nf": self.fingers, "guard": 0,
-            "full_metal": 1, "topc": 1, "botc": 0}))
+        drawing.add_device(unit_device(self.kit, self.polarity, self.w, self.l, self.fingers))
         buses = self.bus_y()
         half_w = self.w // 2
         units = self.units()

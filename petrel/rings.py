@@ -1,8 +1,10 @@
 from dataclasses import dataclass
 
-from .geometry import Drawing, Rect
+from .generator import (BUS, BUS_FIRST, BUS_PITCH, GATE_BAR_HIGH, GATE_BAR_LOW, GATE_CONTACT_SHIFT, PAD,
+                        STRIP_HALF, VIA, columns, diff_width, unit_device, unit_size)
+from .geometry import Drawing, Rect, centred
 from .kit import ParameterError
-from .params import check_keys, choice, header, length_nm
+from .params import check_keys, choice, count, header, length_nm
 
 # layer names of Magic's sky130 technology
 TAP = {
@@ -63,6 +65,35 @@ def draw_tap_strip(drawing, y0, y1, inner, spec):
     drawing.rect("locali", Rect(x0, y0 + LI_INSET, x1, y1 - LI_INSET))
 
 
+POLARITY = {"ptap": "nmos", "ntap": "pmos"}
+DEVICE_KEYS = ("w", "l", "fingers")
+
+
+@dataclass
+class Enclosed:
+    """One transistor inside a ring, its body on the ring's net."""
+    polarity: str
+    w: int
+    l: int
+    fingers: int
+
+    @property
+    def half_w(self):
+        return self.w // 2
+
+    def bus_y(self):
+        source = -self.half_w - BUS_FIRST
+        return {"S": source, "D": source - BUS_PITCH, "rail": source - 2 * BUS_PITCH}
+
+    def column_nets(self):
+        return [(x, "SD"[k % 2]) for k, x in enumerate(columns(self.l, self.fingers))]
+
+    def extent(self):
+        """Box of the device and its wiring about its centre, the rail bus left out."""
+        reach = max(diff_width(self.l, self.fingers) // 2, columns(self.l, self.fingers)[-1] + PAD // 2)
+        return Rect(-reach, self.bus_y()["rail"] - BUS // 2, reach, self.half_w + GATE_BAR_HIGH)
+
+
 @dataclass
 class Ring:
     name: str
@@ -70,12 +101,14 @@ class Ring:
     spec: RingSpec
     inner_w: int
     inner_h: int
+    device: Enclosed | None = None
 
     REQUIRED = ("primitive", "name", "kit", "kind", "inner_width", "inner_height", "ring_width", "net")
+    OPTIONAL = ("device",)
 
     @classmethod
     def from_table(cls, table, where):
-        check_keys(table, cls.REQUIRED, (), where)
+        check_keys(table, cls.REQUIRED, cls.OPTIONAL, where)
         name, kit = header(table, where)
         kind = choice(table, "kind", tuple(TAP), where)
         width = length_nm(table, "ring_width", RING_WIDTH_MIN, kit, where)
@@ -84,19 +117,91 @@ class Ring:
         net = table["net"]
         if not isinstance(net, str) or not net.isidentifier():
             raise ParameterError(f"{where}: 'net' must be a net name, not {net!r}")
-        return cls(name, kit, RingSpec(kind, width, net.upper()), inner_w, inner_h)
+        net = net.upper()
+        if net in ("D", "G", "S"):
+            raise ParameterError(f"{where}: 'net' must not be {net}, a terminal of the enclosed device")
+        ring = cls(name, kit, RingSpec(kind, width, net), inner_w, inner_h)
+        if "device" in table:
+            ring.device = cls.device_from(table["device"], POLARITY[kind], kit, f"{where}: device")
+            ring.check_fit(where)
+        return ring
+
+    @staticmethod
+    def device_from(table, polarity, kit, where):
+        if not isinstance(table, dict):
+            raise ParameterError(f"{where}: must be a table of {', '.join(DEVICE_KEYS)}")
+        check_keys(table, DEVICE_KEYS, (), where)
+        w, l = unit_size(table, "w", "l", polarity, kit, where)
+        return Enclosed(polarity, w, l, count(table, "fingers", where))
+
+    def check_fit(self, where):
+        extent = self.device.extent()
+        for key, inner, size in (("inner_width", self.inner_w, extent.width),
+                                 ("inner_height", self.inner_h, extent.height)):
+            needed = size + 2 * DEVICE_CLEARANCE
+            if inner < needed:
+                raise ParameterError(
+                    f"{where}: '{key}' = {inner / 1000:g} um is below {needed / 1000:g} um, "
+                    "the room that the enclosed device and its wiring need")
 
     def ports(self):
+        if self.device:
+            return ["D", "G", "S", self.spec.net]
         return [self.spec.net]
 
     def drawing(self):
         drawing = Drawing(self.name)
         inner = Rect(0, 0, self.inner_w, self.inner_h)
-        draw_ring(drawing, inner, self.spec)
-        x = inner.x0 - self.spec.width // 2
-        drawing.label(self.spec.net, "metal1", Rect(x - 100, inner.y0, x + 100, inner.y0 + 200))
+        outer = draw_ring(drawing, inner, self.spec)
+        if self.device:
+            self._draw_device(drawing, inner, outer)
+        else:
+            x = inner.x0 - self.spec.width // 2
+            drawing.label(self.spec.net, "metal1", Rect(x - 100, inner.y0, x + 100, inner.y0 + 200))
         return drawing
 
-    def spice_context(self):
-        return {"cell": self.name, "ports": self.ports(), "devices": []}
+    def _draw_device(self, drawing, inner, outer):
+        device = self.device
+        extent = device.extent()
+        x0 = (inner.x0 + inner.x1) // 2 - (extent.x0 + extent.x1) // 2
+        y0 = (inner.y0 + inner.y1) // 2 - (extent.y0 + extent.y1) // 2
+        x0 -= x0 % self.kit.grid_nm
+        y0 -= y0 % self.kit.grid_nm
+        drawing.add_device(unit_device(self.kit, device.polarity, device.w, device.l, device.fingers))
+        drawing.place("unit", "device", x0, y0 + GATE_CONTACT_SHIFT)
 
+        buses = {net: y0 + y for net, y in device.bus_y().items()}
+        first, *_, last = [x0 + x for x in columns(device.l, device.fingers)]
+        top = y0 + device.half_w
+        bar = Rect(first + 145, top + GATE_BAR_LOW, last - 145, top + GATE_BAR_HIGH)
+        drawing.rect("metal1", bar)
+        for x, net in device.column_nets():
+            x += x0
+            low = buses[net] - PAD // 2
+            drawing.rect("metal1", Rect(x - STRIP_HALF, low, x + STRIP_HALF, y0 - device.half_w + 100))
+            drawing.rect("metal1", centred(x, buses[net], PAD, PAD))
+            drawing.rect("via1", centred(x, buses[net], VIA, VIA))
+        left, right = first - PAD // 2, last + PAD // 2
+        for net in ("S", "D"):
+            drawing.rect("metal2", Rect(left, buses[net] - BUS // 2, right, buses[net] + BUS // 2))
+
+        # rail bus, tied to the ring by a via on each side
+        rail = buses["rail"]
+        drawing.rect("metal2", Rect(outer.x0, rail - BUS // 2, outer.x1, rail + BUS // 2))
+        for x in (outer.x0 + self.spec.width // 2, outer.x1 - self.spec.width // 2):
+            drawing.rect("via1", centred(x, rail, VIA, VIA))
+
+        drawing.label("D", "metal2", Rect(left, buses["D"] - BUS // 2, left + 200, buses["D"] + BUS // 2))
+        drawing.label("G", "metal1", Rect(bar.x0, bar.y0, bar.x0 + 200, bar.y1))
+        drawing.label("S", "metal2", Rect(left, buses["S"] - BUS // 2, left + 200, buses["S"] + BUS // 2))
+        drawing.label(self.spec.net, "metal2", Rect(left, rail - BUS // 2, left + 200, rail + BUS // 2))
+
+    def spice_context(self):
+        devices = []
+        if self.device:
+            device = self.device
+            model = self.kit.mos[device.polarity]["device"]
+            devices = [{"name": f"device_{finger}", "d": "D", "g": "G", "s": "S", "b": self.spec.net,
+                        "model": model, "w": device.w / 1000, "l": device.l / 1000}
+                       for finger in range(device.fingers)]
+        return {"cell": self.name, "ports": self.ports(), "devices": devices}

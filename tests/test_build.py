@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from petrel.build import load, run_magic, spice, tcl
+from petrel.build import build, load, run_magic, spice, tcl
+from petrel.layoutcheck import main
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ROOT / "designs"
@@ -99,3 +100,32 @@ def test_nmos_mirror_dummies_are_tied_to_vss():
     assert len(dummies) == 2 * mirror.fingers
     assert all({device[t] for t in "dgsb"} == {"VSS"} for device in dummies)
     assert sum(device["d"] == "VSS" for device in devices) == len(dummies)
+
+
+@pytest.mark.parametrize("name, model, rail", [
+    ("ring_ptap_small", "sky130_fd_pr__nfet_g5v0d10v5", "VSS"),
+    ("ring_ntap_small", "sky130_fd_pr__pfet_g5v0d10v5", "VDD"),
+])
+def test_ring_cell_device_has_its_body_on_the_ring(name, model, rail):
+    ring = design(name)
+    _, ports, devices = netlist(name)
+    assert ports == ["D", "G", "S", rail]
+    assert len(devices) == ring.device.fingers
+    for device in devices:
+        assert (device["d"], device["g"], device["s"], device["b"]) == ("D", "G", "S", rail)
+        assert device["model"] == model
+        assert device["values"] == [f"w={ring.device.w / 1000:g}", f"l={ring.device.l / 1000:g}"]
+
+
+def test_ring_cell_labels_every_port_once():
+    ring = design("ring_ptap_small")
+    labels = [label.text for label in ring.drawing().labels]
+    assert labels == ring.ports()
+
+
+def test_bare_ring_builds_with_one_port_and_no_device(tmp_path):
+    ring = build(ROOT / "tests" / "cases" / "build" / "ring_bare.toml", tmp_path)
+    text = (tmp_path / "spice" / "ring_bare.spice").read_text()
+    assert ring.ports() == ["VSS"] and ".subckt ring_bare VSS\n" in text
+    assert not any(line.startswith("X") for line in text.splitlines())
+    assert main([str(tmp_path / "gds" / "ring_bare.gds")]) == 0

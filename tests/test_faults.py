@@ -10,9 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 FAULTS = [
     ("no_ring.patch", "mirror_n_small", "not inside a closed p+ tap ring"),
     ("no_ring.patch", "mirror_p_small", "not inside a closed n+ tap ring"),
-    ("no_ring.patch", "ring_ptap_small", "no closed tap loop"),
+    ("no_ring.patch", "ring_ptap_small", "2 NMOS gates not inside a closed p+ tap ring"),
+    ("no_ring.patch", "ring_ntap_small", "1 PMOS gates not inside a closed n+ tap ring"),
     ("no_dummies.patch", "mirror_n_small", "has no dummy at its left end"),
     ("no_dummies.patch", "mirror_p_small", "has no dummy at its right end"),
+    ("no_ring_tie.patch", "ring_ptap_small", "is tied to no port label"),
+    ("no_ring_tie.patch", "ring_ntap_small", "is tied to no port label"),
 ]
 
 
@@ -49,7 +52,7 @@ def test_layout_check_passes_on_clean_copy(tmp_path):
     copy = tmp_path / "copy"
     for folder in ("petrel", "designs"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    for cell in ("mirror_n_small", "ring_ptap_small"):
+    for cell in ("mirror_n_small", "ring_ptap_small", "ring_ntap_small"):
         assert run(copy, "petrel.build", f"designs/{cell}.toml", "--out", "build").returncode == 0
         checked = run(copy, "petrel.layoutcheck", f"build/gds/{cell}.gds")
         assert checked.returncode == 0, checked.stdout

@@ -136,6 +136,12 @@ def test_dummy_with_gate_on_other_net_fails(tmp_path, capsys):
     assert status == 1 and "left end" in out and "right end" not in out
 
 
+def test_single_unit_needs_no_dummy(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, rows=("A",)))
+    assert status == 0
+    assert out == "layoutcheck: cell: pass (ring closed around 2 gates; no row of two or more units)\n"
+
+
 def test_bare_closed_ring_passes(tmp_path, capsys):
     status, out = run(capsys, write_cell(tmp_path, rows=()))
     assert status == 0 and "pass (closed tap loop, no gates)" in out

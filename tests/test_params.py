@@ -5,7 +5,7 @@ import pytest
 
 from petrel.build import build, load
 from petrel.kit import SKY130, ParameterError
-from petrel.rings import RING_WIDTH_MIN
+from petrel.rings import DEVICE_CLEARANCE, RING_WIDTH_MIN
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ROOT / "designs"
@@ -46,6 +46,10 @@ def um_text(nm):
     ("output_units_scalar", "output_units"),
     ("cascoded_short", "cascoded"),
     ("ring_width_small", "ring_width"),
+    ("ring_device_unknown_key", "m"),
+    ("ring_device_not_table", "device"),
+    ("ring_device_missing_l", "l"),
+    ("ring_net_on_terminal", "net"),
 ])
 def test_case_file_is_rejected_by_key(case, key, tmp_path):
     assert_rejected(CASES / f"{case}.toml", tmp_path, key)
@@ -117,6 +121,34 @@ def test_edited_ring_width_at_minimum_loads(design, tmp_path):
     primitive = load(edited(tmp_path, design, ring_width=um_text(RING_WIDTH_MIN)))
     width = primitive.spec.width if design.startswith("ring") else primitive.ring_width
     assert width == RING_WIDTH_MIN
+
+
+# the device inside a ring cell
+
+@pytest.mark.parametrize("design", ["ring_ptap_small", "ring_ntap_small"])
+@pytest.mark.parametrize("key, extent", [("inner_width", "width"), ("inner_height", "height")])
+def test_edited_ring_one_grid_step_too_small_for_its_device_is_rejected(design, key, extent, tmp_path):
+    ring = load(DESIGNS / f"{design}.toml")
+    needed = getattr(ring.device.extent(), extent) + 2 * DEVICE_CLEARANCE
+    path = edited(tmp_path, design, **{key: um_text(needed - SKY130.grid_nm)})
+    assert_rejected(path, tmp_path, key, "room")
+    attribute = {"inner_width": "inner_w", "inner_height": "inner_h"}[key]
+    assert getattr(load(edited(tmp_path, design, **{key: um_text(needed)})), attribute) == needed
+
+
+@pytest.mark.parametrize("device, key", [
+    ("{ w = 0.415, l = 1.0, fingers = 1 }", "w"),
+    ("{ w = 2.0, l = 0.495, fingers = 1 }", "l"),
+    ("{ w = 2.0, l = 1.0, fingers = 0 }", "fingers"),
+    ("{ w = 2.005, l = 1.0, fingers = 1 }", "w"),
+])
+def test_edited_ring_device_out_of_range_is_rejected(device, key, tmp_path):
+    assert_rejected(edited(tmp_path, "ring_ptap_small", device=device), tmp_path, key)
+
+
+@pytest.mark.parametrize("design, polarity", [("ring_ptap_small", "nmos"), ("ring_ntap_small", "pmos")])
+def test_ring_kind_sets_device_polarity(design, polarity):
+    assert load(DESIGNS / f"{design}.toml").device.polarity == polarity
 
 
 # inputs of the wrong kind

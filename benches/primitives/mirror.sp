@@ -77,25 +77,31 @@ let mid2_tvc_p_offset_mv = 1000 * (v(xtvc_p.mid2) - v(in_tvc_p))
 print casc_p_small_sd_v casc_tvc_p_sd_v
 print mid2_p_small_offset_mv mid1_tvc_p_offset_mv mid2_tvc_p_offset_mv
 
-* ratio errors, one line per output branch
+* ratio errors, one line per output branch, and the signed deviation of each output under its own name
 echo mirror_n_small OUT1
 let ratio_error_pct = 100 * abs(i_out1_n_small / (2 * i_in_n_small) - 1)
-print ratio_error_pct
+let deviation_n_small_out1_pct = 100 * (i_out1_n_small / (2 * i_in_n_small) - 1)
+print ratio_error_pct deviation_n_small_out1_pct
 echo mirror_tvc_n OUT1
 let ratio_error_pct = 100 * abs(i_out1_tvc_n / (1 * i_in_tvc_n) - 1)
-print ratio_error_pct
+let deviation_tvc_n_out1_pct = 100 * (i_out1_tvc_n / (1 * i_in_tvc_n) - 1)
+print ratio_error_pct deviation_tvc_n_out1_pct
 echo mirror_p_small OUT1
 let ratio_error_pct = 100 * abs(i_out1_p_small / (1 * i_in_p_small) - 1)
-print ratio_error_pct
+let deviation_p_small_out1_pct = 100 * (i_out1_p_small / (1 * i_in_p_small) - 1)
+print ratio_error_pct deviation_p_small_out1_pct
 echo mirror_p_small OUT2
 let ratio_error_pct = 100 * abs(i_out2_p_small / (2 * i_in_p_small) - 1)
-print ratio_error_pct
+let deviation_p_small_out2_pct = 100 * (i_out2_p_small / (2 * i_in_p_small) - 1)
+print ratio_error_pct deviation_p_small_out2_pct
 echo mirror_tvc_p OUT1
 let ratio_error_pct = 100 * abs(i_out1_tvc_p / (1 * i_in_tvc_p) - 1)
-print ratio_error_pct
+let deviation_tvc_p_out1_pct = 100 * (i_out1_tvc_p / (1 * i_in_tvc_p) - 1)
+print ratio_error_pct deviation_tvc_p_out1_pct
 echo mirror_tvc_p OUT2
 let ratio_error_pct = 100 * abs(i_out2_tvc_p / (0.25 * i_in_tvc_p) - 1)
-print ratio_error_pct
+let deviation_tvc_p_out2_pct = 100 * (i_out2_tvc_p / (0.25 * i_in_tvc_p) - 1)
+print ratio_error_pct deviation_tvc_p_out2_pct
 .endc
 
 .end

@@ -1,0 +1,9 @@
+primitive = "ring"
+name = "ring_ptap_small"
+kit = "sky130"
+kind = "ptap"
+inner_width = 10.0
+inner_height = 10.0
+ring_width = 0.8
+net = "VSS"
+device = "nfet_g5v0d10v5"

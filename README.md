@@ -2,7 +2,7 @@
 
 petrel-cells is a library of thick-oxide analog layout primitives for SKY130, and of the blocks built from them, for battery-assisted UHF sensor tags that run from a 3.0 to 3.6 V lithium cell. Every device is a 5 V gate-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5) run at 3.3 V. Each primitive is described by one parameter set in `designs/`, from which the library writes a SPICE subcircuit and a Magic Tcl script that places the kit's own device generators, draws the primitive's guard ring and dummies, and wires it. Magic runs the script in batch and writes the layout.
 
-The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs) and the p-tap and n-well guard rings. The temperature-to-voltage converter with its ramp generator, and a two-stage Miller op-amp, follow. What is not built or not met yet is listed in `signoff/pending`.
+The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs) and the p-tap and n-well guard rings, which are signed off around one transistor each. The temperature-to-voltage converter with its ramp generator, and a two-stage Miller op-amp, follow. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
