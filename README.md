@@ -35,4 +35,4 @@ The Python packages are listed in `requirements.txt`. The plan also names sympy,
 
 `.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test` and `make signoff`, and prints `signoff/pending`. It fails when a test fails or when a sign-off run ends in `SIGNOFF FAIL`.
 
-A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 48 s on 2026-12-22, of which pytest took 13 s. The rest is the layout build and `signoff run signoff/primitives.toml` with its two planted faults. It ends in `SIGNOFF OPEN`, because the rows and items on the pending list are not met yet.
+A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 91 s on 2026-12-22, of which pytest took 19 s. The rest is the layout build and `signoff run signoff/primitives.toml` with its five fault entries (three planted patches) and the 30 mismatch samples of the mirror bench. It ends in `SIGNOFF OPEN`, because the rows and items on the pending list are not met yet.
