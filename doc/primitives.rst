@@ -53,8 +53,6 @@ A ring is a primitive too (``primitive = "ring"``), with ``kind`` (``ptap`` or `
 
 A ring cell is signed off around one transistor, as a user places it, because LVS needs a device to compare. The key ``device`` is an inline table of ``w``, ``l`` and ``fingers`` (um, as for a mirror unit). The device is an nfet_g5v0d10v5 in a p+ tap ring and a pfet_g5v0d10v5 in an n+ tap ring, and its body is the ring's net. It is placed at the centre of the ring, and the inner size must leave 1 um between the ring and the device with its wiring. A ring without ``device`` is drawn bare, with its one port labelled on the ring's metal 1.
 
-Scratch ring cells passed drc and lvs (``signoff run --only drc,lvs`` on a scratch copy of the configuration, 2026-12-22) at the least room that the parameter check allows, with an NMOS of 0.47/0.5 um and a PMOS of 0.42/0.5 um in 0.6 um rings, and with an NMOS of 12/2 um x 3 fingers, an NMOS of 0.42/0.5 um x 1 and x 3 fingers and a PMOS of 3/0.5 um x 4 fingers. A lone NMOS keeps its thick-oxide marker clean at 0.42 um, so the 0.47 um floor of a mirror row does not apply here.
-
 .. list-table:: Ports of a ring cell with a device
    :header-rows: 1
 
@@ -66,6 +64,8 @@ Scratch ring cells passed drc and lvs (``signoff run --only drc,lvs`` on a scrat
      - gate, the metal 1 bar over the gate contacts
    * - ``VSS`` or ``VDD`` (``net``)
      - the ring and the device's body. The port is labelled on a metal 2 bus that crosses the ring and meets it through a via on each side.
+
+Scratch ring cells passed drc and lvs (``signoff run --only drc,lvs`` on a scratch copy of the configuration, 2026-12-22) at the least room that the parameter check allows, with an NMOS of 0.47/0.5 um and a PMOS of 0.42/0.5 um in 0.6 um rings, and with an NMOS of 12/2 um x 3 fingers, an NMOS of 0.42/0.5 um x 1 and x 3 fingers and a PMOS of 3/0.5 um x 4 fingers. A lone NMOS keeps its thick-oxide marker clean at 0.42 um, so the 0.47 um floor of a mirror row does not apply here.
 
 Cells
 -----

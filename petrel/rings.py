@@ -89,7 +89,10 @@ class Enclosed:
         return [(x, "SD"[k % 2]) for k, x in enumerate(columns(self.l, self.fingers))]
 
     def extent(self):
-        """Box of the device and its wiring about its centre, the rail bus left out."""
+        """Box of the device and its wiring about its centre.
+
+        The rail bus counts in height only, since it crosses the ring.
+        """
         reach = max(diff_width(self.l, self.fingers) // 2, columns(self.l, self.fingers)[-1] + PAD // 2)
         return Rect(-reach, self.bus_y()["rail"] - BUS // 2, reach, self.half_w + GATE_BAR_HIGH)
 
