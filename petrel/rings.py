@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .generator import (BUS, BUS_FIRST, BUS_PITCH, GATE_BAR_HIGH, GATE_BAR_LOW, GATE_CONTACT_SHIFT, PAD,
-                        STRIP_HALF, VIA, columns, diff_width, unit_device, unit_size)
+                        STRIP_HALF, VIA, columns, unit_device, unit_size)
 from .geometry import Drawing, Rect, centred
 from .kit import ParameterError
 from .params import check_keys, choice, count, header, length_nm
@@ -91,9 +91,10 @@ class Enclosed:
     def extent(self):
         """Box of the device and its wiring about its centre.
 
-        The rail bus counts in height only, since it crosses the ring.
+        The source and drain buses reach past the diffusion, so they set the width. The rail
+        bus counts in height only, since it crosses the ring.
         """
-        reach = max(diff_width(self.l, self.fingers) // 2, columns(self.l, self.fingers)[-1] + PAD // 2)
+        reach = columns(self.l, self.fingers)[-1] + PAD // 2
         return Rect(-reach, self.bus_y()["rail"] - BUS // 2, reach, self.half_w + GATE_BAR_HIGH)
 
 
