@@ -8,11 +8,13 @@ import jinja2
 
 from .geometry import um
 from .kit import ParameterError
+from .mim import Mim
 from .mirror import Mirror
 from .params import read_toml
+from .resistors import ResistorArray
 from .rings import Ring
 
-PRIMITIVES = {"mirror": Mirror, "ring": Ring}
+PRIMITIVES = {"mirror": Mirror, "ring": Ring, "resistor": ResistorArray, "mim": Mim}
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.PackageLoader("petrel", "templates"),

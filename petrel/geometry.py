@@ -81,5 +81,7 @@ class Drawing:
     def rect(self, layer, rect):
         self.paint.append((layer, rect))
 
-    def label(self, text, layer, rect):
-        self.labels.append(Label(text, layer, rect, len(self.labels) + 1))
+    def label(self, text, layer, rect, port=True):
+        """A net name on metal; a port gets the next port number, an inner net none."""
+        number = sum(1 for label in self.labels if label.port) + 1 if port else 0
+        self.labels.append(Label(text, layer, rect, number))

@@ -8,6 +8,7 @@ NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLY_RES = (66, 13)
 LICON = (66, 44)
 LI1 = (67, 20)
 MCON = (67, 44)
@@ -17,6 +18,7 @@ MET2 = (69, 20)
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 NSDM = (93, 44)
 PSDM = (94, 20)
+CAPM = (89, 44)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 ROW_TOLERANCE_UM = 0.05
@@ -73,20 +75,36 @@ def where(polygon, dbu):
 def check_ring(top, gates):
     tap = region(top, TAP)
     nwell = region(top, NWELL)
+    p_loops = holes(tap & region(top, PSDM))
     problems = []
     pmos = gates.overlapping(nwell)
     nmos = gates.not_overlapping(nwell)
-    for kind, devices, implant, label in (("NMOS", nmos, PSDM, "p+"), ("PMOS", pmos, NSDM, "n+")):
-        loose = unenclosed(devices, holes(tap & region(top, implant)))
+    for kind, devices, loops, label in (
+            ("NMOS gates", nmos, p_loops, "p+"),
+            ("PMOS gates", pmos, holes(tap & region(top, NSDM)), "n+"),
+            ("resistor bodies", region(top, POLY_RES).merged(), p_loops, "p+"),
+            ("MiM top plates", region(top, CAPM).merged(), p_loops, "p+")):
+        loose = unenclosed(devices, loops)
         if not loose.is_empty():
             first = next(iter(loose.each()))
-            problems.append(f"{loose.count()} {kind} gates not inside a closed {label} tap ring "
+            problems.append(f"{loose.count()} {kind} not inside a closed {label} tap ring "
                             f"(one at {where(first, top.layout().dbu)})")
 
     # bare guard-ring cell
-    if gates.is_empty() and not holes(tap & (region(top, PSDM) + region(top, NSDM))):
-        problems.append("no gates and no closed tap loop")
+    if devices_of(top, gates) == [] and not holes(tap & (region(top, PSDM) + region(top, NSDM))):
+        problems.append("no devices and no closed tap loop")
     return problems
+
+
+def devices_of(top, gates):
+    """Counted devices of a cell, as text: gates, resistor bodies and MiM top plates."""
+    found = []
+    for count, one, many in ((gates.count(), "gate", "gates"),
+                             (region(top, POLY_RES).merged().count(), "resistor body", "resistor bodies"),
+                             (region(top, CAPM).merged().count(), "MiM top plate", "MiM top plates")):
+        if count:
+            found.append(f"1 {one}" if count == 1 else f"{count} {many}")
+    return found
 
 
 def extract(layout, top):
@@ -94,13 +112,17 @@ def extract(layout, top):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     names = {"diff": DIFF, "tap": TAP, "poly": POLY, "licon": LICON, "li1": LI1,
              "mcon": MCON, "met1": MET1, "via": VIA, "met2": MET2}
+    names["poly_drawn"] = names.pop("poly")
     layers = {name: l2n.make_layer(layout.layer(*layer), name) for name, layer in names.items()}
-    layers["sd"] = layers["diff"] - layers["poly"]
+    layers["sd"] = layers["diff"] - layers["poly_drawn"]
     l2n.register(layers["sd"], "sd")
+    # a resistor's body does not join its two heads
+    layers["poly"] = layers["poly_drawn"] - l2n.make_layer(layout.layer(*POLY_RES), "poly_res")
+    l2n.register(layers["poly"], "poly")
 
     stack = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li1"),
              ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
-    for name in {name for pair in stack for name in pair}:
+    for name in sorted({name for pair in stack for name in pair}):
         l2n.connect(layers[name])
     for lower, upper in stack:
         l2n.connect(layers[lower], layers[upper])
@@ -141,19 +163,38 @@ def rows(units, tolerance):
     return [sorted(group, key=lambda u: u.bbox().center().x) for group in groups]
 
 
+def end_problems(groups, is_dummy_unit, kind, dbu):
+    problems = []
+    for row in groups:
+        y = round(row[0].bbox().center().y * dbu, 3)
+        for end, unit in (("left", row[0]), ("right", row[-1])):
+            if not is_dummy_unit(unit):
+                problems.append(f"{kind} at y={y} um has no dummy at its {end} end")
+    return problems
+
+
 def check_dummies(layout, top, gates, l2n, layers):
+    """Rows of two or more transistor units or resistor bodies, each with a dummy at both ends."""
+    tolerance = ROW_TOLERANCE_UM / layout.dbu
     poly = region(top, POLY)
     units = list(region(top, DIFF).merged().interacting(gates).each())
-    matched = [row for row in rows(units, ROW_TOLERANCE_UM / layout.dbu) if len(row) > 1]
-    if not matched:
-        return [], 0
-    problems = []
-    for row in matched:
-        y = round(row[0].bbox().center().y * layout.dbu, 3)
-        for end, unit in (("left", row[0]), ("right", row[-1])):
-            if not is_dummy(unit, gates, poly, l2n, layers):
-                problems.append(f"row at y={y} um has no dummy at its {end} end")
-    return problems, len(matched)
+    mos_rows = [row for row in rows(units, tolerance) if len(row) > 1]
+    problems = end_problems(mos_rows, lambda unit: is_dummy(unit, gates, poly, l2n, layers), "row",
+                            layout.dbu)
+
+    heads = poly - region(top, POLY_RES)
+    bodies = list(region(top, POLY_RES).merged().each())
+    res_rows = [row for row in rows(bodies, tolerance) if len(row) > 1]
+    problems += end_problems(
+        res_rows, lambda body: is_tied_off(body, heads, l2n, layers), "resistor row", layout.dbu)
+    return problems, len(mos_rows) + len(res_rows)
+
+
+def is_tied_off(body, heads, l2n, layers):
+    """A resistor body whose heads are on one net."""
+    touching = heads & db.Region(body).sized(1)
+    found = nets(l2n, layers["poly"], touching)
+    return touching.count() == 2 and len(found) == 1 and None not in found
 
 
 def check_ties(layout, top, l2n, layers):
@@ -178,14 +219,14 @@ def check(path):
     dummy_problems, count = check_dummies(layout, top, gates, l2n, layers)
     problems += dummy_problems
     problems += check_ties(layout, top, l2n, layers)
-    if gates.is_empty():
-        return problems, "closed tap loop, no gates"
-    gates_text = "1 gate" if gates.count() == 1 else f"{gates.count()} gates"
+    devices = devices_of(top, gates)
+    if not devices:
+        return problems, "closed tap loop, no devices"
+    devices_text = " and ".join(devices)
     if count == 0:
-        return problems, f"ring closed around {gates_text}; no row of two or more units"
+        return problems, f"ring closed around {devices_text}; no row of two or more units"
     rows_text = "1 row" if count == 1 else f"{count} rows"
-    summary = f"ring closed around {gates_text}; {rows_text} with dummies at both ends"
-    return problems, summary
+    return problems, f"ring closed around {devices_text}; {rows_text} with dummies at both ends"
 
 
 def main(argv=None):

@@ -209,9 +209,8 @@ class Mirror:
                     d, g, s = self.branch_drain(unit.branch), "IN", self.rail
                 else:
                     d, g, s = unit.branch, "CASC", self.branch_drain(unit.branch)
-                devices.append({"name": f"{unit.name}_{finger}", "d": d, "g": g, "s": s,
-                                "b": self.rail, "model": model,
-                                "w": self.w / 1000, "l": self.l / 1000})
+                devices.append({"name": f"{unit.name}_{finger}", "pins": [d, g, s, self.rail],
+                                "model": model, "params": {"w": self.w / 1000, "l": self.l / 1000}})
         return {"cell": self.name, "ports": self.ports(), "devices": devices}
 
     # layout

@@ -205,7 +205,7 @@ class Ring:
         if self.device:
             device = self.device
             model = self.kit.mos[device.polarity]["device"]
-            devices = [{"name": f"device_{finger}", "d": "D", "g": "G", "s": "S", "b": self.spec.net,
-                        "model": model, "w": device.w / 1000, "l": device.l / 1000}
+            devices = [{"name": f"device_{finger}", "pins": ["D", "G", "S", self.spec.net],
+                        "model": model, "params": {"w": device.w / 1000, "l": device.l / 1000}}
                        for finger in range(device.fingers)]
         return {"cell": self.name, "ports": self.ports(), "devices": devices}

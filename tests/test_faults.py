@@ -16,7 +16,12 @@ FAULTS = [
     ("no_dummies.patch", "mirror_p_small", "has no dummy at its right end"),
     ("no_ring_tie.patch", "ring_ptap_small", "is tied to no port label"),
     ("no_ring_tie.patch", "ring_ntap_small", "is tied to no port label"),
+    ("no_ring.patch", "res_small", "6 resistor bodies not inside a closed p+ tap ring"),
+    ("no_ring.patch", "mim_small", "4 MiM top plates not inside a closed p+ tap ring"),
+    ("no_resistor_dummies.patch", "res_small", "resistor row at y=0.0 um has no dummy at its left end"),
+    ("no_resistor_dummies.patch", "res_tvc", "resistor row at y=0.0 um has no dummy at its right end"),
 ]
+PATCHES = sorted(path.name for path in (ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def planted_copy(tmp_path, patch):
@@ -32,7 +37,7 @@ def run(copy, *args):
     return subprocess.run([sys.executable, "-m", *args], cwd=copy, capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("patch", sorted({f[0] for f in FAULTS}))
+@pytest.mark.parametrize("patch", PATCHES)
 def test_patch_says_it_is_a_test_bug(patch):
     first = (ROOT / "tests" / "faults" / patch).read_text().splitlines()[0]
     assert "deliberate test bug" in first.lower()
@@ -52,7 +57,7 @@ def test_layout_check_passes_on_clean_copy(tmp_path):
     copy = tmp_path / "copy"
     for folder in ("petrel", "designs"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    for cell in ("mirror_n_small", "ring_ptap_small", "ring_ntap_small"):
+    for cell in ("mirror_n_small", "ring_ptap_small", "ring_ntap_small", "res_small", "mim_small"):
         assert run(copy, "petrel.build", f"designs/{cell}.toml", "--out", "build").returncode == 0
         checked = run(copy, "petrel.layoutcheck", f"build/gds/{cell}.gds")
         assert checked.returncode == 0, checked.stdout

@@ -144,7 +144,7 @@ def test_single_unit_needs_no_dummy(tmp_path, capsys):
 
 def test_bare_closed_ring_passes(tmp_path, capsys):
     status, out = run(capsys, write_cell(tmp_path, rows=()))
-    assert status == 0 and "pass (closed tap loop, no gates)" in out
+    assert status == 0 and "pass (closed tap loop, no devices)" in out
 
 
 def test_bare_open_ring_fails(tmp_path, capsys):

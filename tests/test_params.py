@@ -50,6 +50,12 @@ def um_text(nm):
     ("ring_device_not_table", "device"),
     ("ring_device_missing_l", "l"),
     ("ring_net_on_terminal", "net"),
+    ("resistor_zero_units", "units"),
+    ("resistor_width_not_offered", "unit_w"),
+    ("resistor_unknown_strap", "strap"),
+    ("mim_unit_above_max", "unit"),
+    ("mim_unit_below_min", "unit"),
+    ("mim_zero_rows", "rows"),
 ])
 def test_case_file_is_rejected_by_key(case, key, tmp_path):
     assert_rejected(CASES / f"{case}.toml", tmp_path, key)
@@ -175,3 +181,43 @@ def test_folder_is_rejected(tmp_path):
 ])
 def test_edited_value_of_wrong_kind_is_rejected(key, value, tmp_path):
     assert_rejected(edited(tmp_path, "mirror_n_small", **{key: value}), tmp_path, key)
+
+
+# passives: the edges of the offered sizes
+
+@pytest.mark.parametrize("width", [w / 1000 for w in SKY130.resistor["widths_nm"]])
+def test_every_offered_resistor_width_loads(width, tmp_path):
+    assert load(edited(tmp_path, "res_small", unit_w=width)).w == round(width * 1000)
+
+
+@pytest.mark.parametrize("width", ["0.36", "0.34", "0", "-0.35", "true", '"0.35"'])
+def test_resistor_width_off_the_list_is_rejected(width, tmp_path):
+    assert_rejected(edited(tmp_path, "res_small", unit_w=width), tmp_path, "unit_w", "offered")
+
+
+def test_resistor_length_below_minimum_is_rejected(tmp_path):
+    length = um_text(SKY130.resistor["l_min_nm"] - SKY130.grid_nm)
+    assert_rejected(edited(tmp_path, "res_small", unit_l=length), tmp_path, "unit_l", "minimum")
+
+
+def test_resistor_length_off_the_even_grid_is_rejected(tmp_path):
+    assert_rejected(edited(tmp_path, "res_small", unit_l="5.005"), tmp_path, "unit_l", "multiple")
+
+
+@pytest.mark.parametrize("side, words", [
+    (SKY130.mim["max_nm"] + SKY130.grid_nm, ("unit", "above")),
+    (SKY130.mim["min_nm"] - SKY130.grid_nm, ("unit", "below", "smallest")),
+    (SKY130.mim["kit_min_nm"] - SKY130.grid_nm, ("unit", "minimum")),
+])
+def test_mim_unit_one_grid_step_outside_is_rejected(side, words, tmp_path):
+    assert_rejected(edited(tmp_path, "mim_small", unit=um_text(side)), tmp_path, *words)
+
+
+@pytest.mark.parametrize("side", [SKY130.mim["min_nm"], SKY130.mim["max_nm"]])
+def test_mim_unit_at_its_limits_loads(side, tmp_path):
+    assert load(edited(tmp_path, "mim_small", unit=um_text(side))).side == side
+
+
+@pytest.mark.parametrize("key", ["units"])
+def test_resistor_zero_units_writes_nothing(key, tmp_path):
+    assert_rejected(edited(tmp_path, "res_tvc", **{key: "0"}), tmp_path, key, "at least")

@@ -29,7 +29,9 @@ if {[catch {
 {% for l in d.labels %}
     box {{ um(l.rect.x0) }} {{ um(l.rect.y0) }} {{ um(l.rect.x1) }} {{ um(l.rect.y1) }}
     label {{ l.text }} c {{ l.layer }}
+{% if l.port %}
     port {{ l.text }} make {{ l.port }}
+{% endif %}
 {% endfor %}
 
     select top cell

@@ -1,0 +1,48 @@
+resistor arrays: each unit's departure from the mean of its array's units, straps and contacts included
+
+* res_tvc, ten units in series at the converter's 70 nA
+Itvc 0 a_tvc 70n
+xtvc a_tvc 0 0 res_tvc
+
+* res_small, four units in series at 1 uA
+Ismall 0 a_small 1u
+xsmall a_small 0 0 res_small
+
+.control
+set num_threads=1
+op
+
+* res_tvc: unit k lies between the k-th and the next node from A to B
+let r_tvc = vector(10)
+let r_tvc[0] = (v(a_tvc) - v(xtvc.n1)) / 70n
+let r_tvc[1] = (v(xtvc.n1) - v(xtvc.n2)) / 70n
+let r_tvc[2] = (v(xtvc.n2) - v(xtvc.n3)) / 70n
+let r_tvc[3] = (v(xtvc.n3) - v(xtvc.n4)) / 70n
+let r_tvc[4] = (v(xtvc.n4) - v(xtvc.n5)) / 70n
+let r_tvc[5] = (v(xtvc.n5) - v(xtvc.n6)) / 70n
+let r_tvc[6] = (v(xtvc.n6) - v(xtvc.n7)) / 70n
+let r_tvc[7] = (v(xtvc.n7) - v(xtvc.n8)) / 70n
+let r_tvc[8] = (v(xtvc.n8) - v(xtvc.n9)) / 70n
+let r_tvc[9] = (v(xtvc.n9)) / 70n
+let resistance_tvc_kohm = v(a_tvc) / 70n / 1000
+let ratio_error_tvc_pct = vecmax(100 * abs(r_tvc - mean(r_tvc)) / mean(r_tvc))
+let ratio_error_pct = ratio_error_tvc_pct
+print r_tvc
+print resistance_tvc_kohm ratio_error_tvc_pct
+print ratio_error_pct
+
+* res_small: unit k lies between the k-th and the next node from A to B
+let r_small = vector(4)
+let r_small[0] = (v(a_small) - v(xsmall.n1)) / 1u
+let r_small[1] = (v(xsmall.n1) - v(xsmall.n2)) / 1u
+let r_small[2] = (v(xsmall.n2) - v(xsmall.n3)) / 1u
+let r_small[3] = (v(xsmall.n3)) / 1u
+let resistance_small_kohm = v(a_small) / 1u / 1000
+let ratio_error_small_pct = vecmax(100 * abs(r_small - mean(r_small)) / mean(r_small))
+let ratio_error_pct = ratio_error_small_pct
+print r_small
+print resistance_small_kohm ratio_error_small_pct
+print ratio_error_pct
+
+.endc
+.end

@@ -1,0 +1,7 @@
+primitive = "resistor"
+name = "res_small"
+kit = "sky130"
+unit_w = 0.69
+unit_l = 5.0
+units = 4
+strap = "diagonal"
