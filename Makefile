@@ -5,7 +5,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
 CONFIGS := primitives
 
-.PHONY: all setup layouts check-layout test signoff clean
+.PHONY: all setup layouts check-layout check-hand test signoff clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -30,6 +30,9 @@ test: layouts
 
 signoff: layouts
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+check-hand:
+	$(PYTHON) -m petrel.handcalc build/signoff/primitives/spec/values.csv
 
 clean:
 	rm -rf build

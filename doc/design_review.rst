@@ -39,7 +39,7 @@ First review
      - 700 squares of 0.35 um res_xhigh_po simulate as 1.807 MOhm, not 1.4 MOhm, and ngspice applies no temperature coefficient to this device.
      - medium
      - R is about 190 um long, and the model uses the kit's formula with no coefficient. A study bench applies the coefficient.
-     - Not built yet. The resistor array and its hand calculation come next.
+     - The converter's R is drawn as ``res_tvc``, ten units of 0.35 x 19 um, and signed off in ``signoff/primitives.toml``. ``make check-hand`` holds its extracted 1399.6 kOhm to 1399.3 kOhm from the kit's formula with no coefficient (W_eff 0.271 um) within 10 %, and ``tests/test_handcalc.py`` tests the formula. The model test and the study bench with the coefficient come with the converter's sizing.
    * - 6
      - A weak-inversion test of g_m kT/(q I_D) at least 0.5 can never pass for the NMOS devices.
      - medium
@@ -64,7 +64,7 @@ First review
      - A met2 shield under the MiM puts 4.9 to 6 % on the bottom plate against the 5 % row.
      - high
      - The shield is in met1 and the smallest unit is 10 um.
-     - Not built yet. The mim_parasitic row is on the pending list.
+     - The mim_parasitic row on ``mim_ramp`` (six 30 um units, 2.12 %) and ``mim_small`` (four 10 um units, 3.21 %) at the five corners after extraction, and at the corners of the passives in ``doc/studies/passives_extremes.toml`` (at most 3.65 %). The parameter check refuses a unit below 10 um (``tests/test_params.py``).
    * - 11
      - A small pair of two 1 x 0.5 um units per side has a 3-sigma offset of 51 mV against the 6 mV row.
      - medium

@@ -3,7 +3,7 @@ Primitives
 
 Every primitive is built from one parameter set in ``designs/``, a TOML file with the keys ``primitive``, ``name`` and ``kit`` and the primitive's own keys. Lengths are in um and must lie on the kit's 5 nm grid. ``python3 -m petrel.build designs/NAME.toml`` writes ``build/spice/NAME.spice`` and ``build/gds/NAME.gds``, and leaves Magic's script, cells and log in ``build/mag/NAME/``. A parameter set that cannot be built stops with a message that names the key, before anything is written.
 
-The layout script places the kit's own device generator (``sky130::sky130_fd_pr__nfet_g5v0d10v5`` or ``pfet_g5v0d10v5`` through ``magic::gencell``) with its guard ring turned off, and draws the wiring, taps and labels itself. The whole script runs inside a ``catch`` that exits 1, and the target GDS is deleted before Magic starts, because Magic exits 0 after a Tcl error.
+The layout script places the kit's own device generators (``sky130::sky130_fd_pr__nfet_g5v0d10v5``, ``pfet_g5v0d10v5``, ``res_xhigh_po_0p35`` and its other widths, and ``cap_mim_m3_1``, through ``magic::gencell``) with their guard rings turned off, one unit to a cell, and draws the wiring, taps and labels itself. The whole script runs inside a ``catch`` that exits 1, and the target GDS is deleted before Magic starts, because Magic exits 0 after a Tcl error.
 
 Ratioed current mirror
 ----------------------
@@ -67,6 +67,72 @@ A ring cell is signed off around one transistor, as a user places it, because LV
 
 Scratch ring cells passed drc and lvs (``signoff run --only drc,lvs`` on a scratch copy of the configuration, 2026-12-22) at the least room that the parameter check allows, with an NMOS of 0.47/0.5 um and a PMOS of 0.42/0.5 um in 0.6 um rings, and with an NMOS of 12/2 um x 3 fingers, an NMOS of 0.42/0.5 um x 1 and x 3 fingers and a PMOS of 3/0.5 um x 4 fingers. A lone NMOS keeps its thick-oxide marker clean at 0.42 um, so the 0.47 um floor of a mirror row does not apply here.
 
+Resistor array
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - ``unit_w``
+     - width of a unit in um, one of the kit's res_xhigh_po widths: 0.35, 0.69, 1.41, 2.85 or 5.73. Each width is a device of its own (``sky130_fd_pr__res_xhigh_po_0p35`` and so on).
+   * - ``unit_l``
+     - length of a unit's body in um, at least 0.5 um, on a 10 nm grid. Each unit adds a contact head of 2.08 um at each end.
+   * - ``units``
+     - units between A and B, at least 1
+   * - ``strap``
+     - ``series`` or ``parallel``
+   * - ``ring_width``
+     - optional, width of the guard ring (default 0.8 um, at least 0.6 um)
+
+.. list-table:: Ports and labelled nets
+   :header-rows: 1
+
+   * - net
+     - description
+   * - ``A``, ``B``
+     - ends of the array, each on a metal 1 lead that leaves the end unit's head outwards by 1 um
+   * - ``SUB``
+     - body of every unit (the substrate under the poly), the p+ tap ring and both dummies
+   * - ``N1`` ... ``Nn-1``
+     - series array only: the node between unit k and unit k+1, labelled on its strap and not a port, so that a bench can probe it as ``v(xr.n1)``
+
+The units stand side by side at a pitch of the unit width plus 0.48 um, the generator's own pitch (0.27 um of nitride poly cut between units). A dummy unit of the same size stands at each end, with both heads tied by metal 1 to the ring. In series the chain runs up and down the row: unit k joins unit k+1 at its top head when k is odd and at its bottom head when k is even, so every strap is the same 0.5 um metal 1 bar across one pitch. In parallel one bar at each end joins every unit's head. The SPICE subcircuit lists every unit and both dummies as a kit device with its ``l``, so LVS compares each one. signoff's LVS merges series and parallel resistors before it compares, and an opened strap still fails, because it leaves a chain of two pieces where the schematic has one.
+
+The ring stands 1 um outside the units' urpm marker and the leads. It is a p+ tap of the thick-oxide (``mv``) type, as around the mirrors.
+
+Shielded MiM capacitor
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - ``unit``
+     - side of a square cap_mim_m3_1 unit in um, from 10 to 30 um on a 10 nm grid. The kit allows 2 um. Below 10 um the bottom plate's fringe is too large a share of the capacitance (design review, finding 10).
+   * - ``columns``, ``rows``
+     - units along x and y, each at least 1
+   * - ``ring_width``
+     - optional, width of the guard ring (default 0.8 um, at least 0.6 um)
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - description
+   * - ``TOP``
+     - top plates (capm), joined in metal 4 up each column to a metal 4 bus above the array
+   * - ``BOT``
+     - bottom plates (metal 3), joined through each unit's via3 strip and metal 4 down each column to a metal 4 bus below the array
+   * - ``SHIELD``
+     - one metal 1 plate under all bottom plates and both buses, 1 um beyond them, on no other net
+   * - ``SUB``
+     - the p+ tap ring, 1 um outside the shield
+
+Each unit's bottom plate is its own metal 3 island, so no metal 3 lies outside the units but the generator's 0.2 um enclosure and its contact strip. The islands stand 1.2 um apart (capm.2b), which also keeps each top plate 1.4 um from the next unit's bottom plate (capm.11, 1.34 um). The shield is in metal 1, two levels below the bottom plate, as the plan requires; a metal 2 shield would put 4.9 to 6 % on the bottom plate (finding 10). The SPICE subcircuit lists one device for each unit, top plate first, and a port for the shield and the ring with no device on them.
+
 Cells
 -----
 
@@ -101,13 +167,33 @@ Cells
      - n+ tap ring in n-well, 10 x 12 um inside, around one PMOS of 4/1 um
      - 179
      - pass
+   * - ``res_tvc``
+     - ten res_xhigh_po units of 0.35 x 19 um in series, 190 um of body in all, the converter's R (design review, finding 5)
+     - 418
+     - pass
+   * - ``res_small``
+     - four units of 0.69 x 5 um in series
+     - 172
+     - pass
+   * - ``res_parallel_small``
+     - three units of 1.41 x 4 um in parallel
+     - 195
+     - pass
+   * - ``mim_ramp``
+     - six cap_mim_m3_1 units of 30 x 30 um, three columns by two rows, the converter's ramp capacitor
+     - 7,481
+     - pass
+   * - ``mim_small``
+     - four units of 10 x 10 um, two by two
+     - 988
+     - pass
 
 The converter's PMOS mirror alone is larger than the plan's 10,000 um² for the converter's core and sensor. Its units are the 80/4 um PMOS units of the plan's Vsen spread estimate, and the converter's sizing must weigh that area against the spread.
 
 Own layout check
 ----------------
 
-``python3 -m petrel.layoutcheck GDS ...`` (``make check-layout``) reads each GDS with KLayout. It fails, naming the cell, when a device gate is not inside a closed tap ring of its own type, when a cell without devices holds no closed ring, when a closed tap ring is on no net that carries a port label, or when a row of two or more units lacks a dummy at either end. A dummy is a unit whose gates and diffusion pieces all lie on one net, found by connectivity through the contacts and metals. A file that is missing, is not GDS or lacks its top cell fails too.
+``python3 -m petrel.layoutcheck GDS ...`` (``make check-layout``) reads each GDS with KLayout. It fails, naming the cell, when a device gate is not inside a closed tap ring of its own type, when a resistor body (poly under the kit's poly resistor marker) or a MiM top plate (capm) is not inside a closed p+ tap ring, when a cell without devices holds no closed ring, when a closed tap ring is on no net that carries a port label, or when a row of two or more transistor units or resistor bodies lacks a dummy at either end. A transistor dummy is a unit whose gates and diffusion pieces all lie on one net, and a resistor dummy is a body whose two heads lie on one net, both found by connectivity through the contacts and metals; a resistor's body does not join its heads. MiM units have no dummies. A file that is missing, is not GDS or lacks its top cell fails too.
 
 .. list-table:: Planted faults, each a [[fault]] entry of ``signoff/primitives.toml`` applied to a copy
    :header-rows: 1
@@ -124,6 +210,17 @@ Own layout check
    * - ``tests/faults/no_ring_tie.patch``
      - the two vias between a ring cell's labelled bus and its ring are left out
      - LVS of ``ring_ptap_small`` and of ``ring_ntap_small`` (the body is on an unlabelled net), and the own layout check ("is tied to no port label"), three entries
+   * - ``tests/faults/no_ring.patch``
+     - the same patch, for the passives
+     - own layout check ("resistor bodies not inside a closed p+ tap ring", "MiM top plates not inside a closed p+ tap ring"), two entries
+   * - ``tests/faults/no_resistor_dummies.patch``
+     - the resistor arrays lose their end dummies and the dummies' ties
+     - own layout check ("resistor row at y=0.0 um has no dummy")
+   * - ``tests/faults/opened_strap.patch``
+     - the strap at N2 of each series array is left out of the layout, and the netlist keeps it
+     - LVS of ``res_tvc`` and of ``res_small``, two entries
+
+All ten entries were caught in ``signoff run signoff/primitives.toml`` on 2026-12-22. The LVS of the opened strap reported, for ``res_tvc``, two resistors and five nets in the layout against one resistor and three nets in the schematic once series units were merged, with the two open ends of N2 unmatched.
 
 Mirror bench
 ------------
@@ -214,3 +311,103 @@ The hand calculation is ``python3 doc/studies/mirror_mismatch.py``. It reads sw_
      - 4.62 (20.54)
 
 The 30-sample column is from ``signoff run signoff/primitives.toml`` and the 300-sample column from ``signoff sim signoff/primitives.toml mirror --corner tt --samples 300``, both on 2026-12-22. The 300-sample figures lie within 12 % of the hand calculation, and within 3 % for the converter's mirrors. The 30-sample figures scatter by up to 34 %. One standard error of a sigma estimated from 30 samples is about 13 %. The small mirrors read above the calculation in both columns. Their spread of about 10 % in current is not small against the exponential law of weak inversion, which the linear calculation leaves out, but that cause was not checked separately. The converter's mirrors carry a 3-sigma spread of 3.4 % (M3 against M4), 2.8 % (M5 against M2) and 4.6 % (the ramp source M7), and the converter's sizing must carry these into the Vsen spread and the ramp slope.
+
+Resistor bench
+--------------
+
+``benches/primitives/resistors.sp`` forces the array's working current from A to B, with B and SUB at 0 V: 70 nA into ``res_tvc`` (the converter's branch current) and 1 uA into ``res_small``. Unit k is the voltage between the k-th and the next node of the chain (A, N1, N2 ... B) over the current, so each unit carries the half straps on either side of it, its contacts and heads. The deck prints ``ratio_error_pct``, the largest of 100 abs(R_k - mean)/mean over the units of one array, once for each series array, and each value is held to the resistor_ratio row. The extracted netlists of the three arrays carry the resistance of their wiring (``parasitics = "rc"`` in ``signoff/primitives.toml``), 22 ohm or so for each piece of strap. A parallel array's units cannot be told apart from its ports, so ``res_parallel_small`` gives only its total resistance, at 10 uA.
+
+.. list-table:: resistor_ratio (limit 0.5 %), from ``signoff run signoff/primitives.toml`` on 2026-12-22
+   :header-rows: 1
+
+   * - cell
+     - ratio error, each of the five corners (%)
+     - total resistance (kOhm)
+   * - ``res_tvc``
+     - 0.0029
+     - 1399.6
+   * - ``res_small``
+     - 0.0022
+     - 63.25
+   * - ``res_parallel_small``
+     - not measured
+     - 1.986
+
+The five locked corners vary the transistors and leave the resistors typical, and signoff says so in a note. ``signoff run doc/studies/passives_extremes.toml --only spec`` runs the two benches at tt and at four corners of the passives (ss with res and cap high, ff with both low, tt with res high and cap low, tt with res low and cap high), on 2026-12-22: the ratio error stayed at or below 0.0032 %, and the total of ``res_tvc`` went from 1190 to 1609 kOhm.
+
+The units are alike by construction, so the row measures only what the layout adds: the straps and leads, and the substrate voltage coefficient of the model, which differs along the chain. The kit's mismatch is left out of the row, which has no samples. The deck also prints the signed departure of the first unit from its array's mean (``deviation_tvc_unit1_pct``, ``deviation_small_unit1_pct``), which two stretch rows (``mismatch_res_tvc_unit1``, ``mismatch_res_small_unit1``) run over 30 fixed-seed mismatch samples at tt. The kit varies a unit's body by 4.64 % / sqrt(W L) with W and L in um, so one unit departs from the mean of n by sigma = 4.64 sqrt(1 - 1/n) / sqrt(W L) %, by hand.
+
+.. list-table:: Departure of the first unit under the kit's mismatch, 30 samples at tt, from ``signoff run signoff/primitives.toml`` on 2026-12-22
+   :header-rows: 1
+
+   * - cell
+     - 3 sigma, 30 samples (%)
+     - 3 sigma by hand (%)
+   * - ``res_tvc``
+     - -5.97 to 5.88
+     - 5.12
+   * - ``res_small``
+     - -7.18 to 6.66
+     - 6.49
+
+The mismatch of one unit is ten times the row's limit, so the row says nothing of random matching, only of the drawn array. For the converter it is the sum that counts: the total of ``res_tvc`` spread by 7.3 kOhm (sigma, 0.52 %) over the same 30 samples (``signoff sim signoff/primitives.toml resistors --corner tt --samples 30``), against 4.64 / sqrt(0.35 x 190) = 0.57 % by hand.
+
+MiM bench
+---------
+
+``benches/primitives/mim.sp`` drives each array's bottom plate with 1 V of AC at 1 MHz, and holds its top plate, shield and ring at ground through 0 V sources. The top plate's current gives the capacitance between the ports, and the shield's and ring's currents together give the bottom plate's capacitance to the shield and the substrate. ``bottom_parasitic_pct`` is the second over the first, in %, once for each array, and each value is held to the mim_parasitic row.
+
+.. list-table:: mim_parasitic (limit 5 %), from ``signoff run signoff/primitives.toml`` on 2026-12-22
+   :header-rows: 1
+
+   * - cell
+     - bottom plate parasitic, each of the five corners (%)
+     - to shield and substrate (fF)
+     - between the ports (pF)
+   * - ``mim_ramp``
+     - 2.12
+     - 241
+     - 11.39
+   * - ``mim_small``
+     - 3.21
+     - 27.8
+     - 0.865
+
+These agree with the plan's 2 to 3 % for a metal 1 shield. The capacitance between the ports includes the wiring between the two plates' metals, 0.49 pF in ``mim_ramp`` and 41 fF in ``mim_small`` in Magic's extraction, so the share against the devices alone would be about 4 % larger, 2.2 and 3.4 %. At the corners of the passives (the same run of ``doc/studies/passives_extremes.toml``) the share went from 1.90 % (ramp, cap high) to 3.65 % (small, cap low).
+
+Hand calculations
+-----------------
+
+``python3 -m petrel.handcalc build/signoff/primitives/spec/values.csv`` (``make check-hand``, run by ``.ci/run`` after ``make signoff``) computes the total resistance of every resistor array and the capacitance of every MiM in ``designs/`` by hand, and holds each to the value of its stretch row (``resistance_res_tvc``, ``capacitance_mim_ramp`` and so on) at tt within 10 %. It fails when a row is missing, has other than one value at tt, has another unit, or when the table cannot be read.
+
+The resistance follows the kit's res_xhigh_po formula at tt, with no temperature coefficient, as ngspice simulates it (finding 5): each unit is 2000 ohm x (L - 0.0592) / W_eff for the body and 188.2 / (W_eff + 1.41) ohm for each head, with W_eff = W - 0.056 - 0.0672 max(0.69 - W, 0) um, which is 0.271 um for the 0.35 um width. The capacitance is 2 fF/um² of area and 0.19 fF/um of perimeter for each unit.
+
+.. list-table:: From ``make check-hand`` after ``signoff run signoff/primitives.toml`` on 2026-12-22
+   :header-rows: 1
+
+   * - row
+     - extracted
+     - by hand
+     - departure
+   * - ``resistance_res_tvc``
+     - 1399.6 kOhm
+     - 1399.3 kOhm
+     - +0.02 %
+   * - ``resistance_res_small``
+     - 63.25 kOhm
+     - 63.08 kOhm
+     - +0.27 %
+   * - ``resistance_res_parallel_small``
+     - 1.986 kOhm
+     - 1.986 kOhm
+     - 0.00 %
+   * - ``capacitance_mim_ramp``
+     - 11.39 pF
+     - 10.94 pF
+     - +4.19 %
+   * - ``capacitance_mim_small``
+     - 0.865 pF
+     - 0.830 pF
+     - +4.22 %
+
+The resistors read high by their straps (four pieces of about 22 ohm for each unit of ``res_small``) and the body's voltage coefficient. The capacitors read high by the wiring between the plates' metals, which the hand calculation leaves out. ``tests/test_handcalc.py`` holds the formulas to figures worked apart from them, and the comparison to cases just inside and just past 10 % on either side, a factor of 2, and missing and garbled tables in ``tests/cases/handcalc/``.

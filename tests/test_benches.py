@@ -28,3 +28,41 @@ def test_every_mirror_output_has_a_mismatch_row():
     assert outputs and printed == outputs == set(rows)
     for row in rows.values():
         assert (row["samples"], row["statistic"], row["stretch"]) == (30, "3sigma", True)
+
+
+def instances(deck):
+    """Subcircuit instances of a deck: cell name to instance name."""
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            found[words[-1]] = words[0]
+    return found
+
+
+def test_every_series_array_has_each_unit_measured():
+    library = config()["library"]["cells"]
+    deck = (ROOT / "benches" / "primitives" / "resistors.sp").read_text()
+    placed = instances(deck)
+    arrays = [load(ROOT / "designs" / f"{cell}.toml") for cell in library if cell.startswith("res_")]
+    assert arrays and {a.name for a in arrays} == set(placed)
+    for array in arrays:
+        if array.strap != "series":
+            continue
+        stem = placed[array.name].removeprefix("x")
+        units = re.findall(rf"^let r_{stem}\[(\d+)\] = \((.*)\) / ", deck, re.MULTILINE)
+        assert [int(k) for k, _ in units] == list(range(array.units))
+        probed = set(re.findall(rf"v\({placed[array.name]}\.(\w+)\)", deck))
+        assert probed == {node.lower() for node in array.nodes()}
+
+
+def test_every_mim_is_driven_on_its_bottom_plate():
+    library = config()["library"]["cells"]
+    deck = (ROOT / "benches" / "primitives" / "mim.sp").read_text()
+    placed = instances(deck)
+    assert {cell for cell in library if cell.startswith("mim_")} == set(placed)
+    for cell, instance in placed.items():
+        stem = instance.removeprefix("x")
+        line = next(line for line in deck.splitlines() if line.startswith(instance + " "))
+        assert line.split()[1:5] == [f"top_{stem}", f"bot_{stem}", f"shield_{stem}", f"sub_{stem}"]
+        assert f"Vbot_{stem} bot_{stem} 0 dc 0 ac 1" in deck

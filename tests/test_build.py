@@ -129,3 +129,76 @@ def test_bare_ring_builds_with_one_port_and_no_device(tmp_path):
     assert ring.ports() == ["VSS"] and ".subckt ring_bare VSS\n" in text
     assert not any(line.startswith("X") for line in text.splitlines())
     assert main([str(tmp_path / "gds" / "ring_bare.gds")]) == 0
+
+
+# passives
+
+def passive_netlist(name, pins):
+    path = DESIGNS / f"{name}.toml"
+    lines = spice(load(path), path.as_posix()).splitlines()
+    ports = next(line for line in lines if line.startswith(".subckt")).split()[2:]
+    devices = []
+    for line in lines:
+        if line.startswith("X"):
+            words = line.split()
+            devices.append({"name": words[0][1:], "pins": words[1:1 + pins], "model": words[1 + pins],
+                            "values": words[2 + pins:]})
+    return ports, devices
+
+
+@pytest.mark.parametrize("name", ["res_tvc", "res_small"])
+def test_series_array_is_one_chain_from_a_to_b(name):
+    array = design(name)
+    ports, devices = passive_netlist(name, 3)
+    assert ports == ["A", "B", "SUB"]
+    assert len(devices) == array.units + 2
+    dummies = [d for d in devices if d["name"].startswith("dummy_")]
+    assert [d["pins"] for d in dummies] == [["SUB", "SUB", "SUB"]] * 2
+    units = [d for d in devices if d["name"].startswith("unit_")]
+    assert all(d["pins"][2] == "SUB" for d in units)
+    assert all(d["values"] == [f"l={array.l / 1000:g}"] for d in devices)
+    # walk the chain from A; every unit is passed once and the walk ends on B
+    ends = [set(d["pins"][:2]) for d in units]
+    net, passed = "A", 0
+    while ends:
+        step = [e for e in ends if net in e]
+        assert len(step) == 1, f"{net} joins {len(step)} units"
+        ends.remove(step[0])
+        (net,) = step[0] - {net}
+        passed += 1
+    assert net == "B" and passed == array.units
+
+
+def test_series_array_models_follow_the_width():
+    assert passive_netlist("res_tvc", 3)[1][0]["model"] == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert passive_netlist("res_small", 3)[1][0]["model"] == "sky130_fd_pr__res_xhigh_po_0p69"
+
+
+def test_parallel_array_units_all_join_a_and_b():
+    array = design("res_parallel_small")
+    _, devices = passive_netlist("res_parallel_small", 3)
+    units = [d for d in devices if d["name"].startswith("unit_")]
+    assert len(units) == array.units and all(d["pins"] == ["A", "B", "SUB"] for d in units)
+    assert array.nodes() == []
+
+
+@pytest.mark.parametrize("name", ["res_tvc", "res_small", "res_parallel_small"])
+def test_array_labels_ports_once_and_inner_nodes_once_without_port(name):
+    array = design(name)
+    labels = array.drawing().labels
+    ports = [label.text for label in labels if label.port]
+    inner = [label.text for label in labels if not label.port]
+    assert sorted(ports) == sorted(array.ports())
+    assert sorted(inner, key=lambda net: int(net[1:])) == array.nodes()
+
+
+@pytest.mark.parametrize("name", ["mim_ramp", "mim_small"])
+def test_mim_netlist_has_one_device_a_unit_top_plate_first(name):
+    mim = design(name)
+    ports, devices = passive_netlist(name, 2)
+    assert ports == ["TOP", "BOT", "SHIELD", "SUB"]
+    assert len(devices) == mim.columns * mim.rows
+    side = f"{mim.side / 1000:g}"
+    assert all(d["pins"] == ["TOP", "BOT"] and d["values"] == [f"w={side}", f"l={side}"] for d in devices)
+    assert all(d["model"] == "sky130_fd_pr__cap_mim_m3_1" for d in devices)
+    assert sorted(label.text for label in mim.drawing().labels) == sorted(ports)

@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from petrel.layoutcheck import (DIFF, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, PSDM, TAP,
-                                main)
+from petrel.layoutcheck import (CAPM, DIFF, LI1, LICON, MCON, MET1, NSDM, NWELL, POLY, POLY_RES, PSDM,
+                                TAP, main)
 
 ROOT = Path(__file__).resolve().parents[1]
 UNIT_PITCH = 3500
@@ -37,8 +37,24 @@ def draw_unit(box, x, y, kind):
     box(MET1, x, low, x + 2500, high)
 
 
+RESISTOR_PITCH = 1500
+
+
+def draw_resistor(box, x, kind):
+    """A poly bar with its body marked; D ties both heads to one plate, U leaves them apart."""
+    box(POLY, x, -200, x + 350, 2500)
+    box(POLY_RES, x, 500, x + 350, 1800)
+    for y in (150, 2150):
+        draw_contact(box, x + 175, y)
+    if kind == "D":
+        box(MET1, x, 0, x + 350, 2300)
+    else:
+        box(MET1, x, 0, x + 350, 300)
+        box(MET1, x, 2000, x + 350, 2300)
+
+
 def write_cell(folder, rows=("DAAD",), ring=True, gap=0, stray=None, well=False, implant=PSDM,
-               name="cell", label="VSS"):
+               name="cell", label="VSS", resistors="", plates=()):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
@@ -52,6 +68,10 @@ def write_cell(folder, rows=("DAAD",), ring=True, gap=0, stray=None, well=False,
             draw_unit(box, index * UNIT_PITCH, -number * ROW_PITCH, kind)
     if stray is not None:
         draw_unit(box, 0, stray, "A")
+    for index, kind in enumerate(resistors):
+        draw_resistor(box, index * RESISTOR_PITCH, kind)
+    for x, y in plates:
+        box(CAPM, x, y, x + 2000, y + 2000)
 
     # ring with tap strips between rows
     width = max([len(row) * UNIT_PITCH for row in rows] + [10000])
@@ -195,3 +215,43 @@ def test_one_failing_file_fails_the_run(tmp_path, capsys):
 def test_ring_without_port_label_fails(tmp_path, capsys, rows):
     status, out = run(capsys, write_cell(tmp_path, rows=rows, label=None))
     assert status == 1 and "tied to no port label" in out
+
+
+# resistor rows and MiM plates, in a ring with no transistor
+
+@pytest.mark.parametrize("resistors", ["DUUD", "DUD"])
+def test_resistor_row_with_end_dummies_passes(tmp_path, capsys, resistors):
+    status, out = run(capsys, write_cell(tmp_path, rows=(), resistors=resistors))
+    assert status == 0
+    assert out == (f"layoutcheck: cell: pass (ring closed around {len(resistors)} resistor bodies; "
+                   "1 row with dummies at both ends)\n")
+
+
+@pytest.mark.parametrize("resistors, end", [("UUD", "left"), ("DUU", "right")])
+def test_resistor_row_without_end_dummy_fails(tmp_path, capsys, resistors, end):
+    status, out = run(capsys, write_cell(tmp_path, rows=(), resistors=resistors))
+    assert status == 1
+    assert out == f"layoutcheck: cell: FAIL resistor row at y=1.15 um has no dummy at its {end} end\n"
+
+
+def test_resistor_row_without_ring_fails(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, rows=(), resistors="DUUD", ring=False))
+    assert status == 1 and "4 resistor bodies not inside a closed p+ tap ring" in out
+
+
+def test_resistor_in_n_tap_ring_fails(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, rows=(), resistors="DUD", implant=NSDM))
+    assert status == 1 and "3 resistor bodies not inside a closed p+ tap ring" in out
+
+
+def test_mim_plates_inside_ring_pass(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, rows=(), plates=[(0, 0), (4000, 0)]))
+    assert status == 0
+    assert out == ("layoutcheck: cell: pass (ring closed around 2 MiM top plates; "
+                   "no row of two or more units)\n")
+
+
+@pytest.mark.parametrize("plates", [[(0, 0), (0, 20000)], [(0, 20000), (0, 0)]])
+def test_mim_plate_outside_ring_fails(tmp_path, capsys, plates):
+    status, out = run(capsys, write_cell(tmp_path, rows=(), plates=plates))
+    assert status == 1 and "1 MiM top plates not inside a closed p+ tap ring (one at x=1.0, y=21.0 um)" in out

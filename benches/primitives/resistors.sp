@@ -8,6 +8,10 @@ xtvc a_tvc 0 0 res_tvc
 Ismall 0 a_small 1u
 xsmall a_small 0 0 res_small
 
+* res_parallel_small, three units in parallel at 10 uA; its units cannot be told apart from its ports
+Iparallel 0 a_parallel 10u
+xparallel a_parallel 0 0 res_parallel_small
+
 .control
 set num_threads=1
 op
@@ -28,7 +32,8 @@ let resistance_tvc_kohm = v(a_tvc) / 70n / 1000
 let ratio_error_tvc_pct = vecmax(100 * abs(r_tvc - mean(r_tvc)) / mean(r_tvc))
 let ratio_error_pct = ratio_error_tvc_pct
 print r_tvc
-print resistance_tvc_kohm ratio_error_tvc_pct
+let deviation_tvc_unit1_pct = 100 * (r_tvc[0] - mean(r_tvc)) / mean(r_tvc)
+print resistance_tvc_kohm ratio_error_tvc_pct deviation_tvc_unit1_pct
 print ratio_error_pct
 
 * res_small: unit k lies between the k-th and the next node from A to B
@@ -41,8 +46,13 @@ let resistance_small_kohm = v(a_small) / 1u / 1000
 let ratio_error_small_pct = vecmax(100 * abs(r_small - mean(r_small)) / mean(r_small))
 let ratio_error_pct = ratio_error_small_pct
 print r_small
-print resistance_small_kohm ratio_error_small_pct
+let deviation_small_unit1_pct = 100 * (r_small[0] - mean(r_small)) / mean(r_small)
+print resistance_small_kohm ratio_error_small_pct deviation_small_unit1_pct
 print ratio_error_pct
+
+* res_parallel_small: total only
+let resistance_parallel_small_kohm = v(a_parallel) / 10u / 1000
+print resistance_parallel_small_kohm
 
 .endc
 .end

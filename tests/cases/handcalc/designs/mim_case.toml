@@ -1,0 +1,6 @@
+primitive = "mim"
+name = "mim_case"
+kit = "sky130"
+unit = 10.0
+columns = 2
+rows = 2
