@@ -315,7 +315,7 @@ The 30-sample column is from ``signoff run signoff/primitives.toml`` and the 300
 Resistor bench
 --------------
 
-``benches/primitives/resistors.sp`` forces the array's working current from A to B, with B and SUB at 0 V: 70 nA into ``res_tvc`` (the converter's branch current) and 1 uA into ``res_small``. Unit k is the voltage between the k-th and the next node of the chain (A, N1, N2 ... B) over the current, so each unit carries the half straps on either side of it, its contacts and heads. The deck prints ``ratio_error_pct``, the largest of 100 abs(R_k - mean)/mean over the units of one array, once for each series array, and each value is held to the resistor_ratio row. The extracted netlists of the three arrays carry the resistance of their wiring (``parasitics = "rc"`` in ``signoff/primitives.toml``), 22 ohm or so for each piece of strap. A parallel array's units cannot be told apart from its ports, so ``res_parallel_small`` gives only its total resistance, at 10 uA.
+``benches/primitives/resistors.sp`` forces the array's working current from A to B, with B and SUB at 0 V: 70 nA into ``res_tvc`` (the converter's branch current) and 1 uA into ``res_small``. Unit k is the voltage between the k-th and the next node of the chain (A, N1, N2 ... B) over the current, so each unit carries the half straps on either side of it, its contacts and heads. The deck prints ``ratio_error_pct``, the largest of 100 abs(R_k - mean)/mean over the units of one array, once for each series array, and each value is held to the resistor_ratio row. The extracted netlists of the three arrays carry the resistance of their wiring (``parasitics = "rc"`` in ``signoff/primitives.toml``), 22 ohm or so for each piece of strap in ``res_small``. A parallel array's units cannot be told apart from its ports, so ``res_parallel_small`` gives only its total resistance, at 10 uA.
 
 .. list-table:: resistor_ratio (limit 0.5 %), from ``signoff run signoff/primitives.toml`` on 2026-12-22
    :header-rows: 1
@@ -331,7 +331,7 @@ Resistor bench
      - 63.25
    * - ``res_parallel_small``
      - not measured
-     - 1.986
+     - 1.993
 
 The five locked corners vary the transistors and leave the resistors typical, and signoff says so in a note. ``signoff run doc/studies/passives_extremes.toml --only spec`` runs the two benches at tt and at four corners of the passives (ss with res and cap high, ff with both low, tt with res high and cap low, tt with res low and cap high), on 2026-12-22: the ratio error stayed at or below 0.0032 %, and the total of ``res_tvc`` went from 1190 to 1609 kOhm.
 
@@ -398,9 +398,9 @@ The resistance follows the kit's res_xhigh_po formula at tt, with no temperature
      - 63.08 kOhm
      - +0.27 %
    * - ``resistance_res_parallel_small``
+     - 1.993 kOhm
      - 1.986 kOhm
-     - 1.986 kOhm
-     - 0.00 %
+     - +0.37 %
    * - ``capacitance_mim_ramp``
      - 11.39 pF
      - 10.94 pF
@@ -410,4 +410,4 @@ The resistance follows the kit's res_xhigh_po formula at tt, with no temperature
      - 0.830 pF
      - +4.22 %
 
-The resistors read high by their straps (four pieces of about 22 ohm for each unit of ``res_small``) and the body's voltage coefficient. The capacitors read high by the wiring between the plates' metals, which the hand calculation leaves out. ``tests/test_handcalc.py`` holds the formulas to figures worked apart from them, and the comparison to cases just inside and just past 10 % on either side, a factor of 2, and missing and garbled tables in ``tests/cases/handcalc/``.
+The resistors read high by their straps (two pieces of about 22 ohm for each unit of ``res_small``, and the two bars of ``res_parallel_small``) and the body's voltage coefficient. The capacitors read high by the wiring between the plates' metals, which the hand calculation leaves out. ``tests/test_handcalc.py`` holds the formulas to figures worked apart from them, and the comparison to cases just inside and just past 10 % on either side, a factor of 2, and missing and garbled tables in ``tests/cases/handcalc/``.

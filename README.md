@@ -35,4 +35,4 @@ The Python packages are listed in `requirements.txt`. The plan also names sympy,
 
 `.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff` and `make check-hand`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, or when a figure departs from its hand calculation.
 
-A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 91 s on 2026-12-22, of which pytest took 19 s. The rest is the layout build and `signoff run signoff/primitives.toml` with its five fault entries (three planted patches) and the 30 mismatch samples of the mirror bench. It ends in `SIGNOFF OPEN`, because the rows and items on the pending list are not met yet.
+A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 98 s on 2026-12-22, of which pytest took 15 s. The rest is the layout build, `signoff run signoff/primitives.toml` with its ten fault entries (five planted patches) and the 30 mismatch samples of the mirror and resistor benches, and the hand calculation check. It ends in `SIGNOFF OPEN`, because the rows and items on the pending list are not met yet.
