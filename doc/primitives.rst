@@ -335,6 +335,8 @@ Resistor bench
 
 The five locked corners vary the transistors and leave the resistors typical, and signoff says so in a note. ``signoff run doc/studies/passives_extremes.toml --only spec`` runs the two benches at tt and at four corners of the passives (ss with res and cap high, ff with both low, tt with res high and cap low, tt with res low and cap high), on 2026-12-22: the ratio error stayed at or below 0.0032 %, and the total of ``res_tvc`` went from 1190 to 1609 kOhm.
 
+The measure was compared once with a scratch copy of the deck run directly in ngspice at tt on the schematic netlists, in which the second unit of ``res_small`` was drawn 5.05 um long in place of 5 um. It read a ratio error of 0.7474 % against 0.7483 % from the kit's formula, and the first unit read -0.2502 % against -0.2494 %, which fixes the sense.
+
 The units are alike by construction, so the row measures only what the layout adds: the straps and leads, and the substrate voltage coefficient of the model, which differs along the chain. The kit's mismatch is left out of the row, which has no samples. The deck also prints the signed departure of the first unit from its array's mean (``deviation_tvc_unit1_pct``, ``deviation_small_unit1_pct``), which two stretch rows (``mismatch_res_tvc_unit1``, ``mismatch_res_small_unit1``) run over 30 fixed-seed mismatch samples at tt. The kit varies a unit's body by 4.64 % / sqrt(W L) with W and L in um, so one unit departs from the mean of n by sigma = 4.64 sqrt(1 - 1/n) / sqrt(W L) %, by hand.
 
 .. list-table:: Departure of the first unit under the kit's mismatch, 30 samples at tt, from ``signoff run signoff/primitives.toml`` on 2026-12-22
@@ -372,6 +374,8 @@ MiM bench
      - 3.21
      - 27.8
      - 0.865
+
+The measure was compared once with a scratch copy of the deck run directly in ngspice at tt on the schematic netlists, which have no wiring capacitance, with 10 fF added from the bottom plate of ``mim_small`` to its shield and 100 fF between its plates. It read 10.000 fF of parasitic and 924.18 fF between the ports, so 1.082 %, and 0 fF of parasitic on ``mim_ramp``, which had nothing added.
 
 These agree with the plan's 2 to 3 % for a metal 1 shield. The capacitance between the ports includes the wiring between the two plates' metals, 0.49 pF in ``mim_ramp`` and 41 fF in ``mim_small`` in Magic's extraction, so the share against the devices alone would be about 4 % larger, 2.2 and 3.4 %. At the corners of the passives (the same run of ``doc/studies/passives_extremes.toml``) the share went from 1.90 % (ramp, cap high) to 3.65 % (small, cap low).
 
