@@ -5,7 +5,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
 CONFIGS := primitives
 
-.PHONY: all setup layouts check-layout check-hand test signoff clean
+.PHONY: all setup layouts check-layout check-hand check-wiring test signoff clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -33,6 +33,9 @@ signoff: layouts
 
 check-hand:
 	$(PYTHON) -m petrel.handcalc build/signoff/primitives/spec/values.csv
+
+check-wiring:
+	$(PYTHON) -m petrel.wiring build/signoff/primitives/netlists
 
 clean:
 	rm -rf build

@@ -69,7 +69,7 @@ First review
      - A small pair of two 1 x 0.5 um units per side has a 3-sigma offset of 51 mV against the 6 mV row.
      - medium
      - A pair has at least 115 um² of gate per side (PMOS) or 53 um² (NMOS).
-     - Not built yet. The pair_offset row is on the pending list.
+     - The pair_offset row on the op-amp's input pair ``pair_opamp_p`` (240 um² a side, -2.82 to 2.64 mV), and own rows with the same limit on the converter's core pair and on four small pairs at 64 um² (NMOS) and 128 um² (PMOS) a side, all met in ``signoff run signoff/primitives.toml`` (worst -5.22 mV, ``pair_cc_p_small``).
    * - 12
      - The CI budget rows added up to the whole 60 minutes.
      - medium

@@ -133,6 +133,88 @@ Shielded MiM capacitor
 
 Each unit's bottom plate is its own metal 3 island, so no metal 3 lies outside the units but the generator's 0.2 um enclosure and its contact strip. The islands stand 1.2 um apart (capm.2b), which also keeps each top plate 1.4 um from the next unit's bottom plate (capm.11, 1.34 um). The shield is in metal 1, two levels below the bottom plate, as the plan requires; a metal 2 shield would put 4.9 to 6 % on the bottom plate (finding 10). The SPICE subcircuit lists one device for each unit, top plate first, and a port for the shield and the ring with no device on them.
 
+Matched pairs
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - ``polarity``
+     - ``nmos`` or ``pmos``
+   * - ``arrangement``
+     - ``interdigitated`` (ABAB... in one row), ``common_centroid`` (ABBA... over BAAB... in two rows) or ``centred`` (the units of B at the centre of A's, each side in an n-well of its own)
+   * - ``unit_w``, ``unit_l``, ``fingers``
+     - one unit, as for a mirror, with the same 0.47 um floor of an NMOS row
+   * - ``units``
+     - units a side, at least 1; even for a common-centroid pair, half of each side in each row
+   * - ``units_a``, ``units_b``
+     - centred pair only, in place of ``units``: units of A (even, half on each side of B) and of B
+   * - ``ring_width``
+     - optional, width of the guard ring (default 0.8 um, at least 0.6 um)
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - description
+   * - ``DA``, ``DB``
+     - drains of side A and side B, on metal 2 buses below the first row
+   * - ``GA``, ``GB``
+     - gates, on metal 2 buses above the first row
+   * - ``S``
+     - common source (interdigitated and common-centroid)
+   * - ``VSS`` or ``VDD``
+     - body, dummies and guard ring (interdigitated and common-centroid)
+   * - ``SA``, ``SB``
+     - centred pair: the source of each side, which is also its n-well, its ring and its dummies
+
+Each unit has its own metal 1 bar over its gate contacts and a metal 1 riser to its gate bus; drain and source columns drop in metal 1 to the buses below, past a tap strip, as in the mirror. End dummies have gate, source and drain on one metal 1 plate, joined to the tap strip.
+
+The common-centroid pair stands in two rows with a channel between them. The second row is turned through 180 degrees and lies under the first, unit above unit, so that ABBA stands over BAAB. Each row has its own tap strip beside the channel, and its own drain buses, in the order DA, DB from the first row and DB, DA from the second, with S between them shared. Its gate buses are GA, GB above the first row and GB, GA below the second. A side thus has half its drain and gate connections on the nearer bus and half on the farther, and crosses the same buses; the two drain buses of a net are joined by a metal 1 link beyond the row, A's on the left and B's on the right, and so are the two gate buses. A row of dummies stands above the top gate buses and another below the bottom ones, each on one metal 1 plate that reaches the ring, so the pair has dummies on all four sides.
+
+The centred pair is the converter's core (M1 against M2). The plan ties M1's n-well to its own source, and M2's to VDD, its source, so the two sides cannot share a well. Its one row is cut into three islands, each an n-well with its own n+ tap ring, 2.5 um apart (hvnwell.8 asks 2.0 um): half of A, then B, then the other half of A, each island with a dummy at both ends. The islands' rings are tied to their source buses through a via on each side. B's centre is the centre of the row, and so A's centroid.
+
+Interdigitated pairs are routed as one row of the common-centroid pair, so the drains of B reach one bus further than those of A.
+
+Matched pair cells
+~~~~~~~~~~~~~~~~~~
+
+.. list-table:: From ``signoff run signoff/primitives.toml`` on 2026-12-22; gate area a side from the parameters
+   :header-rows: 1
+
+   * - cell
+     - pair
+     - gate a side (um²)
+     - area (um²)
+   * - ``pair_opamp_p``
+     - PMOS common centroid, the op-amp's input pair, 4 units a side of 10/3 um x 2 fingers
+     - 240
+     - 3,207
+   * - ``pair_tvc_core``
+     - PMOS centred, the converter's M1 (8 units) and M2 (1 unit) of 20/4 um x 4 fingers, wells on SA and SB
+     - 2,560 and 320
+     - 9,295
+   * - ``pair_cc_n_small``
+     - NMOS common centroid, 4 units a side of 8/2 um
+     - 64
+     - 1,399
+   * - ``pair_cc_p_small``
+     - PMOS common centroid, 4 units a side of 8/4 um
+     - 128
+     - 2,062
+   * - ``pair_id_n_small``
+     - NMOS interdigitated, 4 units a side of 8/2 um
+     - 64
+     - 666
+   * - ``pair_id_p_small``
+     - PMOS interdigitated, 4 units a side of 8/4 um
+     - 128
+     - 1,077
+
+The unit of ``pair_tvc_core`` is the unit of ``mirror_tvc_p``, whose input takes four units for M2. The pair holds M2 as one unit, as the plan's table of devices does. The converter's sizing must settle which, and the core pair alone is 9,295 um² against the plan's 10,000 um² for the core and sensor.
+
 Cells
 -----
 
@@ -188,12 +270,12 @@ Cells
      - 988
      - pass
 
-The converter's PMOS mirror alone is larger than the plan's 10,000 um² for the converter's core and sensor. Its units are the 80/4 um PMOS units of the plan's Vsen spread estimate, and the converter's sizing must weigh that area against the spread.
+The pairs are listed under Matched pairs above. The converter's PMOS mirror alone is larger than the plan's 10,000 um² for the converter's core and sensor. Its units are the 80/4 um PMOS units of the plan's Vsen spread estimate, and the converter's sizing must weigh that area against the spread.
 
 Own layout check
 ----------------
 
-``python3 -m petrel.layoutcheck GDS ...`` (``make check-layout``) reads each GDS with KLayout. It fails, naming the cell, when a device gate is not inside a closed tap ring of its own type, when a resistor body (poly under the kit's poly resistor marker) or a MiM top plate (capm) is not inside a closed p+ tap ring, when a cell without devices holds no closed ring, when a closed tap ring is on no net that carries a port label, or when a row of two or more transistor units or resistor bodies lacks a dummy at either end. A transistor dummy is a unit whose gates and diffusion pieces all lie on one net, and a resistor dummy is a body whose two heads lie on one net, both found by connectivity through the contacts and metals; a resistor's body does not join its heads. MiM units have no dummies. A file that is missing, is not GDS or lacks its top cell fails too.
+``python3 -m petrel.layoutcheck GDS ...`` (``make check-layout``) reads each GDS with KLayout. It fails, naming the cell, when a device gate is not inside a closed tap ring of its own type, when a resistor body (poly under the kit's poly resistor marker) or a MiM top plate (capm) is not inside a closed p+ tap ring, when a cell without devices holds no closed ring, when a closed tap ring is on no net that carries a port label, or when a row of two or more transistor units or resistor bodies lacks a dummy at either end. The rows of a pair are found by the y of their diffusion, so the rows of a common-centroid pair and its dummy rows, and the three islands of a centred pair, which share one row, are each checked at both ends. A transistor dummy is a unit whose gates and diffusion pieces all lie on one net, and a resistor dummy is a body whose two heads lie on one net, both found by connectivity through the contacts and metals; a resistor's body does not join its heads. MiM units have no dummies. A file that is missing, is not GDS or lacks its top cell fails too.
 
 .. list-table:: Planted faults, each a [[fault]] entry of ``signoff/primitives.toml`` applied to a copy
    :header-rows: 1
@@ -219,8 +301,14 @@ Own layout check
    * - ``tests/faults/opened_strap.patch``
      - the strap at N2 of each series array is left out of the layout, and the netlist keeps it
      - LVS of ``res_tvc`` and of ``res_small``, two entries
+   * - ``tests/faults/no_ring.patch``
+     - the same patch, for the pairs
+     - own layout check ("pair_opamp_p: FAIL 48 PMOS gates not inside a closed n+ tap ring", and for the three islands of ``pair_tvc_core``), two entries
+   * - ``tests/faults/no_pair_dummies.patch``
+     - the pairs lose every dummy: the ends of their rows, the dummy rows and the ends of the islands
+     - own layout check ("pair_opamp_p: FAIL row at y=-18.175 um has no dummy at its left end", and for ``pair_tvc_core``), two entries
 
-All ten entries were caught in ``signoff run signoff/primitives.toml`` on 2026-12-22. The LVS of the opened strap reported, for ``res_tvc``, two resistors and five nets in the layout against one resistor and three nets in the schematic once series units were merged, with the two open ends of N2 unmatched.
+All fourteen entries were caught in ``signoff run signoff/primitives.toml`` on 2026-12-22. The LVS of the opened strap reported, for ``res_tvc``, two resistors and five nets in the layout against one resistor and three nets in the schematic once series units were merged, with the two open ends of N2 unmatched.
 
 Mirror bench
 ------------
@@ -415,3 +503,115 @@ The resistance follows the kit's res_xhigh_po formula at tt, with no temperature
      - +4.22 %
 
 The resistors read high by their straps (two pieces of about 22 ohm for each unit of ``res_small``, and the two bars of ``res_parallel_small``) and the body's voltage coefficient. The capacitors read high by the wiring between the plates' metals, which the hand calculation leaves out. ``tests/test_handcalc.py`` holds the formulas to figures worked apart from them, and the comparison to cases just inside and just past 10 % on either side, a factor of 2, and missing and garbled tables in ``tests/cases/handcalc/``.
+
+Pair bench
+----------
+
+``benches/primitives/pair.sp`` feeds each pair's common source from a tail current, holds both drains at one voltage through 0 V meters (1.65 V for NMOS, 1.0 V for PMOS), puts gate A at 1.5 V, and drives gate B from a behavioural loop of gain 1000 V per unit of relative current error, held within 0.3 V of gate A, until the current a unit of B equals that of A. The offset is V(GB) - V(GA). The kit varies only the threshold under mismatch, so the offset is the difference of the sides' mean thresholds, and a pair's 3 sigma is 3 sqrt(A²/(W L n_A) + A²/(W L n_B)) by hand, with A = 12 mV um for the PMOS and 8.2 mV um for the NMOS and W L n the gate area of a side. The centred pair is fed 78.75 nA, 8.75 nA a unit, which is M1's current a unit in the converter; its sources are joined, and each well stays on its source. The loop and the tail are elements of the bench, not of a cell.
+
+A statistic over samples needs one value a sample under a name, so the specification's pair_offset row holds ``offset_mv``, the offset of the op-amp's input pair, and the other pairs have rows of their own (``pair_offset_tvc_core`` and so on) with the same limit, samples and statistic, which gate as the specification's row does.
+
+.. list-table:: pair_offset (limit 6 mV, 3 sigma about the mean of 30 fixed-seed samples at tt), from ``signoff run signoff/primitives.toml`` on 2026-12-22
+   :header-rows: 1
+
+   * - cell
+     - row
+     - mean - 3 sigma, mean + 3 sigma (mV)
+     - 3 sigma by hand (mV)
+   * - ``pair_opamp_p``
+     - pair_offset
+     - -2.82, 2.64
+     - 3.29
+   * - ``pair_tvc_core``
+     - pair_offset_tvc_core
+     - -2.10, 2.03
+     - 2.13
+   * - ``pair_cc_n_small``
+     - pair_offset_cc_n_small
+     - -4.28, 4.57
+     - 4.35
+   * - ``pair_cc_p_small``
+     - pair_offset_cc_p_small
+     - -5.22, 4.43
+     - 4.50
+   * - ``pair_id_n_small``
+     - pair_offset_id_n_small
+     - -3.81, 3.28
+     - 4.35
+   * - ``pair_id_p_small``
+     - pair_offset_id_p_small
+     - -5.01, 4.57
+     - 4.50
+
+Every pair meets the limit. The 30-sample figures lie within 25 % of the hand calculation, against a standard error of about 13 % for a sigma from 30 samples. The small PMOS pairs, at 128 um² a side, come within 0.8 mV of the limit on their worst side; the plan's floor of 115 um² leaves less.
+
+Wiring of the two sides
+-----------------------
+
+``python3 -m petrel.wiring build/signoff/primitives/netlists`` (``make check-wiring``, run by ``.ci/run`` after ``make signoff``) sums the wiring capacitance on each net of the extracted netlist of every common-centroid pair in ``designs/``, and fails when DA and DB, or GA and GB, lie more than 1 % apart, or when a netlist, a net or a value is missing or unreadable. ``tests/test_wiring.py`` runs it on netlists of its own in ``tests/cases/wiring/``, just inside and just past 1 % with either side the larger.
+
+.. list-table:: Wiring capacitance from the extracted netlists of ``signoff run signoff/primitives.toml`` on 2026-12-22 (fF)
+   :header-rows: 1
+
+   * - cell
+     - DA
+     - DB
+     - GA
+     - GB
+   * - ``pair_opamp_p``
+     - 19.165
+     - 19.165
+     - 32.870
+     - 32.870
+   * - ``pair_cc_n_small``
+     - 11.999
+     - 11.999
+     - 14.592
+     - 14.592
+   * - ``pair_cc_p_small``
+     - 14.283
+     - 14.283
+     - 20.168
+     - 20.168
+   * - ``pair_id_n_small`` (not gated)
+     - 10.578
+     - 11.454
+     - 10.170
+     - 10.916
+
+The common-centroid pairs come out equal to the last digit that Magic writes. The interdigitated pair, routed as one row, is 8 % heavier on B, which the extraction shows as the issue expected.
+
+Gradient study
+--------------
+
+The build writes ``build/units/CELL.csv`` for every pair: each active unit's side, the centre of its gate in um and its gate area, from the same placement that the layout script draws. ``python3 -m petrel.gradient build/units/*.csv`` takes the area-weighted centroid of each side and gives the offset dVt(B) - dVt(A) that a threshold rising by 1 mV/mm leaves, along x and along y, for the whole cell and for each row alone. ``tests/test_gradient.py`` checks that the written centres are the gates of the built GDS.
+
+.. list-table:: Offset left by a threshold gradient of 1 mV/mm (uV), from ``python3 -m petrel.gradient build/units/*.csv`` on 2026-12-22
+   :header-rows: 1
+
+   * - cell
+     - along x
+     - along y
+     - rows
+   * - ``pair_opamp_p``
+     - 0
+     - 0
+     - ABBA over BAAB, 0 each
+   * - ``pair_cc_n_small``, ``pair_cc_p_small``
+     - 0
+     - 0
+     - ABBA over BAAB, 0 each
+   * - ``pair_tvc_core``
+     - 0
+     - 0
+     - AAAA B AAAA
+   * - ``pair_id_n_small``
+     - +3.18
+     - 0
+     - ABABABAB
+   * - ``pair_id_p_small``
+     - +5.18
+     - 0
+     - ABABABAB
+
+By hand, a four-unit row ABBA at pitch p has both centroids at 1.5 p and leaves nothing, and ABAB has A at p and B at 2 p, so B's threshold is higher by one pitch of gradient, g p. ``tests/test_gradient.py`` builds an ABAB pair of 8/2 um units (pitch 3.18 um) and reads +3.18 uV for 1 mV/mm, and reads 0 for the ABBA row of ``pair_cc_n_small``; a table with A and B swapped reads the opposite sign. An interdigitated pair of any length leaves one pitch of gradient, whatever its units. A gradient of 1 mV/mm leaves 3 to 5 uV in the interdigitated pairs, about a thousandth of their 3-sigma mismatch, so in these cells the common centroid is worth more for its equal wiring than for gradients.

@@ -10,11 +10,12 @@ from .geometry import um
 from .kit import ParameterError
 from .mim import Mim
 from .mirror import Mirror
+from .pair import Pair
 from .params import read_toml
 from .resistors import ResistorArray
 from .rings import Ring
 
-PRIMITIVES = {"mirror": Mirror, "ring": Ring, "resistor": ResistorArray, "mim": Mim}
+PRIMITIVES = {"mirror": Mirror, "ring": Ring, "resistor": ResistorArray, "mim": Mim, "pair": Pair}
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.PackageLoader("petrel", "templates"),
@@ -79,6 +80,11 @@ def build(path, out="build"):
     script.write_text(script_text)
     run_magic(script.name, workdir, magicrc(primitive.kit), gds)
     (out / "spice" / f"{primitive.name}.spice").write_text(netlist)
+    if hasattr(primitive, "unit_table"):
+        (out / "units").mkdir(exist_ok=True)
+        rows = ["unit,side,x_um,y_um,gate_area_um2"]
+        rows += [f"{name},{side},{x:g},{y:g},{area:g}" for name, side, x, y, area in primitive.unit_table()]
+        (out / "units" / f"{primitive.name}.csv").write_text("\n".join(rows) + "\n")
     return primitive
 
 

@@ -66,3 +66,21 @@ def test_every_mim_is_driven_on_its_bottom_plate():
         line = next(line for line in deck.splitlines() if line.startswith(instance + " "))
         assert line.split()[1:5] == [f"top_{stem}", f"bot_{stem}", f"shield_{stem}", f"sub_{stem}"]
         assert f"Vbot_{stem} bot_{stem} 0 dc 0 ac 1" in deck
+
+
+def test_every_pair_has_an_offset_row_at_the_limit():
+    library = config()["library"]["cells"]
+    deck = (ROOT / "benches" / "primitives" / "pair.sp").read_text()
+    placed = instances(deck)
+    pairs = {cell for cell in library if cell.startswith("pair_")}
+    assert pairs and pairs == set(placed)
+    printed = set(re.findall(r"^let offset_(\w+)_mv = 1000 \* \(v\(gb_\1\) - v\(ga_\1\)\)", deck, re.MULTILINE))
+    assert printed == {instance.removeprefix("x") for instance in placed.values()}
+    rows = {row["figure"]: row for row in config()["spec"] if row["figure"].startswith("pair.offset_")}
+    assert "let offset_mv = offset_opamp_p_mv" in deck
+    assert set(rows) == {f"pair.offset_{stem}_mv" for stem in printed - {"opamp_p"}}
+    with (ROOT / "signoff" / "primitives.limits.toml").open("rb") as stream:
+        locked = next(row for row in tomllib.load(stream)["spec"] if row["name"] == "pair_offset")
+    for row in rows.values():
+        assert (row["samples"], row["statistic"], row["max"]) == (locked["samples"], locked["statistic"], locked["max"])
+        assert "stretch" not in row

@@ -202,3 +202,57 @@ def test_mim_netlist_has_one_device_a_unit_top_plate_first(name):
     assert all(d["pins"] == ["TOP", "BOT"] and d["values"] == [f"w={side}", f"l={side}"] for d in devices)
     assert all(d["model"] == "sky130_fd_pr__cap_mim_m3_1" for d in devices)
     assert sorted(label.text for label in mim.drawing().labels) == sorted(ports)
+
+
+# pairs
+
+@pytest.mark.parametrize("name", ["pair_opamp_p", "pair_cc_n_small", "pair_id_p_small"])
+def test_shared_body_pair_netlist(name):
+    pair = design(name)
+    ports, devices = passive_netlist(name, 4)
+    assert ports == ["DA", "DB", "GA", "GB", "S", pair.rail]
+    for side in "AB":
+        mine = [d for d in devices if d["pins"][0] == f"D{side}"]
+        assert len(mine) == pair.units_a * pair.fingers
+        assert all(d["pins"] == [f"D{side}", f"G{side}", "S", pair.rail] for d in mine)
+    dummies = [d for d in devices if d["pins"] == [pair.rail] * 4]
+    assert len(dummies) + 2 * pair.units_a * pair.fingers == len(devices)
+    assert all(d["values"] == [f"w={pair.w / 1000:g}", f"l={pair.l / 1000:g}"] for d in devices)
+
+
+def test_centred_pair_has_each_side_in_its_own_well():
+    pair = design("pair_tvc_core")
+    ports, devices = passive_netlist("pair_tvc_core", 4)
+    assert ports == ["DA", "DB", "GA", "GB", "SA", "SB"]
+    a = [d for d in devices if d["pins"][0] == "DA"]
+    b = [d for d in devices if d["pins"][0] == "DB"]
+    assert len(a) == 8 * pair.fingers and len(b) == pair.fingers
+    assert all(d["pins"] == ["DA", "GA", "SA", "SA"] for d in a)
+    assert all(d["pins"] == ["DB", "GB", "SB", "SB"] for d in b)
+    dummies = [d for d in devices if d not in a and d not in b]
+    # two dummies at the ends of each of the three islands
+    assert sorted(d["pins"][0] for d in dummies) == ["SA"] * 4 * pair.fingers + ["SB"] * 2 * pair.fingers
+    assert all(len(set(d["pins"])) == 1 for d in dummies)
+
+
+def test_centred_pair_puts_b_at_the_centroid_of_a():
+    pair = design("pair_tvc_core")
+    a = [u.x for u in pair.units() if u.side == "A"]
+    b = [u.x for u in pair.units() if u.side == "B"]
+    assert len(a) == 8 and len(b) == 1 and sum(a) / len(a) == b[0]
+
+
+def test_common_centroid_rows_mirror_each_other():
+    pair = design("pair_cc_n_small")
+    units = pair.units()
+    first = "".join(u.side or "." for u in units if u.row == 1)
+    second = "".join(u.side or "." for u in units if u.row == 2)
+    assert (first, second) == (".ABBA.", ".BAAB.")
+    assert sum(1 for u in units if u.row == 0) == 2 * len(first)
+
+
+@pytest.mark.parametrize("name", ["pair_opamp_p", "pair_tvc_core", "pair_id_n_small"])
+def test_pair_labels_every_port_once(name):
+    pair = design(name)
+    labels = [label.text for label in pair.drawing().labels if label.port]
+    assert sorted(labels) == sorted(pair.ports())

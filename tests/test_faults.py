@@ -20,6 +20,13 @@ FAULTS = [
     ("no_ring.patch", "mim_small", "4 MiM top plates not inside a closed p+ tap ring"),
     ("no_resistor_dummies.patch", "res_small", "resistor row at y=0.0 um has no dummy at its left end"),
     ("no_resistor_dummies.patch", "res_tvc", "resistor row at y=0.0 um has no dummy at its right end"),
+    ("no_ring.patch", "pair_opamp_p", "48 PMOS gates not inside a closed n+ tap ring"),
+    ("no_ring.patch", "pair_tvc_core", "60 PMOS gates not inside a closed n+ tap ring"),
+    ("no_ring.patch", "pair_id_n_small", "10 NMOS gates not inside a closed p+ tap ring"),
+    ("no_pair_dummies.patch", "pair_opamp_p", "row at y=-18.175 um has no dummy at its left end"),
+    ("no_pair_dummies.patch", "pair_cc_n_small", "has no dummy at its right end"),
+    ("no_pair_dummies.patch", "pair_tvc_core", "row at y=-0.025 um has no dummy at its right end"),
+    ("no_pair_dummies.patch", "pair_id_p_small", "has no dummy at its left end"),
 ]
 PATCHES = sorted(path.name for path in (ROOT / "tests" / "faults").glob("*.patch"))
 
@@ -57,7 +64,8 @@ def test_layout_check_passes_on_clean_copy(tmp_path):
     copy = tmp_path / "copy"
     for folder in ("petrel", "designs"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    for cell in ("mirror_n_small", "ring_ptap_small", "ring_ntap_small", "res_small", "mim_small"):
+    for cell in ("mirror_n_small", "ring_ptap_small", "ring_ntap_small", "res_small", "mim_small",
+                 "pair_cc_n_small", "pair_tvc_core"):
         assert run(copy, "petrel.build", f"designs/{cell}.toml", "--out", "build").returncode == 0
         checked = run(copy, "petrel.layoutcheck", f"build/gds/{cell}.gds")
         assert checked.returncode == 0, checked.stdout

@@ -56,6 +56,14 @@ def um_text(nm):
     ("mim_unit_above_max", "unit"),
     ("mim_unit_below_min", "unit"),
     ("mim_zero_rows", "rows"),
+    ("pair_cc_odd_units", "units"),
+    ("pair_zero_units", "units"),
+    ("pair_centred_nmos", "pmos"),
+    ("pair_centred_odd_a", "units_a"),
+    ("pair_centred_missing_b", "units_b"),
+    ("pair_centred_with_units", "units"),
+    ("pair_units_a_not_centred", "units_a"),
+    ("pair_unknown_arrangement", "arrangement"),
 ])
 def test_case_file_is_rejected_by_key(case, key, tmp_path):
     assert_rejected(CASES / f"{case}.toml", tmp_path, key)
@@ -221,3 +229,25 @@ def test_mim_unit_at_its_limits_loads(side, tmp_path):
 @pytest.mark.parametrize("key", ["units"])
 def test_resistor_zero_units_writes_nothing(key, tmp_path):
     assert_rejected(edited(tmp_path, "res_tvc", **{key: "0"}), tmp_path, key, "at least")
+
+
+# pairs: the unit counts at their edges
+
+@pytest.mark.parametrize("units", [2, 4])
+def test_common_centroid_even_units_load(units, tmp_path):
+    assert load(edited(tmp_path, "pair_cc_n_small", units=str(units))).units_a == units
+
+
+@pytest.mark.parametrize("units", ["1", "5"])
+def test_common_centroid_odd_units_are_rejected(units, tmp_path):
+    assert_rejected(edited(tmp_path, "pair_cc_n_small", units=units), tmp_path, "units", "even")
+
+
+def test_interdigitated_single_unit_a_side_loads(tmp_path):
+    assert load(edited(tmp_path, "pair_id_n_small", units="1")).slots() == ["", "A", "B", ""]
+
+
+@pytest.mark.parametrize("design, key", [("pair_id_p_small", "units"), ("pair_tvc_core", "units_a"),
+                                         ("pair_tvc_core", "units_b")])
+def test_pair_zero_units_write_nothing(design, key, tmp_path):
+    assert_rejected(edited(tmp_path, design, **{key: "0"}), tmp_path, key, "at least")

@@ -2,7 +2,7 @@
 
 petrel-cells is a library of thick-oxide analog layout primitives for SKY130, and of the blocks built from them, for battery-assisted UHF sensor tags that run from a 3.0 to 3.6 V lithium cell. Every device is a 5 V gate-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5) run at 3.3 V. Each primitive is described by one parameter set in `designs/`, from which the library writes a SPICE subcircuit and a Magic Tcl script that places the kit's own device generators, draws the primitive's guard ring and dummies, and wires it. Magic runs the script in batch and writes the layout.
 
-The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies) and the shielded cap_mim_m3_1 capacitor. The temperature-to-voltage converter with its ramp generator, and a two-stage Miller op-amp, follow. What is not built or not met yet is listed in `signoff/pending`.
+The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator, and a two-stage Miller op-amp, follow. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -11,7 +11,7 @@ The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with 
 | `make` | installs the Python packages, builds every layout and netlist from `designs/`, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | installs the Python packages, builds the layouts, and runs the tests with pytest |
 
-`make layouts` builds only the layouts and netlists (under `build/`), and `make check-layout` runs the project's own layout check on them. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation.
+`make layouts` builds only the layouts and netlists (under `build/`), and `make check-layout` runs the project's own layout check on them. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, and `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist.
 
 ## Tools
 
@@ -33,6 +33,6 @@ The Python packages are listed in `requirements.txt`. The plan also names sympy,
 
 ## CI
 
-`.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff` and `make check-hand`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, or when a figure departs from its hand calculation.
+`.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand` and `make check-wiring`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, or when the sides of a common-centroid pair are wired unlike.
 
 A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 98 s on 2026-12-22, of which pytest took 15 s. The rest is the layout build, `signoff run signoff/primitives.toml` with its ten fault entries (five planted patches) and the 30 mismatch samples of the mirror and resistor benches, and the hand calculation check. It ends in `SIGNOFF OPEN`, because the rows and items on the pending list are not met yet.
