@@ -41,6 +41,19 @@ def columns(l, fingers):
     return [-half + k * column_pitch(l) for k in range(fingers + 1)]
 
 
+def row_unit_size(table, polarity, kit, where):
+    """unit_w and unit_l of a unit that stands in a row with others, in nm."""
+    w, l = unit_size(table, "unit_w", "unit_l", polarity, kit, where)
+    # magic grows a thick-oxide marker narrower than 0.84 um to that width unevenly, which
+    # leaves hvi.2a notches between nmos units narrower than 0.47 um (0.84 less 2 x 0.185)
+    floor = kit.mos[polarity]["row_w_min_nm"]
+    if w < floor:
+        raise ParameterError(
+            f"{where}: 'unit_w' = {w / 1000:g} um is below {floor / 1000:g} um, "
+            f"the narrowest {polarity} unit whose thick-oxide marker a row keeps clean")
+    return w, l
+
+
 def unit_size(table, w_key, l_key, polarity, kit, where):
     """Width and length of a unit in nm, at least the kit's minimums and on an even grid."""
     rules = kit.mos[polarity]
@@ -52,3 +65,26 @@ def unit_size(table, w_key, l_key, polarity, kit, where):
                 f"{where}: '{key}' must be a multiple of {2 * kit.grid_nm} nm, "
                 "because the generator centres the device on the grid")
     return w, l
+
+
+class UnitRow:
+    """Sizes of a row of equal units, for a primitive with w, l and fingers in nm."""
+
+    @property
+    def half_w(self):
+        return self.w // 2
+
+    @property
+    def column_pitch(self):
+        return column_pitch(self.l)
+
+    @property
+    def diff_width(self):
+        return diff_width(self.l, self.fingers)
+
+    @property
+    def pitch(self):
+        return self.diff_width + DIFF_GAP
+
+    def columns(self):
+        return columns(self.l, self.fingers)

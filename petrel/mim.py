@@ -3,9 +3,7 @@ from dataclasses import dataclass
 from .geometry import Device, Drawing, Rect
 from .kit import ParameterError
 from .params import check_keys, count, header, length_nm
-from .rings import DEVICE_CLEARANCE, RING_WIDTH_MIN, RingSpec, draw_ring
-
-DEFAULT_RING_WIDTH = 800
+from .rings import DEVICE_CLEARANCE, RingSpec, draw_ring, ring_width_of
 
 # geometry of the kit's cap_mim_m3_1 generator in nm, for a square unit of side s about the cell's centre:
 # the bottom plate (metal3) encloses the top plate (capm) by 0.2 um and reaches 1.66 um past its right
@@ -56,9 +54,7 @@ class Mim:
                 "because the generator centres the unit on the grid")
         columns = count(table, "columns", where)
         rows = count(table, "rows", where)
-        ring_width = DEFAULT_RING_WIDTH
-        if "ring_width" in table:
-            ring_width = length_nm(table, "ring_width", RING_WIDTH_MIN, kit, where)
+        ring_width = ring_width_of(table, kit, where)
         return cls(name, kit, side, columns, rows, ring_width)
 
     def ports(self):

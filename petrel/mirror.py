@@ -1,14 +1,11 @@
 from dataclasses import dataclass
 
 from .geometry import Drawing, Rect, centred
-from .generator import (BUS, BUS_FIRST, BUS_PITCH, DIFF_GAP, GATE_BAR_HIGH, GATE_BAR_LOW,
-                        GATE_CONTACT_SHIFT, MCON, PAD, STRIP_HALF, TAP_GAP, TAP_STRIP, VIA,
-                        column_pitch, columns, diff_width, unit_device, unit_size)
+from .generator import (BUS, BUS_FIRST, BUS_PITCH, GATE_BAR_HIGH, GATE_BAR_LOW, GATE_CONTACT_SHIFT, MCON,
+                        PAD, STRIP_HALF, TAP_GAP, TAP_STRIP, VIA, UnitRow, row_unit_size, unit_device)
 from .kit import ParameterError
-from .params import check_keys, choice, count, header, length_nm
-from .rings import DEVICE_CLEARANCE, RING_WIDTH_MIN, RingSpec, draw_ring, draw_tap_strip
-
-DEFAULT_RING_WIDTH = 800
+from .params import check_keys, choice, count, header
+from .rings import DEVICE_CLEARANCE, RingSpec, draw_ring, draw_tap_strip, ring_width_of
 
 
 def interleave(counts):
@@ -39,7 +36,7 @@ class Unit:
 
 
 @dataclass
-class Mirror:
+class Mirror(UnitRow):
     name: str
     kit: object
     polarity: str
@@ -60,14 +57,7 @@ class Mirror:
         check_keys(table, cls.REQUIRED, cls.OPTIONAL, where)
         name, kit = header(table, where)
         polarity = choice(table, "polarity", tuple(kit.mos), where)
-        rules = kit.mos[polarity]
-        w, l = unit_size(table, "unit_w", "unit_l", polarity, kit, where)
-        # magic grows a thick-oxide marker narrower than 0.84 um to that width unevenly, which
-        # leaves hvi.2a notches between nmos units narrower than 0.47 um (0.84 less 2 x 0.185)
-        if w < rules["row_w_min_nm"]:
-            raise ParameterError(
-                f"{where}: 'unit_w' = {w / 1000:g} um is below {rules['row_w_min_nm'] / 1000:g} um, "
-                f"the narrowest {polarity} unit whose thick-oxide marker a row keeps clean")
+        w, l = row_unit_size(table, polarity, kit, where)
         fingers = count(table, "fingers", where)
         input_units = count(table, "input_units", where)
         outputs = table["output_units"]
@@ -78,9 +68,7 @@ class Mirror:
         if (not isinstance(cascoded, list) or len(cascoded) != len(output_units)
                 or not all(isinstance(c, bool) for c in cascoded)):
             raise ParameterError(f"{where}: 'cascoded' must be a list of true or false, one for each output")
-        ring_width = DEFAULT_RING_WIDTH
-        if "ring_width" in table:
-            ring_width = length_nm(table, "ring_width", RING_WIDTH_MIN, kit, where)
+        ring_width = ring_width_of(table, kit, where)
         return cls(name, kit, polarity, w, l, fingers, input_units, output_units, cascoded, ring_width)
 
     # nets
@@ -110,21 +98,6 @@ class Mirror:
         return ["IN", self.rail] + plain + [self.branch_drain(b) for b in cascoded] + cascoded
 
     # placement
-
-    @property
-    def column_pitch(self):
-        return column_pitch(self.l)
-
-    @property
-    def diff_width(self):
-        return diff_width(self.l, self.fingers)
-
-    @property
-    def pitch(self):
-        return self.diff_width + DIFF_GAP
-
-    def columns(self):
-        return columns(self.l, self.fingers)
 
     def bus_y(self):
         top = -self.w // 2 - BUS_FIRST

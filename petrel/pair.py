@@ -1,14 +1,12 @@
 from dataclasses import dataclass
 
-from .generator import (BUS, BUS_FIRST, BUS_PITCH, DIFF_GAP, GATE_BAR_HIGH, GATE_BAR_LOW, GATE_CONTACT_SHIFT,
-                        MCON, PAD, STRIP_HALF, TAP_GAP, TAP_STRIP, VIA, columns, diff_width, unit_device,
-                        unit_size)
+from .generator import (BUS, BUS_FIRST, BUS_PITCH, GATE_BAR_HIGH, GATE_BAR_LOW, GATE_CONTACT_SHIFT, MCON, PAD,
+                        STRIP_HALF, TAP_GAP, TAP_STRIP, VIA, UnitRow, row_unit_size, unit_device)
 from .geometry import Drawing, Rect, centred
 from .kit import ParameterError
-from .params import check_keys, choice, count, header, length_nm
-from .rings import DEVICE_CLEARANCE, RING_WIDTH_MIN, WELL_ENCLOSURE, RingSpec, draw_ring, draw_tap_strip
+from .params import check_keys, choice, count, header
+from .rings import DEVICE_CLEARANCE, WELL_ENCLOSURE, RingSpec, draw_ring, draw_tap_strip, ring_width_of
 
-DEFAULT_RING_WIDTH = 800
 ARRANGEMENTS = ("interdigitated", "common_centroid", "centred")
 
 GATE_BUS_GAP = 800       # top of the gate bar to the centre of the first gate bus
@@ -41,7 +39,7 @@ def centroid_rows(units):
 
 
 @dataclass
-class Pair:
+class Pair(UnitRow):
     name: str
     kit: object
     polarity: str
@@ -62,12 +60,7 @@ class Pair:
         name, kit = header(table, where)
         polarity = choice(table, "polarity", tuple(kit.mos), where)
         arrangement = choice(table, "arrangement", ARRANGEMENTS, where)
-        w, l = unit_size(table, "unit_w", "unit_l", polarity, kit, where)
-        rules = kit.mos[polarity]
-        if w < rules["row_w_min_nm"]:
-            raise ParameterError(
-                f"{where}: 'unit_w' = {w / 1000:g} um is below {rules['row_w_min_nm'] / 1000:g} um, "
-                f"the narrowest {polarity} unit whose thick-oxide marker a row keeps clean")
+        w, l = row_unit_size(table, polarity, kit, where)
         fingers = count(table, "fingers", where)
         if arrangement == "centred":
             for key in ("units_a", "units_b"):
@@ -93,9 +86,7 @@ class Pair:
                 raise ParameterError(
                     f"{where}: 'units' = {units_a} must be even for a common-centroid pair, "
                     "half of each side in each row")
-        ring_width = DEFAULT_RING_WIDTH
-        if "ring_width" in table:
-            ring_width = length_nm(table, "ring_width", RING_WIDTH_MIN, kit, where)
+        ring_width = ring_width_of(table, kit, where)
         return cls(name, kit, polarity, arrangement, w, l, fingers, units_a, units_b, ring_width)
 
     # nets
@@ -117,21 +108,6 @@ class Pair:
         return f"S{side}" if self.own_wells else "S"
 
     # geometry
-
-    @property
-    def half_w(self):
-        return self.w // 2
-
-    @property
-    def diff_width(self):
-        return diff_width(self.l, self.fingers)
-
-    @property
-    def pitch(self):
-        return self.diff_width + DIFF_GAP
-
-    def columns(self):
-        return columns(self.l, self.fingers)
 
     def channel(self):
         """Buses below the first row, top to bottom."""
@@ -271,7 +247,7 @@ class Pair:
             members = [u for u in units if inner.x0 < u.x < inner.x1]
             net = members[0].body
             nets.append(net)
-            outer = draw_ring(drawing, inner, RingSpec(kind, self.ring_width, net))
+            draw_ring(drawing, inner, RingSpec(kind, self.ring_width, net))
             draw_tap_strip(drawing, -self.half_w - TAP_GAP - TAP_STRIP, -self.half_w - TAP_GAP, inner,
                            RingSpec(kind, self.ring_width, net))
             if self.arrangement == "common_centroid":

@@ -3,9 +3,7 @@ from dataclasses import dataclass
 from .geometry import Device, Drawing, Rect, centred
 from .kit import ParameterError
 from .params import check_keys, choice, count, header, length_nm
-from .rings import DEVICE_CLEARANCE, RING_WIDTH_MIN, RingSpec, draw_ring
-
-DEFAULT_RING_WIDTH = 800
+from .rings import DEVICE_CLEARANCE, RingSpec, draw_ring, ring_width_of
 
 # geometry of the kit's res_xhigh_po generator in nm (guard ring off, full metal), about the unit's centre
 UNIT_GAP = 480          # poly to poly between units: nitride poly cut 0.095 each side and 0.27 between
@@ -72,9 +70,7 @@ class ResistorArray:
                 "because the generator centres the resistor on the grid")
         units = count(table, "units", where)
         strap = choice(table, "strap", STRAPS, where)
-        ring_width = DEFAULT_RING_WIDTH
-        if "ring_width" in table:
-            ring_width = length_nm(table, "ring_width", RING_WIDTH_MIN, kit, where)
+        ring_width = ring_width_of(table, kit, where)
         return cls(name, kit, w, l, units, strap, ring_width)
 
     # nets
@@ -156,7 +152,7 @@ class ResistorArray:
             drawing.place("unit", f"unit_{k}", unit.x, 0)
 
         inner = self.inner()
-        outer = draw_ring(drawing, inner, RingSpec("ptap", self.ring_width, self.BODY))
+        draw_ring(drawing, inner, RingSpec("ptap", self.ring_width, self.BODY))
         ring_metal = (inner.x0 - self.ring_width // 2, inner.x1 + self.ring_width // 2)
         labelled = set()
         for end in (-1, 1):

@@ -19,6 +19,7 @@ MCON_INSET = 150
 METAL1_INSET = 90
 WELL_ENCLOSURE = 400     # n-well around hv n+ tap (0.33) and hv p+ diffusion (0.33), rounded up
 RING_WIDTH_MIN = 600
+DEFAULT_RING_WIDTH = 800
 DEVICE_CLEARANCE = 1000  # ring to any device diffusion, above the hv diffusion-to-tap rule
 
 
@@ -27,6 +28,13 @@ class RingSpec:
     kind: str
     width: int
     net: str
+
+
+def ring_width_of(table, kit, where):
+    """The optional ring_width of a primitive that draws its own ring, in nm."""
+    if "ring_width" not in table:
+        return DEFAULT_RING_WIDTH
+    return length_nm(table, "ring_width", RING_WIDTH_MIN, kit, where)
 
 
 def ring_rects(inner, width):
