@@ -35,4 +35,4 @@ The Python packages are listed in `requirements.txt`. The plan also names sympy,
 
 `.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand` and `make check-wiring`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, or when the sides of a common-centroid pair are wired unlike.
 
-A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 182 s on 2026-12-22, of which pytest took 25 s. The rest is the layout build, `signoff run signoff/primitives.toml` with its fourteen fault entries (six planted patches) and the 30 mismatch samples of the mirror, resistor and pair benches, and the hand calculation and wiring checks. The primitives' run ends in `SIGNOFF PASS`, since no row of theirs is pending; the converter and the op-amp have no configuration yet, and their rows stand on the pending list.
+A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 185 s on 2026-12-22, of which pytest took 23 s. The rest is the layout build, `signoff run signoff/primitives.toml` with its fourteen fault entries (six planted patches) and the 30 mismatch samples of the mirror, resistor and pair benches, and the hand calculation and wiring checks. The primitives' run ends in `SIGNOFF PASS`, since no row of theirs is pending; the converter and the op-amp have no configuration yet, and their rows stand on the pending list.
