@@ -59,7 +59,8 @@ class Mirror(UnitRow):
         polarity = choice(table, "polarity", tuple(kit.mos), where)
         w, l = row_unit_size(table, polarity, kit, where)
         fingers = count(table, "fingers", where)
-        input_units = count(table, "input_units", where)
+        # no input units: the mirror's diode stands elsewhere and IN is only the gate
+        input_units = count(table, "input_units", where, minimum=0)
         outputs = table["output_units"]
         if not isinstance(outputs, list) or not outputs:
             raise ParameterError(f"{where}: 'output_units' must be a list of unit counts")
@@ -215,7 +216,7 @@ class Mirror(UnitRow):
                 bar = Rect(x0, row_two_y - half_w - GATE_BAR_HIGH, x1, row_two_y - half_w - GATE_BAR_LOW)
             drawing.rect("metal1", bar)
             if row == 1:
-                first_in = next(u for u in active if u.branch == "IN")
+                first_in = next((u for u in active if u.branch == "IN"), active[0])
                 x = first_in.x + self.columns()[0] + self.column_pitch // 2
                 mid = (bar.y0 + bar.y1) // 2
                 drawing.rect("via1", centred(x, mid, VIA, VIA))

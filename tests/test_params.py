@@ -119,10 +119,20 @@ def test_edited_length_off_grid_is_rejected(tmp_path):
 
 
 @pytest.mark.parametrize("value", ["0", "2.5", '"2"', "true"])
-@pytest.mark.parametrize("key, text", [("input_units", "{}"), ("fingers", "{}"), ("output_units", "[{}]")])
+@pytest.mark.parametrize("key, text", [("fingers", "{}"), ("output_units", "[{}]")])
 def test_edited_count_not_a_positive_whole_number_is_rejected(key, text, value, tmp_path):
     path = edited(tmp_path, "mirror_n_small", **{key: text.format(value)})
     assert_rejected(path, tmp_path, key)
+
+
+@pytest.mark.parametrize("value", ["-1", "2.5", '"2"', "true"])
+def test_edited_input_units_not_a_whole_number_is_rejected(value, tmp_path):
+    assert_rejected(edited(tmp_path, "mirror_n_small", input_units=value), tmp_path, "input_units")
+
+
+def test_mirror_without_input_units_has_in_as_gate_only(tmp_path):
+    mirror = load(edited(tmp_path, "mirror_n_small", input_units="0"))
+    assert "IN" in mirror.ports() and all(u.branch != "IN" for u in mirror.units())
 
 
 def test_edited_mirror_ring_width_below_minimum_is_rejected(tmp_path):
