@@ -1,9 +1,11 @@
 PYTHON ?= python3
-DESIGNS := $(wildcard designs/*.toml)
+BLOCKS := tvc
+DESIGNS := $(filter-out $(BLOCKS:%=designs/%.toml), $(wildcard designs/*.toml))
 CELLS := $(basename $(notdir $(DESIGNS)))
+NETLISTS := $(BLOCKS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
-CONFIGS := primitives
+CONFIGS := primitives tvc
 
 .PHONY: all setup layouts check-layout check-hand check-wiring test signoff clean
 .DELETE_ON_ERROR:
@@ -17,9 +19,12 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-layouts: $(GDS)
+layouts: $(GDS) $(NETLISTS)
 
 build/gds/%.gds: designs/%.toml $(SOURCES) | build/.setup
+	$(PYTHON) -m petrel.build $<
+
+build/spice/%.spice: designs/%.toml $(DESIGNS) $(SOURCES) | build/.setup
 	$(PYTHON) -m petrel.build $<
 
 check-layout: layouts

@@ -13,6 +13,7 @@ from .mirror import Mirror
 from .pair import Pair
 from .params import read_toml
 from .resistors import ResistorArray
+from .tvc import load_block
 from .rings import Ring
 
 PRIMITIVES = {"mirror": Mirror, "ring": Ring, "resistor": ResistorArray, "mim": Mim, "pair": Pair}
@@ -30,6 +31,8 @@ def load(path):
     """The primitive that a parameter file describes."""
     where = str(path)
     table = read_toml(path)
+    if "block" in table:
+        return load_block(path)
     if "primitive" not in table:
         raise ParameterError(f"{where}: missing key 'primitive'")
     kind = table["primitive"]
@@ -68,6 +71,12 @@ def build(path, out="build"):
     """Netlist and layout of one parameter file, under out/. A bad parameter set writes nothing."""
     primitive = load(path)
     out = Path(out).resolve()
+    if not hasattr(primitive, "drawing"):
+        # a block drawn from primitives, with its schematic only so far
+        text = primitive.netlist()
+        (out / "spice").mkdir(parents=True, exist_ok=True)
+        (out / "spice" / f"{primitive.name}.spice").write_text(text)
+        return primitive
     gds = out / "gds" / f"{primitive.name}.gds"
     script_text = tcl(primitive, gds)
     netlist = spice(primitive, Path(path).as_posix())

@@ -1,0 +1,20 @@
+startup: 10 us supply ramp from 0 V, 2 ms, against the started operating point
+
+Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+xtvc vdd 0 vsen vramp vdd tvc
+* the nodeset guides only the operating point; the transient's own starts at 0 V, where it has no effect
+.nodeset v(xtvc.pg)={vdd - 0.9} v(xtvc.ng)=0.65
+
+.control
+set num_threads=1
+tran 0.5u 2m
+let bias = v(vdd) - v(xtvc.vr)
+wrdata startup.dat bias
+meas tran idd_end find i(vsupply) at=2m
+let idd_settled_ua = -1e6 * idd_end
+print idd_settled_ua
+op
+let bias_final_v = v(vdd) - v(xtvc.vr)
+print bias_final_v
+.endc
+.end

@@ -1,0 +1,159 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from petrel.measures import main
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "measures"
+
+
+def run(capsys, kind, case):
+    status = main([kind, "--dir", str(CASES / case)])
+    return status, capsys.readouterr().out
+
+
+def figures(capsys, kind, case):
+    status, out = run(capsys, kind, case)
+    assert status == 0, out
+    return {name: float(number) for name, number in (line.split(" = ") for line in out.splitlines())}
+
+
+def failure(capsys, kind, case):
+    status, out = run(capsys, kind, case)
+    lines = out.splitlines()
+    assert status == 1 and len(lines) == 1 and lines[0].startswith(f"measures: FAIL {kind}: ")
+    return lines[0]
+
+
+# startup, final bias 0.5 V, so the band is 0.45 to 0.55 V
+
+@pytest.mark.parametrize("case, settle, end", [
+    # 0.49 V at 0 decaying to 0.066 V at 2000 us: out of the band at the end
+    ("startup_decay", 2000, 0.066),
+    # 0.125 V per 100 us up to 0.5 V: 0.45 V between 300 us (0.375) and 400 us (0.5), 60 % of the way
+    ("startup_rising", 360, 0.5),
+    # last out at 400 us (0.6 V), in at 500 us (0.52 V): 0.55 V is 0.05 / 0.08 of the way
+    ("startup_overshoot", 462.5, 0.5),
+    # 0.4 V to 0.5 V over 491 to 511 us, and over 489 to 509 us: 0.45 V half way
+    ("startup_501us", 501, 0.5),
+    ("startup_499us", 499, 0.5),
+    # 0.48 to 0.51 V throughout
+    ("startup_inside", 0, 0.5),
+])
+def test_settling_time(capsys, case, settle, end):
+    assert figures(capsys, "startup", case) == pytest.approx({"settle_us": settle, "bias_end_v": end}, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("startup_no_trace", "no such file"),
+    ("startup_garbled", "startup.dat:4: not a pair of numbers"),
+    ("startup_short_row", "startup.dat:4: expected 2 columns, found 1"),
+    ("startup_backwards", "time goes from 0.0002 to 0.0001"),
+    ("startup_no_final", "run.log has no bias_final_v"),
+    ("startup_final_failed", "bias_final_v failed"),
+    ("startup_final_twice", "prints bias_final_v 2 times with different values"),
+])
+def test_startup_that_cannot_be_measured_fails(capsys, case, says):
+    assert says in failure(capsys, "startup", case)
+
+
+# ramp
+
+def test_straight_ramp_has_no_nonlinearity(capsys):
+    # cross_010 to cross_300 at 10 to 300 us
+    assert figures(capsys, "ramp", "ramp_straight") == pytest.approx(
+        {"inl_pct": 0, "slope_v_per_us": 0.001}, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, slope", [
+    # 10 to 50 mV at 10, 21, 33, 46, 60 us: about the mean (34 us, 30 mV) Sxy = 1250 and
+    # Sxx = 1566, so b = 0.798212 mV/us and the first point is off by 20 - 24 b = 1320 / 1566 mV,
+    # 100 * 0.842912 / 40 = 2.10728 % of the span
+    ("ramp_bow_first", 0.000798212),
+    # times mirrored (10, 24, 37, 49, 60 us): same Sxy and Sxx, the last point is off most
+    ("ramp_bow_last", 0.000798212),
+    # the first shape in ns
+    ("ramp_bow_fast", 0.798212),
+])
+def test_bowed_ramp(capsys, case, slope):
+    assert figures(capsys, "ramp", case) == pytest.approx({"inl_pct": 2.10728, "slope_v_per_us": slope}, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, inl", [
+    # 10, 20, 30 mV at 10, 20 + d, 30 us: b = 200 / (200 + 2 d^2 / 3) and the middle is off by
+    # 2 b d / 3 mV, 10 b d / 3 % of the 20 mV span; d = 0.303 us and d = 0.3 us
+    ("ramp_past", 1.009691),
+    ("ramp_under", 0.999700),
+])
+def test_ramp_near_the_limit(capsys, case, inl):
+    assert figures(capsys, "ramp", case)["inl_pct"] == pytest.approx(inl, abs=1e-6)
+
+
+def test_window_has_its_own_nonlinearity(capsys):
+    # straight cross_010 to cross_050, then window_300 to window_700 at 300, 410, 530, 660, 800 us:
+    # the bowed shape above, ten times larger in both axes
+    assert figures(capsys, "ramp", "ramp_window") == pytest.approx(
+        {"inl_pct": 0, "slope_v_per_us": 0.001, "inl_window_pct": 2.10728}, abs=1e-5)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("ramp_failed", "cross_030 failed"),
+    ("ramp_backwards", "cross_030 at 1.9e-05 s does not come after cross_020"),
+    ("ramp_uneven", "cross_040 breaks the 10 mV spacing"),
+    ("ramp_two_levels", "2 cross_ levels, fewer than 3"),
+    ("ramp_short_window", "2 window_ levels, fewer than 3"),
+    ("startup_no_trace", "run.log has 0 cross_ levels"),
+])
+def test_ramp_that_cannot_be_measured_fails(capsys, case, says):
+    assert says in failure(capsys, "ramp", case)
+
+
+# tempco, 0 to 100 C in 10 C steps
+
+@pytest.mark.parametrize("case, slope, error", [
+    # 0.6 V - 2 mV/C
+    ("tempco_straight", 2, 0),
+    # plus c (T - 50)^2: the parabola leaves the slope alone and departs from its mean of 1000 c
+    # by 1500 c at both ends, 1.5 mV / 2 mV/C for c = 1 uV/C^2, then for c = 2.02 and 1.98 uV/C^2
+    ("tempco_parabola", 2, 0.75),
+    ("tempco_past", 2, 1.515),
+    ("tempco_under", 2, 1.485),
+    # with u = T - 50, 0.5 V - 2 mV/C u + 1e-6 u^2 + 1e-8 u^3: u^3 adds sum(u^4) / sum(u^2) = 1780 u,
+    # so the slope is -1.9822 mV/C, and the last point is off by 1.5 + 0.36 mV, 1.86 / 1.9822 C
+    ("tempco_cubic_last", 1.9822, 0.938351),
+    # the same mirrored in temperature, a rising Vsen off most at the first point
+    ("tempco_cubic_first", 1.9822, 0.938351),
+])
+def test_sensitivity_and_fit_error(capsys, case, slope, error):
+    assert figures(capsys, "tempco", case) == pytest.approx({"slope_mv_per_c": slope, "fit_error_c": error}, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("tempco_no_trace", "no such file"),
+    ("tempco_two_points", "has 2 points, fewer than 3"),
+    ("tempco_flat", "slope of zero"),
+])
+def test_tempco_that_cannot_be_measured_fails(capsys, case, says):
+    assert says in failure(capsys, "tempco", case)
+
+
+# command line
+
+def test_folder_comes_from_signoff_dir(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "tempco_straight"))
+    assert main(["tempco"]) == 0
+    assert capsys.readouterr().out.startswith("slope_mv_per_c = 2\n")
+
+
+def test_failure_exits_non_zero():
+    done = subprocess.run([sys.executable, "-m", "petrel.measures", "startup", "--dir", str(CASES / "startup_no_final")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout.startswith("measures: FAIL startup: run.log has no bias_final_v")
+
+
+def test_unknown_kind_is_a_usage_error(capsys):
+    assert main(["noise", "--dir", str(CASES / "tempco_straight")]) == 2
+    assert capsys.readouterr().out == ""
