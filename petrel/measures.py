@@ -9,6 +9,7 @@ import numpy as np
 LOG = "run.log"
 BAND = 0.10                # settled within 10 % of the final bias
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+CROSSING = re.compile(r"crossing_(\d{3})$")
 LEVEL = re.compile(r"^(cross|window)_(\d{3})$")
 
 
@@ -153,7 +154,26 @@ def tempco(folder):
     return {"slope_mv_per_c": 1000 * abs(slope), "fit_error_c": np.max(np.abs(residual)) / abs(slope)}
 
 
-KINDS = {"startup": startup, "ramp": ramp, "tempco": tempco}
+def crossing(folder):
+    printed = read_log(folder)
+    points = [(name, value(printed, name)) for name in sorted(printed) if CROSSING.match(name)]
+    if len(points) < 3:
+        raise MeasureError(f"{LOG} has {len(points)} crossing_ temperatures, fewer than 3")
+    temperature = np.array([float(CROSSING.match(name)[1]) for name, _ in points])
+    time = np.array([t for _, t in points])
+    if not np.all(time > 0):
+        raise MeasureError("a crossing time is not positive")
+    slope, residual = line_fit(temperature, time)
+    if slope == 0:
+        raise MeasureError("the crossing time has a slope of zero against temperature")
+
+    # the stated decoding, T = A + B ln t
+    log_slope, log_residual = line_fit(temperature, np.log(time))
+    return {"slope_us_per_c": 1e6 * abs(slope), "worst_c": np.max(np.abs(residual)) / abs(slope),
+            "decoded_worst_c": np.max(np.abs(log_residual)) / abs(log_slope)}
+
+
+KINDS = {"startup": startup, "ramp": ramp, "tempco": tempco, "crossing": crossing}
 
 
 def main(argv=None):

@@ -157,3 +157,40 @@ def test_failure_exits_non_zero():
 def test_unknown_kind_is_a_usage_error(capsys):
     assert main(["noise", "--dir", str(CASES / "tempco_straight")]) == 2
     assert capsys.readouterr().out == ""
+
+
+# crossing of VRAMP over Vsen, temperatures 0 to 100 C in 10 C steps
+
+def test_crossing_exponential_decodes_exactly(capsys):
+    # t = 400 us exp(-T / 100 C): ln t falls 0.01 a degree, exactly a line
+    result = figures(capsys, "crossing", "crossing_exponential")
+    assert result["decoded_worst_c"] == pytest.approx(0, abs=1e-6)
+    assert result["worst_c"] > 1
+
+
+def test_crossing_straight_line(capsys):
+    # t = 400 us - 2 us/C x T: straight, 2 us a degree
+    result = figures(capsys, "crossing", "crossing_line")
+    assert result["worst_c"] == pytest.approx(0, abs=1e-6)
+    assert result["slope_us_per_c"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("case, worst", [
+    # ln t bows by k (T - 50)^2; the fitted line takes its mean 1000 k off, so the ends stand
+    # 1500 k from it, in degrees 1500 k / 0.01: 1.515 C for k = 1.01e-5, 1.485 C for 0.99e-5
+    ("crossing_log_past", 1.515),
+    ("crossing_log_under", 1.485),
+])
+def test_crossing_decoded_bow(capsys, case, worst):
+    assert figures(capsys, "crossing", case)["decoded_worst_c"] == pytest.approx(worst, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("crossing_two_points", "fewer than 3"),
+    ("crossing_failed", "crossing_050 failed"),
+    ("crossing_negative", "not positive"),
+    ("startup_decay", "0 crossing_ temperatures"),
+    ("no_such_case", "no such file"),
+])
+def test_crossing_bad_input_fails(capsys, case, says):
+    assert says in failure(capsys, "crossing", case)
