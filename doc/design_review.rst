@@ -19,37 +19,37 @@ First review
      - Without its start-up the core decays at 0 C towards the off state, and a settling time judged against the end of the run reports a pass.
      - high
      - The final value is the started operating point. The run lasts 2 ms, and a bias that never settles reports the end of the run.
-     - Not built yet. The start-up fault entry and a unit test of the settling measure on a decaying trace come with the converter.
+     - The no_startup fault of ``signoff/tvc.toml`` fails the start-up row: 2000 us, the end of the run, at 0 C at every corner. ``tests/test_measures.py`` runs the settling measure on a decaying trace (2000 us) and on rising and overshooting ones.
    * - 2
      - The start-up bench read the current of M6, which has no name in the extracted netlist, and a 0 V probe in the cell would be an ideal element.
      - high
      - The bias is read as the voltage across R, on the net VR labelled in the top cell.
-     - Not built yet. The start-up row on the extracted netlist comes with the converter.
+     - The start-up bench reads V(VDD) - V(VR) on the schematic at five corners and at 0 and 100 C. The converter has no layout yet, so the extracted run and its comparison with the M6 current wait for it; ``tests/test_tvc.py`` reads the currents in R and M6 of the schematic.
    * - 3
      - Line regulation failed at ss, ff and sf with L = 4 um, because the drain of M5 follows VDD.
      - high
-     - M5 and M7 are cascoded. The mirror primitive has cascoded outputs for this, and the converter's PMOS mirror (cell ``mirror_tvc_p``) cascodes both outputs.
-     - The cascoded mirror passes DRC and LVS in ``signoff run signoff/primitives.toml``. The line row at five corners is not built yet.
+     - M5 and M7 are cascoded. The mirror primitive has cascoded outputs for this, and the converter's copies (cell ``mirror_tvc_out``) cascode both outputs.
+     - M5 and M7 are the cascoded outputs of ``mirror_tvc_out``, signed off in ``signoff/primitives.toml``. The line row holds the converter's schematic to 1.87 mV at worst (fs) at five corners, and to 1.45 mV over the eleven corners of ``doc/studies/tvc_crossings.toml``.
    * - 4
      - Equation (1) against the current in M6 was 14 to 18 % off, because the drain voltage of M5 put more current in M6 than in R.
      - high
      - m is taken from M2 as I_D/(g_m kT/q), and the model is compared with both currents after the cascode.
-     - Not built yet. The model test comes with the converter's sizing.
+     - ``tests/test_tvc.py`` holds the model of ``petrel/irmodel.py`` within 10 % of the current in R (2.5 to 3.3 % low) and in M6 (4.3 to 5.4 % low) at five corners and 0, 27 and 100 C.
    * - 5
      - 700 squares of 0.35 um res_xhigh_po simulate as 1.807 MOhm, not 1.4 MOhm, and ngspice applies no temperature coefficient to this device.
      - medium
      - R is about 190 um long, and the model uses the kit's formula with no coefficient. A study bench applies the coefficient.
-     - The converter's R is drawn as ``res_tvc``, ten units of 0.35 x 19 um, and signed off in ``signoff/primitives.toml``. ``make check-hand`` holds its extracted 1399.6 kOhm to 1399.3 kOhm from the kit's formula with no coefficient (W_eff 0.271 um) within 10 %, and ``tests/test_handcalc.py`` tests the formula. The model test and the study bench with the coefficient come with the converter's sizing.
+     - The converter's R is drawn as ``res_tvc``, ten units of 0.35 x 20.31 um from the sizing, and signed off in ``signoff/primitives.toml``. ``make check-hand`` holds its extracted 1496.2 kOhm to 1496.0 kOhm from the kit's formula with no coefficient (W_eff 0.271 um) within 10 %, and ``tests/test_handcalc.py`` tests the formula. The sizing script solves R with the same formula, and the crossing bench writes the declared coefficient into R's length at each temperature (decoded within 0.093 C, 7.4 C against a straight line).
    * - 6
      - A weak-inversion test of g_m kT/(q I_D) at least 0.5 can never pass for the NMOS devices.
      - medium
      - Weak inversion means g_m/I_D within 10 % of its value at a tenth of the current.
-     - Not built yet. A unit test of the sizing script's check comes with the sizing.
+     - ``tests/test_tvc.py`` tests ``petrel.sizing.weak_inversion`` just inside and past 10 %, in both orders. The sizing run reads -2.9 % (M1), -4.9 % (M2) and +0.2 % (M6).
    * - 7
      - A start-up that does not shut off when hot is gated by nothing, because the supply current row runs only at 27 C.
      - medium
      - The startup_leakage row holds the supply current at the end of the start-up run at 0 and 100 C.
-     - Not built yet. The row is in the locked specification and on the pending list.
+     - The startup_leakage row at five corners at 0 and 100 C on the schematic, 0.401 uA at worst (ss, 100 C). The converter's start-up leaves no current once SU is drained.
    * - 8
      - Magic exits 0 after a Tcl error, so a failed layout passes make, and a fault copy whose layout did not rebuild keeps the clean GDS.
      - medium
@@ -59,7 +59,7 @@ First review
      - The ramp mirror at minimum L with W kept runs at 2 to 4 uA, so its fault escapes and a ramp that fast voids a bench sampled for 150 us.
      - high
      - The patch keeps W/L, and the ramp bench measures crossing times.
-     - Not built yet. The ramp fault and a unit test of the INL measure come with the converter.
+     - ``tests/test_measures.py`` runs the INL measure on straight, bowed and 1000 times faster ramps. The ramp_min_l fault escapes in this design, whose cascode holds M7's drain (INL at most 0.45 % at 19 times the current), and stands on ``signoff/pending``.
    * - 10
      - A met2 shield under the MiM puts 4.9 to 6 % on the bottom plate against the 5 % row.
      - high

@@ -213,7 +213,7 @@ Matched pair cells
      - 128
      - 1,077
 
-The unit of ``pair_tvc_core`` is the unit of ``mirror_tvc_p``, whose input takes four units for M2. The pair holds M2 as one unit, as the plan's table of devices does. The converter's sizing must settle which, and the core pair alone is 9,295 um² against the plan's 10,000 um² for the core and sensor.
+M2 is the B unit of ``pair_tvc_core``, one 80/4 um unit as in the plan's table of devices, and the converter copies its current through ``mirror_tvc_out``, which has no input units. ``mirror_tvc_p``, whose input holds four such units, stays a signed-off cell that the converter does not use. The core pair alone is 9,295 um² against the plan's 10,000 um² for the core and sensor.
 
 Cells
 -----
@@ -241,6 +241,10 @@ Cells
      - PMOS 4:4:1, both outputs cascoded, the converter's M2, M5 and M7, unit 20/4 um x 4 fingers
      - 11,105
      - pass
+   * - ``mirror_tvc_out``
+     - PMOS 0:4:1, no input units (IN is the gate only), both outputs cascoded, the converter's M5 and M7, unit 20/4 um
+     - 2,199
+     - pass
    * - ``ring_ptap_small``
      - p+ tap ring, 10 x 10 um inside, around one NMOS of 2/1 um x 2 fingers
      - 143
@@ -250,8 +254,8 @@ Cells
      - 179
      - pass
    * - ``res_tvc``
-     - ten res_xhigh_po units of 0.35 x 19 um in series, 190 um of body in all, the converter's R (design review, finding 5)
-     - 418
+     - ten res_xhigh_po units of 0.35 x 20.31 um in series, 203 um of body in all, the converter's R as sized (design review, finding 5)
+     - 437
      - pass
    * - ``res_small``
      - four units of 0.69 x 5 um in series
@@ -355,6 +359,8 @@ Mirror bench
      - 0.0151 / 0.0201 / 0.0374
      - 0.0907 / 0.0907 / 0.1037
 
+``mirror_tvc_out``, the converter's M5 and M7 with no input units of their own, reads 0.027, 0.028 and 0.040 % for both outputs at 0, 27 and 100 C at tt (``signoff sim signoff/primitives.toml mirror --corner tt`` on 2026-12-22). Its gate comes from a diode of four 20/4 um PMOS in the bench, standing for M2, which is a kit device that no layout holds. Under the kit's mismatch its outputs spread by -4.88 to 5.21 % (OUT1) and -5.88 to 8.88 % (OUT2), 3 sigma about the mean of 30 samples (stretch rows ``mismatch_tvc_out_out1`` and ``_out2``), the diode's own mismatch included.
+
 The row's limit is 1.0 %. A plain output held at V(IN) copies an input unit exactly at DC, so its figure is solver noise. Mismatch is not part of this row. The cascoded output of ``mirror_p_small`` is off by DIBL, because the replica works at V_SD = V_SG while the cascode works at 1.5 to 1.8 V, which leaves the mirror drain within 3.4 mV of V(IN). The converter's mirror carries 4.4 nA a finger, and about 3.5 pA of n-well junction leakage (mostly from the cascode drain, reverse-biased by 2.7 V) makes up most of its 0.09 %. A scratch run at tt and 27 C that removed the drain offset lowered it only from 0.090 to 0.081 %. Extraction adds drain area and raises the figure at 100 C from 0.091 % (schematic) to 0.102 %.
 
 The measure was compared once with scratch copies of the deck run directly in ngspice at tt and 27 C on the schematic netlists. One finger added in parallel with the output of ``mirror_n_small`` read 24.9999 % against 25 % expected. 7 nA drawn from OUT1 of ``mirror_tvc_p`` read 9.9096 % against 9.9095 %, and 1.75 nA injected into its OUT2 read 10.0904 % against 10.0904 %, which fixes the sense of the meters. A ratio of 2.02 in place of 2 for OUT2 of ``mirror_p_small`` read 0.9792 % against 0.9792 %.
@@ -412,8 +418,8 @@ Resistor bench
      - ratio error, each of the five corners (%)
      - total resistance (kOhm)
    * - ``res_tvc``
-     - 0.0029
-     - 1399.6
+     - 0.0031
+     - 1496.2
    * - ``res_small``
      - 0.0022
      - 63.25
@@ -421,7 +427,7 @@ Resistor bench
      - not measured
      - 1.993
 
-The five locked corners vary the transistors and leave the resistors typical, and signoff says so in a note. ``signoff run doc/studies/passives_extremes.toml --only spec`` runs the two benches at tt and at four corners of the passives (ss with res and cap high, ff with both low, tt with res high and cap low, tt with res low and cap high), on 2026-12-22: the ratio error stayed at or below 0.0032 %, and the total of ``res_tvc`` went from 1190 to 1609 kOhm.
+The five locked corners vary the transistors and leave the resistors typical, and signoff says so in a note. ``signoff run doc/studies/passives_extremes.toml --only spec`` runs the two benches at tt and at four corners of the passives (ss with res and cap high, ff with both low, tt with res high and cap low, tt with res low and cap high), on 2026-12-22: the ratio error stayed at or below 0.0034 %, and the total of ``res_tvc`` went from 1272 to 1721 kOhm.
 
 The measure was compared once with a scratch copy of the deck run directly in ngspice at tt on the schematic netlists, in which the second unit of ``res_small`` was drawn 5.05 um long in place of 5 um. It read a ratio error of 0.7474 % against 0.7483 % from the kit's formula, and the first unit read -0.2502 % against -0.2494 %, which fixes the sense.
 
@@ -434,13 +440,13 @@ The units are alike by construction, so the row measures only what the layout ad
      - 3 sigma, 30 samples (%)
      - 3 sigma by hand (%)
    * - ``res_tvc``
-     - -5.97 to 5.88
-     - 5.12
+     - -6.13 to 5.92
+     - 4.95
    * - ``res_small``
      - -7.18 to 6.66
      - 6.49
 
-The mismatch of one unit is ten times the row's limit, so the row says nothing of random matching, only of the drawn array. For the converter it is the sum that counts: the total of ``res_tvc`` spread by 7.3 kOhm (sigma, 0.52 %) over the same 30 samples (``signoff sim signoff/primitives.toml resistors --corner tt --samples 30``), against 4.64 / sqrt(0.35 x 190) = 0.57 % by hand.
+The mismatch of one unit is ten times the row's limit, so the row says nothing of random matching, only of the drawn array. For the converter it is the sum that counts: the total of ``res_tvc`` spread by 9.4 kOhm (sigma, 0.63 %) over the same 30 samples (``signoff sim signoff/primitives.toml resistors --corner tt --samples 30``), against 4.64 / sqrt(0.35 x 203.1) = 0.55 % by hand.
 
 MiM bench
 ---------
@@ -482,8 +488,8 @@ The resistance follows the kit's res_xhigh_po formula at tt, with no temperature
      - by hand
      - departure
    * - ``resistance_res_tvc``
-     - 1399.6 kOhm
-     - 1399.3 kOhm
+     - 1496.2 kOhm
+     - 1496.0 kOhm
      - +0.02 %
    * - ``resistance_res_small``
      - 63.25 kOhm

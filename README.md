@@ -2,7 +2,7 @@
 
 petrel-cells is a library of thick-oxide analog layout primitives for SKY130, and of the blocks built from them, for battery-assisted UHF sensor tags that run from a 3.0 to 3.6 V lithium cell. Every device is a 5 V gate-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5) run at 3.3 V. Each primitive is described by one parameter set in `designs/`, from which the library writes a SPICE subcircuit and a Magic Tcl script that places the kit's own device generators, draws the primitive's guard ring and dummies, and wires it. Magic runs the script in batch and writes the layout.
 
-The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator, and a two-stage Miller op-amp, follow. What is not built or not met yet is listed in `signoff/pending`.
+The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator is sized (`python3 -m petrel.sizing`) and held to its specification as a schematic in `signoff/tvc.toml`; its layout and the two-stage Miller op-amp follow. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -17,7 +17,7 @@ The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with 
 
 The flow needs Magic, ngspice, netgen, KLayout and the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is not part of this repository. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics, and holds the benches' figures to the specification over corners. Only its last line `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-The Python packages are listed in `requirements.txt`. The plan also names sympy, for the sizing script, which is not written yet, so it is not installed yet.
+The Python packages are listed in `requirements.txt`. The sizing script solves equation (1) for R in closed form, so sympy, which the plan names, is not used.
 
 ## Layout
 
