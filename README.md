@@ -8,7 +8,7 @@ The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with 
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Python packages, builds every layout and netlist from `designs/`, and runs `signoff run` on every configuration in `signoff/` |
+| `make` | installs the Python packages, builds every layout and netlist from `designs/`, and runs `signoff run` on `signoff/primitives.toml` and `signoff/tvc.toml` |
 | `make test` | installs the Python packages, builds the layouts, and runs the tests with pytest |
 
 `make layouts` builds only the layouts and netlists (under `build/`), and `make check-layout` runs the project's own layout check on them. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, and `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist.
@@ -25,7 +25,7 @@ The Python packages are listed in `requirements.txt`. The sizing script solves e
 | --- | --- |
 | `petrel/` | the Python package: parameter sets, primitives, layout and netlist writer, own layout check |
 | `petrel/templates/` | Jinja2 templates of the SPICE subcircuit and the Magic script |
-| `designs/` | parameter sets of the signed-off cells |
+| `designs/` | parameter sets of the signed-off cells, and of the converter (written by `python3 -m petrel.sizing`) |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, the locked limits files and the pending list |
 | `doc/` | design notes and the design review table |
@@ -35,4 +35,4 @@ The Python packages are listed in `requirements.txt`. The sizing script solves e
 
 `.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand` and `make check-wiring`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, or when the sides of a common-centroid pair are wired unlike.
 
-A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 185 s on 2026-12-22, of which pytest took 23 s. The rest is the layout build, `signoff run signoff/primitives.toml` with its fourteen fault entries (six planted patches) and the 30 mismatch samples of the mirror, resistor and pair benches, and the hand calculation and wiring checks. The primitives' run ends in `SIGNOFF PASS`, since no row of theirs is pending; the converter and the op-amp have no configuration yet, and their rows stand on the pending list.
+A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 347 s on 2026-12-22, of which pytest took 36 s. The rest is the layout build, `signoff run signoff/primitives.toml` with its fourteen fault entries, `signoff run signoff/tvc.toml` on the converter's schematic with its three fault entries and 40 mismatch samples of Vsen, and the hand calculation and wiring checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because it has no layout yet and one planted fault escapes, which `signoff/pending` lists.
