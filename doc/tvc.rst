@@ -115,7 +115,7 @@ Model of I_r
 
 ``petrel/irmodel.py`` computes I_r from equation (1) with m from M2's operating point at each corner and temperature, and R from the kit's formula. ``tests/test_tvc.py`` holds it within 10 % of the current in R (the body of R's first unit) and of the current in M6, at the five corners and at 0, 27 and 100 C (finding 4).
 
-.. list-table:: Model against ngspice on the schematic (nA), from ``tests/test_tvc.py``'s comparison on 2026-12-22
+.. list-table:: Model against ngspice on the schematic (nA), from ``petrel.irmodel.compare``, the function that ``tests/test_tvc.py`` runs, on 2026-12-22
    :header-rows: 1
 
    * - corner

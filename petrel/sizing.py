@@ -74,12 +74,18 @@ op
 """
 
 
-def gm_over_id(kit, current):
+def gm_over_id(converter, current):
     """gm/I_D of M1, M2 and M6, each diode-connected alone at its working current and a tenth of it."""
+    from .build import load
+    kit = converter.kit
     pmos, nmos = kit.mos["pmos"]["device"], kit.mos["nmos"]["device"]
-    # M1 is eight units of four 20/4 fingers that share the core current; M2 one unit; M6 four 25/1 fingers
-    parts = {"m1": (pmos, 20, 4, 32, current), "m2": (pmos, 20, 4, 4, current),
-             "m6": (nmos, 25, 1, 4, current)}
+    pair = load(ROOT / "designs" / f"{converter.cells['core_pair']}.toml")
+    w, l = pair.w / 1000, pair.l / 1000
+    sensor = converter.devices["sensor"]
+    # M1's units share the core current, as M2's do
+    parts = {"m1": (pmos, w, l, pair.units_a * pair.fingers, current),
+             "m2": (pmos, w, l, pair.units_b * pair.fingers, current),
+             "m6": (nmos, sensor.w, sensor.l, sensor.fingers, current)}
     devices, prints = [], []
     for name, (model, w, l, count, amps) in parts.items():
         for scale, tag in ((1.0, "full"), (0.1, "tenth")):
@@ -90,7 +96,7 @@ def gm_over_id(kit, current):
                 devices.append(f"I{node} vdd {node} {amps * scale:g}")
             rail = "vdd" if model == pmos else "0"
             for finger in range(count):
-                devices.append(f"x{node}_{finger} {node} {node} {rail} {rail} {model} w={w} l={l}")
+                devices.append(f"x{node}_{finger} {node} {node} {rail} {rail} {model} w={w:g} l={l:g}")
             gm = " + ".join(f"@m.x{node}_{k}.m{model}[gm]" for k in range(count))
             ids = " + ".join(f"abs(@m.x{node}_{k}.m{model}[id])" for k in range(count))
             prints.append(f"let {node} = ({gm}) / ({ids})")
@@ -98,6 +104,9 @@ def gm_over_id(kit, current):
     deck = GM_ID.format(models=os.path.expandvars(MODELS), devices="\n".join(devices), prints="\n".join(prints))
     with tempfile.TemporaryDirectory() as folder:
         values = run(deck, folder)
+    missing = [f"{name}_{tag}" for name in parts for tag in ("full", "tenth") if f"{name}_{tag}" not in values]
+    if missing:
+        raise SpiceError(f"no {missing[0]} in the ngspice output")
     return {name: (values[f"{name}_full"], values[f"{name}_tenth"]) for name in parts}
 
 
@@ -122,7 +131,7 @@ def size(log=print):
     else:
         raise SpiceError(f"R and m did not agree within {ITERATIONS} iterations")
 
-    ratios = gm_over_id(trial.kit, CURRENT)
+    ratios = gm_over_id(trial, CURRENT)
     for name, (full, tenth) in ratios.items():
         log(f"{name}: gm/I_D {full:.3f} at the working current, {tenth:.3f} at a tenth, "
             f"{100 * (full / tenth - 1):+.1f} %")

@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from petrel.measures import main
@@ -194,3 +195,13 @@ def test_crossing_decoded_bow(capsys, case, worst):
 ])
 def test_crossing_bad_input_fails(capsys, case, says):
     assert says in failure(capsys, "crossing", case)
+
+
+@pytest.mark.parametrize("case, at", [("crossing_outlier_first", 0), ("crossing_outlier_last", 100)])
+def test_crossing_largest_departure_at_either_end(capsys, case, at):
+    # ln t is a line but for 0.02 added at one end; the fit is worked with numpy's own polyfit
+    temperature = np.arange(0, 101, 10.0)
+    log_time = np.log(4e-4) - 0.01 * temperature + np.where(temperature == at, 0.02, 0.0)
+    slope, intercept = np.polyfit(temperature, log_time, 1)
+    expected = np.max(np.abs(log_time - (slope * temperature + intercept))) / abs(slope)
+    assert figures(capsys, "crossing", case)["decoded_worst_c"] == pytest.approx(expected, rel=1e-5)
