@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any block was built. The first review, by three readers who each looked for one kind of failure, left twelve findings, and the plan was changed for each. The second review listed two cases read from the plan and the specification without simulation. Every finding is kept here with the test or run that covers it. A row whose part is not built yet says so, and the part is on ``signoff/pending``.
+The plan was reviewed twice before any block was built, and once more before the converter's layout was drawn. The first review, by three readers who each looked for one kind of failure, left twelve findings, and the plan was changed for each. The second review listed two cases read from the plan and the specification without simulation. Every finding is kept here with the test or run that covers it. A row whose part is not built yet says so, and the part is on ``signoff/pending``.
 
 First review
 ------------
@@ -39,7 +39,7 @@ First review
      - 700 squares of 0.35 um res_xhigh_po simulate as 1.807 MOhm, not 1.4 MOhm, and ngspice applies no temperature coefficient to this device.
      - medium
      - R is about 190 um long, and the model uses the kit's formula with no coefficient. A study bench applies the coefficient.
-     - The converter's R is drawn as ``res_tvc``, ten units of 0.35 x 20.31 um from the sizing, and signed off in ``signoff/primitives.toml``. ``make check-hand`` holds its extracted 1496.2 kOhm to 1496.0 kOhm from the kit's formula with no coefficient (W_eff 0.271 um) within 10 %, and ``tests/test_handcalc.py`` tests the formula. The sizing script solves R with the same formula, and the crossing bench writes the declared coefficient into R's length at each temperature (decoded within 0.093 C, 7.4 C against a straight line).
+     - The converter's R is drawn as ``res_tvc``, ten units of 0.35 x 20.31 um from the sizing, and signed off in ``signoff/primitives.toml``. ``make check-hand`` holds its extracted 1496.2 kOhm to 1496.0 kOhm from the kit's formula with no coefficient (W_eff 0.271 um) within 10 %, and ``tests/test_handcalc.py`` tests the formula. The sizing script solves R with the same formula, and the tempco and crossing benches step R's length by the declared coefficient at each temperature, so that the sensitivity, linearity and crossing rows are judged with it.
    * - 6
      - A weak-inversion test of g_m kT/(q I_D) at least 0.5 can never pass for the NMOS devices.
      - medium
@@ -95,3 +95,43 @@ Second review
      - The op-amp has no bias source. Biased from an ideal current in its bench it passes every row but nothing in the library can drive it. Self-biased, it has a zero-current state and no start-up row.
      - The converter gets a bias output copied from I_r and the op-amp a matching input. The two are benched together from a 0 V supply ramp, and the bias current counts within the op-amp's 5 uA. The rule is in the op-amp's design note.
      - Not built yet. The row ``opamp:spec:startup`` is on the pending list.
+
+Review of the layout, views and op-amp plan
+-------------------------------------------
+
+The plan for the converter's layout, its views, characterisation and datasheet, and the op-amp's schematic was read once more, for failures of ordinary operation, at limits and mode changes, and against the budgets. Five findings were left, and the work items were changed for each before they were given out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - IBIAS planned as one unit of ``mirror_tvc_out`` gives about 18 nA, not 70 nA, so an op-amp sized for 70 nA would get a quarter of its current.
+     - high
+     - IBIAS is four units like M5 (about 72 nA), and the op-amp's sizing reads IBIAS from the converter's operating point.
+     - Not built yet. IBIAS over corners and temperature goes into the converter's design note with its layout, and the op-amp's rows on its schematic follow (``opamp:spec:*`` on the pending list).
+   * - 2
+     - A Verilog-A model fitted to the extracted netlist with R flat would be off by about 13 mV in Vsen at 100 C and 20 % in the ramp current against rows judged with R's coefficient, yet pass a comparison made with R flat.
+     - high
+     - The model is fitted with R's coefficient applied, carries it as a parameter on by default, and is compared with the coefficient on both sides.
+     - Not built yet (``deliverables:verilog_a`` on the pending list). The benches that the model will be compared with apply the coefficient already (finding 5).
+   * - 3
+     - A datasheet generated from build outputs and runs outside CI cannot be made again on a clean clone, and matplotlib's SVG date and ids change from run to run.
+     - medium
+     - The datasheet is generated from committed copies of the run outputs with their date and commit, with a fixed SVG date and hash salt, regenerated in CI byte for byte, and CI fails when its figures depart from the committed copy by more than 1 %.
+     - Not built yet (``deliverables:datasheet`` on the pending list).
+   * - 4
+     - With the layout drawn, a start-up patch that edits only the netlist writer fails LVS instead of the start-up row, nodesets reach only labelled nets under a layout fault, and the I_r check loses its device probes to renumbering.
+     - high
+     - The patch changes the input that both writers read, VR, PG, NG, VCASC and SU are labelled on metal in the top cell, and the I_r check reads R from the extracted units by the kit's formula.
+     - Not built yet. The converter's layout carries these (``tvc:drc``, ``tvc:lvs`` and the spec rows stay on the pending list until it is signed off).
+   * - 5
+     - Writing R's coefficient into one netlist and one ngspice process per temperature multiplies the converter's runs by eleven, about 500 runs once the samples and the extracted netlist come, and uses up the CI budget before the op-amp arrives.
+     - medium
+     - R's length is a netlist parameter stepped with alterparam and reset in one ngspice run per corner or sample, and the README records the CI time on two cores.
+     - The tempco and crossing benches (``benches/tvc/tempco.py``, ``benches/tvc/crossing.py``) write the parameter into their copy of the netlist and run once per corner or sample. ``tests/test_drift.py`` holds the stepped parameter to lengths written as numbers at 0 and 100 C within 5 uV, and a mismatch sample to its own Vsen after two resets. The README gives the time of the whole CI run on two cores.

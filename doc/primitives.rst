@@ -279,9 +279,11 @@ The pairs are listed under Matched pairs above. The converter's PMOS mirror alon
 Own layout check
 ----------------
 
-``python3 -m petrel.layoutcheck GDS ...`` (``make check-layout``) reads each GDS with KLayout. It fails, naming the cell, when a device gate is not inside a closed tap ring of its own type, when a resistor body (poly under the kit's poly resistor marker) or a MiM top plate (capm) is not inside a closed p+ tap ring, when a cell without devices holds no closed ring, when a closed tap ring is on no net that carries a port label, or when a row of two or more transistor units or resistor bodies lacks a dummy at either end. The rows of a pair are found by the y of their diffusion, so the rows of a common-centroid pair and its dummy rows, and the three islands of a centred pair, which share one row, are each checked at both ends. A transistor dummy is a unit whose gates and diffusion pieces all lie on one net, and a resistor dummy is a body whose two heads lie on one net, both found by connectivity through the contacts and metals; a resistor's body does not join its heads. MiM units have no dummies. A file that is missing, is not GDS or lacks its top cell fails too.
+``python3 -m petrel.layoutcheck GDS ...`` (``make check-layout``) reads each GDS with KLayout. It fails, naming the cell, when a device gate is not inside a closed tap ring of its own type, when a resistor body (poly under the kit's poly resistor marker) or a MiM top plate (capm) is not inside a closed p+ tap ring, when a cell without devices holds no closed ring, when a closed tap ring is on no net that carries a port label, or when a row of two or more transistor units or resistor bodies lacks a dummy at either end. Units and bodies are put in rows by the y of their diffusion or body, so the rows of a common-centroid pair and its dummy rows are each checked at both ends. A row of two or more is then split by the innermost closed tap ring around its members, and every piece must have a dummy at both ends, even a piece of one unit. The three islands of a centred pair stand at one y in rings of their own, so each is checked as a row of its own and ``pair_tvc_core`` reports three rows. A transistor dummy is a unit whose gates and diffusion pieces all lie on one net, and a resistor dummy is a body whose two heads lie on one net, both found by connectivity through the contacts and metals; a resistor's body does not join its heads. The net of an end dummy must also be the net of the innermost closed tap ring around it, so a dummy that is shorted to itself but cut from the ring's rail fails. MiM units have no dummies. A file that is missing, is not GDS or lacks its top cell fails too.
 
-.. list-table:: Planted faults, each a [[fault]] entry of ``signoff/primitives.toml`` applied to a copy
+The n-well is checked against the n+ taps. Every n+ tap must lie inside the n-well with at least 0.33 um of well beyond its edges (diff/tap.19), so a well pulled back from under one side of a ring, or split by a gap under it, fails. Every PMOS unit (the diffusion of a gate over n-well) must lie wholly inside one n-well polygon that an n+ tap on a net with a port label overlaps, so each island of a centred pair must be tied by its own ring.
+
+.. list-table:: Planted faults, each applied to a copy of ``petrel/`` and ``designs/``
    :header-rows: 1
 
    * - patch
@@ -311,8 +313,20 @@ Own layout check
    * - ``tests/faults/no_pair_dummies.patch``
      - the pairs lose every dummy: the ends of their rows, the dummy rows and the ends of the islands
      - own layout check ("pair_opamp_p: FAIL row at y=-18.175 um has no dummy at its left end", and for ``pair_tvc_core``), two entries
+   * - ``tests/faults/well_pulled_back.patch``
+     - the n-well under every n+ tap ring stops at the inner edge of the ring's right side
+     - own layout check ("n+ taps not over one unbroken n-well") on ``mirror_p_small``, ``mirror_tvc_p``, ``pair_opamp_p``, ``pair_tvc_core`` and the other n-well cells, one entry
+   * - ``tests/faults/split_well.patch``
+     - the n-well under every n+ tap ring is split by a 1 um gap running along under the ring's left side
+     - own layout check ("n+ taps not over one unbroken n-well") on the same cells, one entry
+   * - ``tests/faults/no_dummy_strap.patch``
+     - the end dummies of the pairs lose their metal 1 straps to the tap strip and stay shorted to themselves
+     - own layout check ("pair_id_p_small: FAIL row at y=-0.025 um has its left end dummy off the net of its tap ring", and for ``pair_tvc_core``), one entry
+   * - ``tests/faults/no_island_dummies.patch``
+     - the centred pair loses the dummies at the inner ends of its islands and keeps the two at the outer ends of its row
+     - own layout check ("row at y=-0.025 um has no dummy" four times in the FAIL line of ``pair_tvc_core``, for the right end of the left island, both ends of the middle one and the left end of the right one), one entry
 
-All fourteen entries were caught in ``signoff run signoff/primitives.toml`` on 2026-12-22. The LVS of the opened strap reported, for ``res_tvc``, two resistors and five nets in the layout against one resistor and three nets in the schematic once series units were merged, with the two open ends of N2 unmatched.
+The entries are [[fault]] entries of ``signoff/primitives.toml``, and ``tests/test_faults.py`` rebuilds and checks each cell named in the table on its own. An entry against the own layout check runs ``make check-layout`` on every cell. All eighteen signoff entries were caught in ``signoff run signoff/primitives.toml`` on 2026-12-23. The LVS of the opened strap reported, for ``res_tvc``, two resistors and five nets in the layout against one resistor and three nets in the schematic once series units were merged, with the two open ends of N2 unmatched.
 
 Mirror bench
 ------------

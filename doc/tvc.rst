@@ -47,7 +47,7 @@ The net ``VR``, between R and the sources of M1, is named in the netlist for the
      - nfet_g5v0d10v5, 4 x 25/1 um
      - diode-connected sensor, Vsen = V_GS
    * - C
-     - ``mim_ramp``: six 30 um cap_mim_m3_1 units, 11.4 pF
+     - ``mim_ramp``: six 30 um cap_mim_m3_1 units, 10.94 pF by the kit's formula and 11.39 pF extracted
      - ramp capacitor, shield and ring on VSS
    * - M8
      - nfet_g5v0d10v5, 2/1 um
@@ -62,9 +62,9 @@ The net ``VR``, between R and the sources of M1, is named in the netlist for the
 Sizing
 ------
 
-``python3 -m petrel.sizing`` writes ``designs/tvc.toml``. It starts from a unit length of R, runs ngspice on the converter at tt, 3.3 V and 27 C, takes m = I_D/(g_m kT/q) of M2 from the operating point, solves equation (1) for the R that gives 70 nA with K = 8, turns R into a unit length by the kit's res_xhigh_po formula with no temperature coefficient, and repeats until the length moves by less than 5 nm. It then checks weak inversion of M1, M2 and M6: g_m/I_D at the working current must lie within 10 % of its value at a tenth of the current. The devices' other sizes are the script's own table.
+``python3 -m petrel.sizing`` writes ``designs/tvc.toml``. It starts from a unit length of R, runs ngspice on the converter at tt, 3.3 V and 27 C, takes m = I_D/(g_m kT/q) of M2 from the operating point, evaluates equation (1), solved for R with sympy, at 70 nA with K = 8 and Kr = 1, turns R into a unit length by the kit's res_xhigh_po formula with no temperature coefficient, and repeats until the length moves by less than 5 nm. It then checks weak inversion of M1, M2 and M6: g_m/I_D at the working current must lie within 10 % of its value at a tenth of the current. The devices' other sizes are the script's own table.
 
-.. list-table:: From ``python3 -m petrel.sizing`` on 2026-12-22
+.. list-table:: From ``python3 -m petrel.sizing`` on 2026-12-23
    :header-rows: 1
 
    * - iteration
@@ -109,6 +109,8 @@ Sizing
      - +0.2 %
 
 The current in R comes out 72.0 nA against the 70 nA that equation (1) gives, because m taken from M2 is an approximation of the core's slope.
+
+The script also solves the ramp's slope dV/dt = I_ramp / C for C with sympy. I_ramp is the share of I_r that M7 carries, read from ``mirror_tvc_out`` (one unit against the four of M5), so 17.5 nA at 70 nA. For the planned 1.7 mV/us the run of 2026-12-23 gives a C of 10.29 pF, against 10.94 pF of ``mim_ramp`` by the kit's formula, which gives 1.60 mV/us. Both capacitances are written to the ``[sizing]`` table of ``designs/tvc.toml``.
 
 Model of I_r
 ------------
@@ -239,8 +241,8 @@ Benches
      - ``idd_ua``
      - operating point at the corner with RST high, so the ramp current flows through M8
    * - ``tempco``
-     - ``slope_mv_per_c``, ``fit_error_c``, ``vsen_mv``
-     - Vsen in 10 C steps from 0 to 100 C; ``python3 -m petrel.measures tempco`` fits a line and gives the slope's magnitude and the largest departure in C; Vsen at the corner's temperature for the mismatch spread
+     - ``slope_mv_per_c``, ``fit_error_c``, ``vsen_mv``, ``slope_flat_mv_per_c``, ``fit_error_flat_c``
+     - a command (``benches/tvc/tempco.py``) that solves the operating point at each 10 C step from 0 to 100 C, first with R flat and then with R's declared temperature coefficient, in one ngspice run; ``petrel.measures.tempco`` fits a line to each sweep and gives the slope's magnitude and the largest departure in C; Vsen at the corner's temperature, with the coefficient, for the mismatch spread
    * - ``line``
      - ``vsen_change_mv``
      - Vsen at VDD of 3.0 and 3.6 V
@@ -252,11 +254,108 @@ Benches
      - 10 us supply ramp from 0 V, 2 ms; the time after which V(VDD) - V(VR) stays within 10 % of the operating point found from a nodeset on the on state, or the end of the run; the supply current at 2 ms
    * - ``crossing``
      - ``decoded_worst_c``, ``worst_c``
-     - a command (``benches/tvc/crossing.py``) that lengthens every res_xhigh_po body of the netlist by the declared temperature coefficient at each temperature from 0 to 100 C, runs the ramp and reads the time at which VRAMP crosses Vsen
+     - a command (``benches/tvc/crossing.py``) that runs the ramp at each 10 C step from 0 to 100 C with R's coefficient, in one ngspice run, and reads the time at which VRAMP crosses Vsen
 
 ``tests/test_measures.py`` runs each measure on synthetic traces in ``tests/cases/measures/``: a decaying and a rising bias, settling just before and just past 500 us, ramps with a known bow at two slopes, a curvature just inside and past 1.5 C, and missing and garbled files, which fail.
 
-.. list-table:: The schematic at the five corners, from ``signoff run signoff/tvc.toml`` on 2026-12-22
+R's temperature coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit declares tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 for the body of res_xhigh_po (rs = 2000 ohm/sq, 25 C), which is about -0.25 %/C, but ngspice applies neither to this device, so R is flat in every simulation. The sensitivity and linearity rows and the crossing row are therefore judged with the coefficient written into R by the benches themselves. ``petrel/drift.py`` rewrites every res_xhigh_po unit of the bench's copy of the netlist so that its body length is l_loss + (l - l_loss) rdrift, with l_loss = 0.0592 um from the kit's formula and a global parameter rdrift, and the deck steps rdrift with ``alterparam`` and ``reset`` before each temperature. The copy is made from whatever netlist signoff gives the bench, because the extracted netlist holds plain numbers where the schematic would hold a parameter. One ngspice run serves a whole sweep, and a mismatch sample keeps its draw across the resets, because the seed is set in the run's header.
+
+The bench uses the coefficient at the typical sheet resistance in every corner. At the passives' extremes of the crossing runs (1700 and 2300 ohm/sq) the kit's tc1 would be -2.32e-3 and -2.62e-3 against the -2.47e-3 applied.
+
+``tests/test_drift.py`` holds Vsen of the stepped parameter at 0 and 100 C to a netlist with the lengths written out as numbers within 5 uV, holds a mismatch sample to its own Vsen after two resets, and checks the rewriting on the schematic's and the extracted form of a unit line, on lengths that cannot be read and on a unit whose length stands on a continuation line, which must fail. The crossing bench, moved from one process and netlist per temperature to the stepped parameter, gives 0.0932 C decoded and 7.382 C against a straight line at tt, against 0.0933 C and 7.383 C before.
+
+With the coefficient, Vsen falls by 1.94 mV/C instead of 2.10 mV/C at tt, because the rising current of a falling R offsets part of the V_GS slope of M6, and the residual from the best-fit line grows from 0.20 C to 0.58 C. The flat-R figures stay printed as the stretch rows sensitivity_flat_r and linearity_flat_r.
+
+Solver tolerance
+~~~~~~~~~~~~~~~~
+
+At ngspice's default reltol of 1e-3, Vsen carried 0.1 to 0.2 mV of solver noise: operating points at one temperature, reached from different starting points, differed by up to 0.22 mV, and the line regulation at fs read 1.87 mV where the converged figure is 1.33 mV. The configuration sets reltol = 1e-5 for every simulation (``[spice] options``, through the variable ``tolerance``). The table compares the five corners at that tolerance with a run at reltol = 1e-7, vntol = 1e-10 V and abstol = 1e-16 A (``signoff run signoff/tvc.toml --only spec -D tolerance="reltol=1e-7 vntol=1e-10 abstol=1e-16"``) and with one at the default (``-D tolerance="reltol=1e-3"``), all on 2026-12-23. For each row the corner with the largest change against its own figure is given. Every change at 1e-5 lies at least 39 times below its figure.
+
+.. list-table:: Solver noise on the schematic, corner with the smallest ratio of figure to change
+   :header-rows: 1
+
+   * - row
+     - corner
+     - reltol 1e-3
+     - reltol 1e-5 (CI)
+     - reltol 1e-7
+     - figure over change at 1e-5
+   * - supply_current (uA)
+     - tt
+     - 0.310020
+     - 0.310020
+     - 0.310019
+     - 366,000
+   * - sensitivity (mV/C)
+     - fs
+     - 1.93651
+     - 1.93784
+     - 1.93785
+     - 194,000
+   * - linearity (C)
+     - ss
+     - 0.6820
+     - 0.5781
+     - 0.5776
+     - 1,130
+   * - line_regulation (mV)
+     - fs
+     - 1.870
+     - 1.3297
+     - 1.3270
+     - 496
+   * - ramp_linearity (%)
+     - ss
+     - 0.000546
+     - 0.000560
+     - 0.000549
+     - 49
+   * - startup (us)
+     - fs, 0 C
+     - 115.715
+     - 115.728
+     - 115.743
+     - 7,720
+   * - startup_leakage (uA)
+     - ff, 0 C
+     - 0.29907
+     - 0.29062
+     - 0.28946
+     - 250
+   * - crossing_linearity (C)
+     - tt
+     - 0.09329
+     - 0.09323
+     - 0.09317
+     - 1,400
+   * - linearity_flat_r (C)
+     - ss
+     - 0.1731
+     - 0.1976
+     - 0.1971
+     - 379
+   * - ramp_window (%)
+     - ss
+     - 0.000707
+     - 0.000708
+     - 0.000690
+     - 40
+   * - vsen_sigma (mV), 40 samples
+     - tt
+     - 1.6488
+     - 1.6095
+     - 1.6098
+     - 4,800
+
+The ramp's two figures are the curvature of a nearly perfect ramp, a few microvolts, and still change by less than a fortieth of themselves. Raising the tolerance to 1e-5 cost no measurable time on the longest runs (ramp 5.5 s, start-up 3.4 s at tt).
+
+Results
+~~~~~~~
+
+.. list-table:: The schematic at the five corners, from ``signoff run signoff/tvc.toml`` on 2026-12-23
    :header-rows: 1
 
    * - row
@@ -269,15 +368,15 @@ Benches
      - ff
    * - sensitivity
      - at least 1 mV/C
-     - 2.100 mV/C
-     - fs
+     - 1.937 mV/C
+     - ss
    * - linearity
      - 1.5 C
-     - 0.247 C
-     - tt
+     - 0.594 C
+     - sf
    * - line_regulation
      - 3 mV
-     - 1.87 mV
+     - 1.33 mV
      - fs
    * - ramp_linearity
      - 1 %
@@ -289,16 +388,24 @@ Benches
      - sf, 0 C
    * - startup_leakage
      - 1 uA
-     - 0.401 uA
-     - ss, 100 C
+     - 0.398 uA
+     - sf, 100 C
    * - vsen_sigma (stretch)
      - 3 mV
-     - 1.65 mV, 40 samples
+     - 1.61 mV, 40 samples
      - tt
    * - crossing_linearity (own)
      - 1.5 C
      - 0.093 C, decoded
      - tt
+   * - sensitivity_flat_r (own stretch)
+     - none
+     - 2.101 mV/C
+     - ss
+   * - linearity_flat_r (own stretch)
+     - none
+     - 0.230 C
+     - sf
 
 Every row stands on ``signoff/pending`` because the converter has no layout. The corners leave the passives typical.
 
@@ -310,9 +417,9 @@ The ramp current is a copy of I_r, which rises with absolute temperature, and R 
 Crossing runs
 -------------
 
-``signoff run doc/studies/tvc_crossings.toml --only spec`` runs every bench of the converter outside CI at tt and ten more corners: ss at 0 C with res and cap high, ff at 100 C and 3.0 V with res and cap low, sf and fs at 0 and 100 C, and typical transistors with the passives at four of their extremes (both high, both low, and each one high with the other low). The temperature and supply of a corner apply to the supply, line, ramp and start-up benches; the tempco and crossing benches sweep 0 to 100 C themselves.
+``signoff run doc/studies/tvc_crossings.toml --only spec`` runs every bench of the converter outside CI at tt and ten more corners: ss at 0 C with res and cap high, ff at 100 C and 3.0 V with res and cap low, sf and fs at 0 and 100 C, and typical transistors with the passives at four of their extremes (both high, both low, and each one high with the other low). The temperature and supply of a corner apply to the supply, line, ramp and start-up benches; the tempco and crossing benches sweep 0 to 100 C themselves, with R's coefficient. The study sets the same tolerance as ``signoff/tvc.toml``. Its last line is ``SIGNOFF FAIL``, because the study has no pending list and the converter no layout, so every row reads "met on the schematic" as a failure; the figures are read from its ``spec/values.csv``.
 
-.. list-table:: Worst of the eleven corners on the schematic, from ``signoff run doc/studies/tvc_crossings.toml --only spec`` on 2026-12-22
+.. list-table:: Worst of the eleven corners on the schematic, from ``signoff run doc/studies/tvc_crossings.toml --only spec`` on 2026-12-23
    :header-rows: 1
 
    * - row
@@ -322,13 +429,13 @@ Crossing runs
      - 0.450 uA
      - ff, 100 C, 3.0 V, passives low
    * - sensitivity
-     - 2.073 mV/C
+     - 1.910 mV/C
      - tt, passives low
    * - linearity
-     - 0.247 C
-     - tt
+     - 0.594 C
+     - sf, 100 C
    * - line_regulation
-     - 1.45 mV
+     - 1.43 mV
      - fs, 100 C
    * - ramp_linearity
      - 0.012 %
@@ -337,7 +444,7 @@ Crossing runs
      - 236 us
      - sf, 0 C
    * - startup_leakage
-     - 0.465 uA
+     - 0.462 uA
      - ff, 100 C, 3.0 V, passives low
    * - crossing_linearity, decoded
      - 0.31 C

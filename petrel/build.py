@@ -4,49 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import jinja2
-
-from .geometry import um
 from .kit import ParameterError
-from .mim import Mim
-from .mirror import Mirror
-from .pair import Pair
-from .params import read_toml
-from .resistors import ResistorArray
-from .tvc import load_block
-from .rings import Ring
-
-PRIMITIVES = {"mirror": Mirror, "ring": Ring, "resistor": ResistorArray, "mim": Mim, "pair": Pair}
-
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.PackageLoader("petrel", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
-
-
-def load(path):
-    """The primitive that a parameter file describes."""
-    where = str(path)
-    table = read_toml(path)
-    if "block" in table:
-        return load_block(path)
-    if "primitive" not in table:
-        raise ParameterError(f"{where}: missing key 'primitive'")
-    kind = table["primitive"]
-    if not isinstance(kind, str) or kind not in PRIMITIVES:
-        raise ParameterError(f"{where}: 'primitive' must be one of {', '.join(PRIMITIVES)}, not {kind!r}")
-    return PRIMITIVES[kind].from_table(table, where)
-
-
-def spice(primitive, source):
-    return TEMPLATES.get_template("cell.spice.j2").render(source=source, **primitive.spice_context())
-
-
-def tcl(primitive, gds):
-    return TEMPLATES.get_template("layout.tcl.j2").render(d=primitive.drawing(), um=um, gds=gds)
+from .loader import load
+from .render import spice, tcl
 
 
 def magicrc(kit):

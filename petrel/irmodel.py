@@ -50,8 +50,7 @@ def run(deck, folder):
 
 def m2_fingers(converter):
     """Instance paths of M2's fingers, the B side of the core pair, in the converter."""
-    from .build import load
-    pair = load(Path(__file__).resolve().parent.parent / "designs" / f"{converter.cells['core_pair']}.toml")
+    pair = converter.parts["core_pair"]
     unit = next(u for u in pair.units() if u.side == "B")
     return [f"xtvc.xcore.x{unit.name}_{finger}" for finger in range(pair.fingers)], pair.units_a / pair.units_b
 

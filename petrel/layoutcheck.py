@@ -22,6 +22,7 @@ CAPM = (89, 44)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 ROW_TOLERANCE_UM = 0.05
+WELL_TAP_ENCLOSURE_UM = 0.33   # diff/tap.19, n-well overlap of a thick-oxide n+ tap
 
 
 class CheckError(Exception):
@@ -96,6 +97,43 @@ def check_ring(top, gates):
     return problems
 
 
+def labelled_net(l2n, layers, polygon):
+    net = l2n.probe_net(layers["tap"], inner_point(polygon))
+    return net is not None and bool(net.name)
+
+
+def check_wells(layout, top, gates, l2n, layers):
+    """Every n+ tap over one unbroken n-well, and every PMOS unit in a well that a tap ties."""
+    dbu = layout.dbu
+    nwell = region(top, NWELL).merged()
+    wells = [db.Region(polygon) for polygon in nwell.each()]
+    n_taps = (region(top, TAP) & region(top, NSDM)).merged()
+    margin = round(WELL_TAP_ENCLOSURE_UM / dbu)
+    problems = []
+
+    # n+ taps; the merged well covers a tap only from one polygon, and a split leaves its gap
+    # uncovered, so coverage alone finds both pull-backs and splits
+    short = []
+    for tap in n_taps.each():
+        missing = db.Region(tap).sized(margin) - nwell
+        if not missing.is_empty():
+            short.append(next(iter(missing.each())))
+    if short:
+        problems.append(f"{len(short)} n+ taps not over one unbroken n-well reaching "
+                        f"{WELL_TAP_ENCLOSURE_UM} um past the tap (well short at {where(short[0], dbu)})")
+
+    # pmos units
+    tied = [well for well in wells
+            if any(labelled_net(l2n, layers, tap) for tap in n_taps.overlapping(well).each())]
+    pmos = region(top, DIFF).merged().interacting(gates.overlapping(nwell))
+    loose = [unit for unit in pmos.each()
+             if not any((db.Region(unit) - well).is_empty() for well in tied)]
+    if loose:
+        problems.append(f"{len(loose)} PMOS units not inside an n-well that holds an n+ tap tied to a port label "
+                        f"(one at {where(loose[0], dbu)})")
+    return problems
+
+
 def devices_of(top, gates):
     """Counted devices of a cell, as text: gates, resistor bodies and MiM top plates."""
     found = []
@@ -145,14 +183,24 @@ def nets(l2n, layer, pieces):
     return result
 
 
-def is_dummy(unit, gates, poly, l2n, layers):
+def one_net(found):
+    return next(iter(found)) if len(found) == 1 and None not in found else None
+
+
+def dummy_net(unit, gates, poly, l2n, layers):
+    """The one net of a unit whose gates and diffusion pieces all lie on it, else None."""
     shape = db.Region(unit)
-    found = nets(l2n, layers["poly"], gates & shape) | nets(l2n, layers["sd"], shape - poly)
-    return len(found) == 1 and None not in found
+    return one_net(nets(l2n, layers["poly"], gates & shape) | nets(l2n, layers["sd"], shape - poly))
 
 
-def rows(units, tolerance):
-    """Units grouped by the y centre of their diffusion, each row ordered left to right."""
+def innermost(unit, loops):
+    """Index of the smallest closed tap loop whose hole holds the whole unit, else None."""
+    shape = db.Region(unit)
+    return next((index for index, loop in enumerate(loops) if (shape - loop[1]).is_empty()), None)
+
+
+def lines(units, tolerance):
+    """Units grouped by the y centre of their diffusion, each group ordered left to right."""
     groups = []
     for unit in sorted(units, key=lambda u: u.bbox().center().y):
         y = unit.bbox().center().y
@@ -163,13 +211,43 @@ def rows(units, tolerance):
     return [sorted(group, key=lambda u: u.bbox().center().x) for group in groups]
 
 
-def end_problems(groups, is_dummy_unit, kind, dbu):
+def rows(units, tolerance, loops):
+    """Each line of two or more units split by the innermost closed tap loop around its units, as
+    (loop, units left to right) with loop None outside every loop."""
+    result = []
+    for line in lines(units, tolerance):
+        if len(line) < 2:
+            continue
+        # a one-unit piece still needs its dummies, because it is an island of a longer row
+        pieces = {}
+        for unit in line:
+            pieces.setdefault(innermost(unit, loops), []).append(unit)
+        result += [(None if index is None else loops[index], piece) for index, piece in pieces.items()]
+    return result
+
+
+def ring_nets(top, l2n, layers):
+    """Each hole of each closed tap loop with the loop's net, smallest hole first."""
+    loops = []
+    for polygon in region(top, TAP).merged().each():
+        net = l2n.probe_net(layers["tap"], inner_point(polygon))
+        for hole in holes(db.Region(polygon)):
+            loops.append((hole.area(), hole, None if net is None else net.cluster_id))
+    return sorted(loops, key=lambda loop: loop[0])
+
+
+def end_problems(groups, net_of, kind, dbu):
     problems = []
-    for row in groups:
+    for ring, row in groups:
         y = round(row[0].bbox().center().y * dbu, 3)
         for end, unit in (("left", row[0]), ("right", row[-1])):
-            if not is_dummy_unit(unit):
+            net = net_of(unit)
+            if net is None:
                 problems.append(f"{kind} at y={y} um has no dummy at its {end} end")
+            elif ring is None:
+                problems.append(f"{kind} at y={y} um has its {end} end dummy in no closed tap ring")
+            elif net != ring[2]:
+                problems.append(f"{kind} at y={y} um has its {end} end dummy off the net of its tap ring")
     return problems
 
 
@@ -177,24 +255,23 @@ def check_dummies(layout, top, gates, l2n, layers):
     """Rows of two or more transistor units or resistor bodies, each with a dummy at both ends."""
     tolerance = ROW_TOLERANCE_UM / layout.dbu
     poly = region(top, POLY)
+    loops = ring_nets(top, l2n, layers)
     units = list(region(top, DIFF).merged().interacting(gates).each())
-    mos_rows = [row for row in rows(units, tolerance) if len(row) > 1]
-    problems = end_problems(mos_rows, lambda unit: is_dummy(unit, gates, poly, l2n, layers), "row",
-                            layout.dbu)
+    mos_rows = rows(units, tolerance, loops)
+    problems = end_problems(mos_rows, lambda unit: dummy_net(unit, gates, poly, l2n, layers), "row", layout.dbu)
 
     heads = poly - region(top, POLY_RES)
     bodies = list(region(top, POLY_RES).merged().each())
-    res_rows = [row for row in rows(bodies, tolerance) if len(row) > 1]
+    res_rows = rows(bodies, tolerance, loops)
     problems += end_problems(
-        res_rows, lambda body: is_tied_off(body, heads, l2n, layers), "resistor row", layout.dbu)
+        res_rows, lambda body: tied_off_net(body, heads, l2n, layers), "resistor row", layout.dbu)
     return problems, len(mos_rows) + len(res_rows)
 
 
-def is_tied_off(body, heads, l2n, layers):
-    """A resistor body whose heads are on one net."""
+def tied_off_net(body, heads, l2n, layers):
+    """The one net of both heads of a resistor body, else None."""
     touching = heads & db.Region(body).sized(1)
-    found = nets(l2n, layers["poly"], touching)
-    return touching.count() == 2 and len(found) == 1 and None not in found
+    return one_net(nets(l2n, layers["poly"], touching)) if touching.count() == 2 else None
 
 
 def check_ties(layout, top, l2n, layers):
@@ -216,6 +293,7 @@ def check(path):
     gates = region(top, POLY) & region(top, DIFF)
     problems = check_ring(top, gates)
     l2n, layers = extract(layout, top)
+    problems += check_wells(layout, top, gates, l2n, layers)
     dummy_problems, count = check_dummies(layout, top, gates, l2n, layers)
     problems += dummy_problems
     problems += check_ties(layout, top, l2n, layers)

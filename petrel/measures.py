@@ -146,8 +146,8 @@ def ramp(folder):
     return figures
 
 
-def tempco(folder):
-    temperature, vsen = read_trace(folder, "tempco.dat", 3, "temperature")
+def tempco(folder, name="tempco.dat"):
+    temperature, vsen = read_trace(folder, name, 3, "temperature")
     slope, residual = line_fit(temperature, vsen)
     if slope == 0:
         raise MeasureError("Vsen has a slope of zero against temperature")

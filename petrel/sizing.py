@@ -4,16 +4,20 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .handcalc import effective_width, HEAD, HEAD_WIDTH, LENGTH_LOSS, SHEET, array_resistance
+import sympy
+
+from .handcalc import effective_width, HEAD, HEAD_WIDTH, LENGTH_LOSS, SHEET, array_resistance, mim_capacitance
 from .irmodel import MODELS, SpiceError, m2_fingers, operating_points, run, thermal_voltage
-from .tvc import Converter
+from .loader import block_from_table
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = ROOT / "designs" / "tvc.toml"
 
 # targets at tt, 3.3 V and 27 C
 CURRENT = 70e-9
+SLOPE = 1.7e3             # V/s, 1.7 mV/us
 TEMPERATURE = 27.0
+MIRROR_RATIO = 1.0        # Kr
 UNITS = 10
 UNIT_WIDTH = 0.35
 GRID = 0.01
@@ -31,6 +35,54 @@ DEVICES = {
     "startup_discharge": (0.42, 20.0, 1),
     "startup_inject": (1.0, 1.0, 1),
 }
+
+
+# equation (1) and the ramp
+THERMAL, FACTOR, MIRROR, RATIO, RESISTANCE, CORE = sympy.symbols("V_T m K_r K R I_r", positive=True)
+RAMP, CAPACITANCE, RATE = sympy.symbols("I_ramp C S", positive=True)
+EQUATION_1 = sympy.Eq(CORE, THERMAL * FACTOR * MIRROR * sympy.log(RATIO) / RESISTANCE)
+RAMP_SLOPE = sympy.Eq(RATE, RAMP / CAPACITANCE)
+
+
+def solution(equation, unknown):
+    solutions = sympy.solve(equation, unknown)
+    if len(solutions) != 1:
+        raise ValueError(f"{equation} has {len(solutions)} solutions for {unknown}, not one")
+    return solutions[0]
+
+
+R_SOLVED = solution(EQUATION_1, RESISTANCE)
+C_SOLVED = solution(RAMP_SLOPE, CAPACITANCE)
+RESISTANCE_OF = sympy.lambdify((CORE, THERMAL, FACTOR, MIRROR, RATIO), R_SOLVED, "math")
+CAPACITANCE_OF = sympy.lambdify((RAMP, RATE), C_SOLVED, "math")
+
+
+def positive(**values):
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (0 < value < math.inf):
+            raise ValueError(f"{name} must be a positive number, not {value!r}")
+
+
+def resistance_for(current, m, ratio, temperature, mirror=MIRROR_RATIO):
+    """R in ohm for the core current in A, from equation (1) solved for R."""
+    positive(current=current, m=m, ratio=ratio, mirror=mirror)
+    if ratio <= 1:
+        raise ValueError(f"K must be above 1, not {ratio!r}")
+    return RESISTANCE_OF(current, thermal_voltage(temperature), m, mirror, ratio)
+
+
+def capacitance_for(current, slope):
+    """C in F that charges at the slope in V/s from the ramp current in A."""
+    positive(current=current, slope=slope)
+    return CAPACITANCE_OF(current, slope)
+
+
+def ramp_share(outputs):
+    """I_ramp over I_r: M7's units of the output mirror against the units of M5, which copies I_r."""
+    units = outputs.output_units
+    if len(units) != 2:
+        raise ValueError(f"{outputs.name} must have two outputs (M5 and M7), not {len(units)}")
+    return units[1] / units[0]
 
 
 def unit_length(resistance):
@@ -51,7 +103,7 @@ def table(length, sizing=None):
 
 
 def converter(length):
-    return Converter.from_table(table(length), "sizing")
+    return block_from_table(table(length), "sizing")
 
 
 def weak_inversion(full, tenth, tolerance=WEAK_TOLERANCE):
@@ -76,10 +128,9 @@ op
 
 def gm_over_id(converter, current):
     """gm/I_D of M1, M2 and M6, each diode-connected alone at its working current and a tenth of it."""
-    from .build import load
     kit = converter.kit
     pmos, nmos = kit.mos["pmos"]["device"], kit.mos["nmos"]["device"]
-    pair = load(ROOT / "designs" / f"{converter.cells['core_pair']}.toml")
+    pair = converter.parts["core_pair"]
     w, l = pair.w / 1000, pair.l / 1000
     sensor = converter.devices["sensor"]
     # M1's units share the core current, as M2's do
@@ -121,7 +172,7 @@ def size(log=print):
             netlist.write_text(trial.netlist())
             point = operating_points(trial, netlist, "tt", (TEMPERATURE,))[TEMPERATURE]
         m = point["id2"] / (point["gm2"] * thermal_voltage(TEMPERATURE))
-        resistance = thermal_voltage(TEMPERATURE) * m * math.log(ratio) / CURRENT
+        resistance = resistance_for(CURRENT, m, ratio, TEMPERATURE)
         new_length = unit_length(resistance)
         log(f"iteration {iteration}: unit {length:.2f} um, I_R {point['ir'] * 1e9:.2f} nA, m {m:.4f}, "
             f"R wanted {resistance / 1e6:.4f} MOhm, unit {new_length:.2f} um")
@@ -138,10 +189,20 @@ def size(log=print):
     weak = [name for name, (full, tenth) in ratios.items() if not weak_inversion(full, tenth)]
     if weak:
         raise SpiceError(f"not in weak inversion: {', '.join(weak)}")
+
+    ramp_current = CURRENT * ramp_share(trial.parts["outputs"])
+    wanted = capacitance_for(ramp_current, SLOPE)
+    capacitor = trial.parts["capacitor"]
+    by_hand = mim_capacitance(capacitor)
+    log(f"ramp: {ramp_current * 1e9:.2f} nA, C wanted {wanted * 1e12:.2f} pF for {SLOPE / 1e3:.2f} mV/us, "
+        f"{capacitor.name} {by_hand * 1e12:.2f} pF by hand, {ramp_current / by_hand / 1e3:.2f} mV/us")
+
     sizing = {"current_na": CURRENT * 1e9, "ratio": ratio, "m": round(m, 4),
               "resistance_mohm": round(array_resistance(trial.resistor) / 1e6, 4),
               "current_in_r_na": round(point["ir"] * 1e9, 2)}
     sizing.update({f"gm_id_{name}": [round(full, 3), round(tenth, 3)] for name, (full, tenth) in ratios.items()})
+    sizing.update({"slope_mv_per_us": SLOPE / 1e3, "capacitance_wanted_pf": round(wanted * 1e12, 2),
+                   "capacitance_by_hand_pf": round(by_hand * 1e12, 2)})
     return table(length, sizing)
 
 
@@ -170,7 +231,7 @@ def main(argv=None):
     target = Path(argv[0]) if argv else TARGET
     try:
         result = size()
-    except SpiceError as error:
+    except (SpiceError, ValueError) as error:
         print(f"sizing: FAIL {error}")
         return 1
     target.write_text(toml_text(result))

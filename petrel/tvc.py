@@ -2,7 +2,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import ParameterError
-from .params import check_keys, header, read_toml
+from .params import check_keys, header
+from .render import spice
 from .resistors import ResistorArray
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,18 +29,21 @@ class Converter:
     resistor: ResistorArray
     devices: dict
     source: str
+    parts: dict
 
     REQUIRED = ("block", "name", "kit", "cells", "resistor") + DEVICES
     OPTIONAL = ("sizing",)
 
     @classmethod
-    def from_table(cls, table, where):
+    def from_table(cls, table, where, load):
+        """load reads a cell's parameter file. The loader passes its own, which keeps the imports one way."""
         check_keys(table, cls.REQUIRED, cls.OPTIONAL, where)
         name, kit = header(table, where)
         cells = table["cells"]
         if not isinstance(cells, dict):
             raise ParameterError(f"{where}: 'cells' must be a table of {', '.join(CELLS)}")
         check_keys(cells, CELLS, (), f"{where}: cells")
+        parts = {key: load(ROOT / "designs" / f"{cells[key]}.toml") for key in CELLS}
         resistor_table = dict(table["resistor"], primitive="resistor", name=f"{name}_r", kit=kit.name,
                               strap="series")
         resistor = ResistorArray.from_table(resistor_table, f"{where}: resistor")
@@ -59,18 +63,14 @@ class Converter:
             if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
                 raise ParameterError(f"{where}: {key}: 'fingers' must be a whole number of at least 1")
             devices[key] = Device(values[0], values[1], fingers)
-        return cls(name, kit, dict(cells), resistor, devices, where)
+        return cls(name, kit, dict(cells), resistor, devices, where, parts)
 
     def ports(self):
         return ["VDD", "VSS", "VSEN", "VRAMP", "RST"]
 
     def subcircuits(self):
         """SPICE text of every primitive that the converter places, its R included."""
-        from .build import load, spice
-        texts = []
-        for key in CELLS:
-            path = ROOT / "designs" / f"{self.cells[key]}.toml"
-            texts.append(spice(load(path), f"designs/{path.name}"))
+        texts = [spice(self.parts[key], f"designs/{self.cells[key]}.toml") for key in CELLS]
         texts.append(spice(self.resistor, self.source))
         return texts
 
@@ -100,7 +100,7 @@ class Converter:
         device("mb2", "VCASC", "VCASC", "BIAS", "VDD", pmos, "bias_diode")
         device("mb3", "VCASC", "NG", "VSS", "VSS", nmos, "bias_sink")
         out.append("* start-up: the supply ramp lifts SU through MS1, a PMOS used as a capacitor, and MS3")
-        out.append("* feeds NG until MS2 has drained SU, which leaves no current once the core runs")
+        out.append("* pulls PG down until MS2 has drained SU, which leaves no current once the core runs")
         device("ms1", "VDD", "SU", "VDD", "VDD", pmos, "startup_cap")
         device("ms2", "SU", "SU", "VSS", "VSS", nmos, "startup_discharge")
         device("ms3", "PG", "SU", "VSS", "VSS", nmos, "startup_inject")
@@ -110,11 +110,3 @@ class Converter:
     def netlist(self):
         header_line = f"* {self.name}, written by petrel from {self.source}"
         return "\n".join([header_line] + self.subcircuits() + self.lines()) + "\n"
-
-
-def load_block(path):
-    where = str(path)
-    table = read_toml(path)
-    if table.get("block") != "tvc":
-        raise ParameterError(f"{where}: 'block' must be tvc, not {table.get('block')!r}")
-    return Converter.from_table(table, where)

@@ -5,8 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from petrel.build import build, load, run_magic, spice, tcl
+from petrel.build import build, run_magic
 from petrel.layoutcheck import main
+from petrel.loader import load
+from petrel.render import spice, tcl
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ROOT / "designs"

@@ -27,6 +27,27 @@ FAULTS = [
     ("no_pair_dummies.patch", "pair_cc_n_small", "has no dummy at its right end"),
     ("no_pair_dummies.patch", "pair_tvc_core", "row at y=-0.025 um has no dummy at its right end"),
     ("no_pair_dummies.patch", "pair_id_p_small", "has no dummy at its left end"),
+    ("well_pulled_back.patch", "mirror_p_small",
+     "1 n+ taps not over one unbroken n-well reaching 0.33 um past the tap (well short at x=13.255, y=-6.1 um)"),
+    ("well_pulled_back.patch", "mirror_tvc_p",
+     "1 n+ taps not over one unbroken n-well reaching 0.33 um past the tap (well short at x=190.79, y=-14.6 um)"),
+    ("well_pulled_back.patch", "pair_opamp_p",
+     "1 n+ taps not over one unbroken n-well reaching 0.33 um past the tap (well short at x=44.59, y=-9.1 um)"),
+    ("well_pulled_back.patch", "pair_tvc_core",
+     "3 n+ taps not over one unbroken n-well reaching 0.33 um past the tap (well short at x=100.54, y=-1.33 um)"),
+    ("split_well.patch", "mirror_p_small",
+     "1 n+ taps not over one unbroken n-well reaching 0.33 um past the tap (well short at x=-1.99, y=-6.1 um)"),
+    ("split_well.patch", "mirror_tvc_p",
+     "1 n+ taps not over one unbroken n-well reaching 0.33 um past the tap (well short at x=-9.925, y=-14.6 um)"),
+    ("split_well.patch", "pair_opamp_p",
+     "1 n+ taps not over one unbroken n-well reaching 0.33 um past the tap (well short at x=-6.875, y=-9.1 um)"),
+    ("split_well.patch", "pair_tvc_core",
+     "3 n+ taps not over one unbroken n-well reaching 0.33 um past the tap (well short at x=-9.925, y=-1.33 um)"),
+    ("no_dummy_strap.patch", "pair_id_p_small", "row at y=-0.025 um has its left end dummy off the net of its tap ring"),
+    ("no_dummy_strap.patch", "pair_tvc_core", "row at y=-0.025 um has its right end dummy off the net of its tap ring"),
+    ("no_island_dummies.patch", "pair_tvc_core",
+     "row at y=-0.025 um has no dummy at its right end; row at y=-0.025 um has no dummy at its left end; "
+     "row at y=-0.025 um has no dummy at its right end; row at y=-0.025 um has no dummy at its left end"),
 ]
 PATCHES = sorted(path.name for path in (ROOT / "tests" / "faults").glob("*.patch"))
 

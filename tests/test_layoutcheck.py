@@ -14,6 +14,7 @@ RING_WIDTH = 800
 CLEARANCE = 1000
 ROW_PITCH = 6000
 GAP_Y = 1000         # the cut in the right side of an open ring, beside the first row
+ISLAND_PITCH = 20000
 
 
 def draw_contact(box, x, y):
@@ -23,8 +24,8 @@ def draw_contact(box, x, y):
 
 
 def draw_unit(box, x, y, kind):
-    """Two fingers on one diffusion; D ties everything to one plate, A ties only the gates,
-    and X ties only source and drain."""
+    """Two fingers on one diffusion; D and F tie everything to one plate (at a row end, D's plate
+    is strapped to the ring), A ties only the gates, and X ties only source and drain."""
     box(DIFF, x, y, x + 2500, y + 2000)
     for k in range(3):
         draw_contact(box, x + 250 + 1000 * k, y + 1000)
@@ -32,7 +33,7 @@ def draw_unit(box, x, y, kind):
         left = x + 500 + 1000 * k
         box(POLY, left, y - 300, left + 500, y + 2600)
         draw_contact(box, left + 250, y + 2400)
-    plates = {"D": (y, y + 2600), "A": (y + 2200, y + 2600), "X": (y + 800, y + 1200)}
+    plates = {"D": (y, y + 2600), "F": (y, y + 2600), "A": (y + 2200, y + 2600), "X": (y + 800, y + 1200)}
     low, high = plates[kind]
     box(MET1, x, low, x + 2500, high)
 
@@ -41,26 +42,84 @@ RESISTOR_PITCH = 1500
 
 
 def draw_resistor(box, x, kind):
-    """A poly bar with its body marked; D ties both heads to one plate, U leaves them apart."""
+    """A poly bar with its body marked; D and F tie both heads to one plate (at a row end, D's
+    plate is strapped to the ring), U leaves them apart."""
     box(POLY, x, -200, x + 350, 2500)
     box(POLY_RES, x, 500, x + 350, 1800)
     for y in (150, 2150):
         draw_contact(box, x + 175, y)
-    if kind == "D":
+    if kind in "DF":
         box(MET1, x, 0, x + 350, 2300)
     else:
         box(MET1, x, 0, x + 350, 300)
         box(MET1, x, 2000, x + 350, 2300)
 
 
-def write_cell(folder, rows=("DAAD",), ring=True, gap=0, stray=None, well=False, implant=PSDM,
-               name="cell", label="VSS", resistors="", plates=()):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
+def ring_outer(rows=("DAAD",)):
+    """Outer edges of the ring around these rows."""
+    width = max([len(row) * UNIT_PITCH for row in rows] + [10000])
+    return (-CLEARANCE - RING_WIDTH, -300 - CLEARANCE - max(len(rows) - 1, 0) * ROW_PITCH - RING_WIDTH,
+            width + CLEARANCE + RING_WIDTH, 2600 + CLEARANCE + RING_WIDTH)
 
+
+def well_around(rows=("DAAD",), left=2000, bottom=2000, right=2000, top=2000):
+    """One n-well box reaching past the ring's outer edges by the given amounts."""
+    x0, y0, x1, y1 = ring_outer(rows)
+    return [(x0 - left, y0 - bottom, x1 + right, y1 + top)]
+
+
+def frame_hole(rows=("DAAD",), inside=330):
+    x0, y0, x1, y1 = ring_outer(rows)
+    return x0 + RING_WIDTH + inside, y0 + RING_WIDTH + inside, x1 - RING_WIDTH - inside, y1 - RING_WIDTH - inside
+
+
+def well_frame(rows=("DAAD",), inside=330, islands=()):
+    """An n-well under the ring reaching inside past its inner edge by the given amount, with a
+    hole within, and islands of n-well in that hole."""
+    hole = frame_hole(rows, inside)
+    x0, y0, x1, y1 = well_around(rows)[0]
+    return [(x0, y0, x1, hole[1]), (x0, hole[3], x1, y1), (x0, hole[1], hole[0], hole[3]),
+            (hole[2], hole[1], x1, hole[3])] + list(islands)
+
+
+def draw_ring(box, inner, layers, gap=0, strips=()):
+    """Tap ring of RING_WIDTH around inner, cut at GAP_Y on the right by gap, with a contact at
+    its lower left corner."""
+    x0, y0, x1, y1 = inner
+    for layer in layers:
+        box(layer, x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y0)
+        box(layer, x0 - RING_WIDTH, y1, x1 + RING_WIDTH, y1 + RING_WIDTH)
+        box(layer, x0 - RING_WIDTH, y0, x0, y1)
+        box(layer, x1, y0, x1 + RING_WIDTH, GAP_Y)
+        box(layer, x1, GAP_Y + gap, x1 + RING_WIDTH, y1)
+        for strip in strips:
+            box(layer, x0, strip, x1, strip + 500)
+    draw_contact(box, x0 - RING_WIDTH // 2, y0)
+    box(MET1, x0 - RING_WIDTH, y0 - 300, x0, y0 + 300)
+
+
+def end_dummies(rows, resistors):
+    """(kind, x, y, height, width) of the plate strap of each unit at a row end."""
+    ends = []
+    for number, row in enumerate(rows):
+        y = -number * ROW_PITCH + 1700
+        ends.append((row[0], 0, y, 400, 2500))
+        if len(row) > 1:
+            ends.append((row[-1], (len(row) - 1) * UNIT_PITCH, y, 400, 2500))
+    if resistors:
+        ends.append((resistors[0], 0, 1000, 300, 350))
+        if len(resistors) > 1:
+            ends.append((resistors[-1], (len(resistors) - 1) * RESISTOR_PITCH, 1000, 300, 350))
+    return ends
+
+
+def draw_cell(layout, top, shift=0, rows=("DAAD",), ring=True, gap=0, stray=None, well=False, implant=PSDM,
+              label="VSS", resistors="", plates=(), outer_label=None, tie_outer=False):
     def box(layer, x0, y0, x1, y1):
-        top.shapes(layout.layer(*layer)).insert(db.Box(x0, y0, x1, y1))
+        top.shapes(layout.layer(*layer)).insert(db.Box(x0 + shift, y0, x1 + shift, y1))
+
+    def text(name, x, y):
+        top.shapes(layout.layer(68, 5)).insert(db.Text(name, x + shift, y))
 
     # rows, each below the one before
     for number, row in enumerate(rows):
@@ -73,27 +132,46 @@ def write_cell(folder, rows=("DAAD",), ring=True, gap=0, stray=None, well=False,
     for x, y in plates:
         box(CAPM, x, y, x + 2000, y + 2000)
 
-    # ring with tap strips between rows
-    width = max([len(row) * UNIT_PITCH for row in rows] + [10000])
-    x0, y0 = -CLEARANCE, -300 - CLEARANCE - max(len(rows) - 1, 0) * ROW_PITCH
-    x1, y1 = width + CLEARANCE, 2600 + CLEARANCE
+    # ring with tap strips between rows, and any second p+ ring around it
+    x0, y0, x1, y1 = ring_outer(rows)
+    inner = (x0 + RING_WIDTH, y0 + RING_WIDTH, x1 - RING_WIDTH, y1 - RING_WIDTH)
+    layers = (TAP,) if implant is None else (TAP, implant)
     if ring:
-        for layer in (TAP, implant):
-            box(layer, x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y0)
-            box(layer, x0 - RING_WIDTH, y1, x1 + RING_WIDTH, y1 + RING_WIDTH)
-            box(layer, x0 - RING_WIDTH, y0, x0, y1)
-            box(layer, x1, y0, x1 + RING_WIDTH, GAP_Y)
-            box(layer, x1, GAP_Y + gap, x1 + RING_WIDTH, y1)
-            for number in range(1, len(rows)):
-                strip = -number * ROW_PITCH + 3900
-                box(layer, x0, strip, x1, strip + 500)
-        draw_contact(box, x0 - RING_WIDTH // 2, y0)
-        box(MET1, x0 - RING_WIDTH, y0 - 300, x0, y0 + 300)
+        strips = [-number * ROW_PITCH + 3900 for number in range(1, len(rows))]
+        draw_ring(box, inner, layers, gap, strips)
         if label:
-            top.shapes(layout.layer(68, 5)).insert(db.Text(label, x0 - RING_WIDTH // 2, y0))
-    if well:
-        box(NWELL, x0 - 2000, y0 - 2000, x1 + 2000, y1 + 2000)
+            text(label, inner[0] - RING_WIDTH // 2, inner[1])
+    if outer_label:
+        around = (x0 - CLEARANCE, y0 - CLEARANCE, x1 + CLEARANCE, y1 + CLEARANCE)
+        draw_ring(box, around, (TAP, PSDM))
+        text(outer_label, around[0] - RING_WIDTH // 2, around[1])
 
+    # end dummies strapped out to a ring side
+    reach = RING_WIDTH + CLEARANCE if tie_outer else 0
+    for kind, x, y, height, width in end_dummies(rows, resistors):
+        if kind != "D" or not ring:
+            continue
+        side = inner[0] - RING_WIDTH // 2 - reach if x == 0 else inner[2] + RING_WIDTH // 2 + reach
+        box(MET1, min(side, x), y, max(side, x + width), y + height)
+        draw_contact(box, side, y + height // 2)
+
+    if well is True:
+        well = well_around(rows)
+    for x0, y0, x1, y1 in well or ():
+        box(NWELL, x0, y0, x1, y1)
+
+
+def write_cell(folder, name="cell", **options):
+    return write_cells(folder, [options], name)
+
+
+def write_cells(folder, cells, name="cell"):
+    """Cells drawn side by side, ISLAND_PITCH apart, in one top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    for number, options in enumerate(cells):
+        draw_cell(layout, top, **{"shift": number * ISLAND_PITCH, **options})
     path = folder / f"{name}.gds"
     layout.write(str(path))
     return path
@@ -255,3 +333,232 @@ def test_mim_plates_inside_ring_pass(tmp_path, capsys):
 def test_mim_plate_outside_ring_fails(tmp_path, capsys, plates):
     status, out = run(capsys, write_cell(tmp_path, rows=(), plates=plates))
     assert status == 1 and "1 MiM top plates not inside a closed p+ tap ring (one at x=1.0, y=21.0 um)" in out
+
+
+# n-well under the n+ taps, and the wells of the pmos units
+
+def n_cell(**options):
+    return {"implant": NSDM, "label": "VDD", **options}
+
+
+SHORT = "1 n+ taps not over one unbroken n-well reaching 0.33 um past the tap (well short at "
+
+
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+def test_well_at_kit_enclosure_passes(tmp_path, capsys, side):
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(well=well_around(**{side: 330}))))
+    assert status == 0, out
+
+
+@pytest.mark.parametrize("side, spot", [("left", "x=-2.128, y=1.15 um"), ("bottom", "x=7.0, y=-2.428 um"),
+                                        ("right", "x=16.127, y=1.15 um"), ("top", "x=7.0, y=4.727 um")])
+def test_well_one_grid_step_short_fails(tmp_path, capsys, side, spot):
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(well=well_around(**{side: 325}))))
+    assert status == 1
+    assert out == f"layoutcheck: cell: FAIL {SHORT}{spot})\n"
+
+
+@pytest.mark.parametrize("inside", [330, 335])
+def test_well_with_hole_at_kit_enclosure_passes(tmp_path, capsys, inside):
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(rows=(), well=well_frame((), inside))))
+    assert status == 0 and "pass (closed tap loop, no devices)" in out
+
+
+def test_well_with_hole_one_grid_step_short_fails(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(rows=(), well=well_frame((), 325))))
+    assert status == 1 and SHORT in out
+
+
+def test_well_pulled_back_from_one_side_fails(tmp_path, capsys):
+    well = well_around(right=-RING_WIDTH)
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(well=well)))
+    assert status == 1
+    assert out == f"layoutcheck: cell: FAIL {SHORT}x=15.565, y=1.15 um)\n"
+
+
+def test_well_split_under_ring_side_fails(tmp_path, capsys):
+    x0, y0, x1, y1 = well_around()[0]
+    left = ring_outer()[0]
+    well = [(x0, y0, left + 100, y1), (left + 1100, y0, x1, y1)]
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(well=well)))
+    assert status == 1
+    assert out == f"layoutcheck: cell: FAIL {SHORT}x=-1.2, y=1.15 um)\n"
+
+
+def test_well_split_between_units_fails(tmp_path, capsys):
+    x0, y0, x1, y1 = well_around()[0]
+    well = [(x0, y0, 2500, y1), (3500, y0, x1, y1)]
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(well=well)))
+    assert status == 1
+    assert out == f"layoutcheck: cell: FAIL {SHORT}x=3.0, y=-1.7 um)\n"
+
+
+# each cell in an n-well of its own; the one named pulled back from its right side
+@pytest.mark.parametrize("short, spot", [(0, "x=15.565"), (1, "x=35.565")])
+def test_one_of_two_wells_short_fails(tmp_path, capsys, short, spot):
+    cells = [n_cell(well=well_around(right=-RING_WIDTH if k == short else 2000)) for k in range(2)]
+    status, out = run(capsys, write_cells(tmp_path, cells))
+    assert status == 1
+    assert out == f"layoutcheck: cell: FAIL {SHORT}{spot}, y=1.15 um)\n"
+
+
+def test_n_tap_without_well_fails(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(rows=())))
+    assert status == 1 and f"{SHORT}x=5.0, y=1.15 um)" in out
+
+
+LEFT_ISLAND = (-300, -600, 6250, 2900)
+RIGHT_ISLAND = (6750, -600, 13300, 2900)
+BRIDGE = 400
+
+
+def joined(island, side):
+    """An island widened on one side until it overlaps the well under the ring by BRIDGE."""
+    x0, y0, x1, y1 = island
+    left, _, right, _ = frame_hole()
+    if side == "left":
+        return (left - BRIDGE, y0, x1, y1)
+    return (x0, y0, right + BRIDGE, y1)
+
+
+def test_pmos_islands_joined_to_tied_well_pass(tmp_path, capsys):
+    islands = [joined(LEFT_ISLAND, "left"), joined(RIGHT_ISLAND, "right")]
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(well=well_frame(islands=islands))))
+    assert status == 0, out
+
+
+def test_pmos_island_inside_ring_without_tap_fails(tmp_path, capsys):
+    well = well_frame(islands=[LEFT_ISLAND, RIGHT_ISLAND])
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(well=well)))
+    assert status == 1
+    assert out == ("layoutcheck: cell: FAIL 4 PMOS units not inside an n-well that holds an n+ tap tied to a "
+                   "port label (one at x=1.25, y=1.0 um)\n")
+
+
+# one island joined to the well under the ring, the other left apart
+@pytest.mark.parametrize("side, spot", [("left", "x=8.25"), ("right", "x=1.25")])
+def test_one_pmos_island_without_tap_fails(tmp_path, capsys, side, spot):
+    left, right = LEFT_ISLAND, RIGHT_ISLAND
+    if side == "left":
+        left = joined(left, "left")
+    else:
+        right = joined(right, "right")
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(well=well_frame(islands=[left, right]))))
+    assert status == 1
+    assert out == ("layoutcheck: cell: FAIL 2 PMOS units not inside an n-well that holds an n+ tap tied to a "
+                   f"port label (one at {spot}, y=1.0 um)\n")
+
+
+def test_pmos_well_tied_by_unlabelled_tap_fails(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(well=True, label=None)))
+    assert status == 1
+    assert "4 PMOS units not inside an n-well that holds an n+ tap tied to a port label" in out
+    assert "tied to no port label" in out
+
+
+def test_pmos_well_with_unimplanted_tap_fails(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(well=True, implant=None)))
+    assert status == 1
+    assert "4 PMOS units not inside an n-well that holds an n+ tap tied to a port label" in out
+
+
+# dummies on the net of their ring
+
+@pytest.mark.parametrize("row, end", [("FAAD", "left"), ("DAAF", "right")])
+def test_dummy_shorted_off_ring_net_fails(tmp_path, capsys, row, end):
+    status, out = run(capsys, write_cell(tmp_path, rows=(row,)))
+    assert status == 1
+    assert out == f"layoutcheck: cell: FAIL row at y=1.0 um has its {end} end dummy off the net of its tap ring\n"
+
+
+def test_pmos_dummy_shorted_off_ring_net_fails(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, **n_cell(rows=("DAAF",), well=True)))
+    assert status == 1
+    assert out == "layoutcheck: cell: FAIL row at y=1.0 um has its right end dummy off the net of its tap ring\n"
+
+
+@pytest.mark.parametrize("resistors, end", [("FUUD", "left"), ("DUUF", "right")])
+def test_resistor_dummy_shorted_off_ring_net_fails(tmp_path, capsys, resistors, end):
+    status, out = run(capsys, write_cell(tmp_path, rows=(), resistors=resistors))
+    assert status == 1
+    assert out == ("layoutcheck: cell: FAIL resistor row at y=1.15 um has its "
+                   f"{end} end dummy off the net of its tap ring\n")
+
+
+def test_dummies_on_inner_of_two_rings_pass(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, outer_label="VSUB"))
+    assert status == 0, out
+
+
+def test_dummies_on_outer_of_two_rings_fail(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, outer_label="VSUB", tie_outer=True))
+    assert status == 1
+    assert out == ("layoutcheck: cell: FAIL row at y=1.0 um has its left end dummy off the net of its tap ring; "
+                   "row at y=1.0 um has its right end dummy off the net of its tap ring\n")
+
+
+def test_dummy_with_rail_label_but_apart_from_ring_fails(tmp_path, capsys):
+    path = write_cell(tmp_path, rows=("FAAD",))
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.top_cell().shapes(layout.layer(68, 5)).insert(db.Text("VSS", 1250, 1000))
+    layout.write(str(path))
+    status, out = run(capsys, path)
+    assert status == 1 and "row at y=1.0 um has its left end dummy off the net of its tap ring" in out
+
+
+def test_dummies_without_ring_fail(tmp_path, capsys):
+    status, out = run(capsys, write_cell(tmp_path, ring=False))
+    assert status == 1
+    assert "has its left end dummy in no closed tap ring" in out
+    assert "has its right end dummy in no closed tap ring" in out
+
+
+# rows at one y in rings side by side, each ring's row checked at both of its ends
+
+def test_rows_in_two_rings_at_one_y_pass(tmp_path, capsys):
+    status, out = run(capsys, write_cells(tmp_path, [{}, {}]))
+    assert status == 0
+    assert out == "layoutcheck: cell: pass (ring closed around 16 gates; 2 rows with dummies at both ends)\n"
+
+
+# the left ring's row without its right dummy, or the right ring's without its left, with either ring
+# drawn first
+@pytest.mark.parametrize("rows, end", [(("DAA", "DAAD"), "right"), (("DAAD", "AAD"), "left")])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_inner_end_of_two_rings_without_dummy_fails(tmp_path, capsys, rows, end, order):
+    cells = [{"rows": (rows[k],), "shift": k * ISLAND_PITCH} for k in order]
+    status, out = run(capsys, write_cells(tmp_path, cells))
+    assert status == 1
+    assert out == f"layoutcheck: cell: FAIL row at y=1.0 um has no dummy at its {end} end\n"
+
+
+def test_single_unit_ring_between_two_rows_fails(tmp_path, capsys):
+    cells = [{"rows": ("DAD",)}, {"rows": ("A",)}, {"rows": ("DAD",)}]
+    status, out = run(capsys, write_cells(tmp_path, cells))
+    assert status == 1
+    assert out == ("layoutcheck: cell: FAIL row at y=1.0 um has no dummy at its left end; "
+                   "row at y=1.0 um has no dummy at its right end\n")
+
+
+def test_unit_at_row_y_outside_every_ring_fails(tmp_path, capsys):
+    status, out = run(capsys, write_cells(tmp_path, [{}, {"rows": ("A",), "ring": False}]))
+    assert status == 1
+    assert out == ("layoutcheck: cell: FAIL 2 NMOS gates not inside a closed p+ tap ring (one at x=20.75, y=1.0 um); "
+                   "row at y=1.0 um has no dummy at its left end; row at y=1.0 um has no dummy at its right end\n")
+
+
+def test_resistor_rows_in_two_rings_at_one_y_pass(tmp_path, capsys):
+    cells = [{"rows": (), "resistors": "DUUD"}] * 2
+    status, out = run(capsys, write_cells(tmp_path, cells))
+    assert status == 0
+    assert out == ("layoutcheck: cell: pass (ring closed around 8 resistor bodies; "
+                   "2 rows with dummies at both ends)\n")
+
+
+@pytest.mark.parametrize("resistors, end", [(("DUU", "DUUD"), "right"), (("DUUD", "UUD"), "left")])
+def test_inner_end_of_two_resistor_rings_without_dummy_fails(tmp_path, capsys, resistors, end):
+    cells = [{"rows": (), "resistors": resistors[0]}, {"rows": (), "resistors": resistors[1]}]
+    status, out = run(capsys, write_cells(tmp_path, cells))
+    assert status == 1
+    assert out == f"layoutcheck: cell: FAIL resistor row at y=1.15 um has no dummy at its {end} end\n"

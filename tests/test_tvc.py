@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from petrel.build import load
 from petrel.irmodel import compare
+from petrel.loader import load
 from petrel.sizing import table, toml_text, unit_length, weak_inversion
 from petrel.handcalc import unit_resistance
 

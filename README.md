@@ -17,7 +17,7 @@ The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with 
 
 The flow needs Magic, ngspice, netgen, KLayout and the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is not part of this repository. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics, and holds the benches' figures to the specification over corners. Only its last line `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-The Python packages are listed in `requirements.txt`. The sizing script solves equation (1) for R in closed form, so sympy, which the plan names, is not used.
+The Python packages are listed in `requirements.txt`.
 
 ## Layout
 
@@ -26,7 +26,7 @@ The Python packages are listed in `requirements.txt`. The sizing script solves e
 | `petrel/` | the Python package: parameter sets, primitives, layout and netlist writer, own layout check |
 | `petrel/templates/` | Jinja2 templates of the SPICE subcircuit and the Magic script |
 | `designs/` | parameter sets of the signed-off cells, and of the converter (written by `python3 -m petrel.sizing`) |
-| `benches/` | ngspice decks that `signoff` runs |
+| `benches/` | ngspice decks and bench commands that `signoff` runs |
 | `signoff/` | configurations, the locked limits files and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with `tests/cases/` for own inputs and `tests/faults/` for planted patches |
