@@ -455,7 +455,7 @@ Every crossing run meets its row. The ramp's slope spans 1.19 to 2.76 mV/us over
 Planted faults
 --------------
 
-.. list-table:: [[fault]] entries of ``signoff/tvc.toml``, from ``signoff run signoff/tvc.toml`` on 2026-12-22
+.. list-table:: [[fault]] entries of ``signoff/tvc.toml``, from ``signoff run signoff/tvc.toml`` in ``.ci/run`` on 2026-12-23
    :header-rows: 1
 
    * - patch
