@@ -62,6 +62,16 @@ def test_netlist_that_cannot_drift_fails(netlist, says):
         parametrised(netlist)
 
 
+@pytest.mark.parametrize("length, passes", [("0.0593", True), ("0.0592", False)])
+def test_length_just_past_the_kit_loss(length, passes):
+    line = LINE.replace("l=20.31", f"l={length}")
+    if passes:
+        assert lengths(parametrised(line), 1) == pytest.approx([0.0593], abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="not longer than"):
+            parametrised(line)
+
+
 def test_comment_is_left_alone():
     text = parametrised("* sky130_fd_pr__res_xhigh_po_0p35 l=1\n" + LINE)
     assert "* sky130_fd_pr__res_xhigh_po_0p35 l=1\n" in text and len(lengths(text, 1)) == 1
