@@ -272,7 +272,7 @@ With the coefficient, Vsen falls by 1.94 mV/C instead of 2.10 mV/C at tt, becaus
 Solver tolerance
 ~~~~~~~~~~~~~~~~
 
-At ngspice's default reltol of 1e-3, Vsen carried 0.1 to 0.2 mV of solver noise: operating points at one temperature, reached from different starting points, differed by up to 0.22 mV, and the line regulation at fs read 1.87 mV where the converged figure is 1.33 mV. The configuration sets reltol = 1e-5 for every simulation (``[spice] options``, through the variable ``tolerance``). The table compares the five corners at that tolerance with a run at reltol = 1e-7, vntol = 1e-10 V and abstol = 1e-16 A (``signoff run signoff/tvc.toml --only spec -D tolerance="reltol=1e-7 vntol=1e-10 abstol=1e-16"``) and with one at the default (``-D tolerance="reltol=1e-3"``), all on 2026-12-23. For each row the corner with the largest change against its own figure is given. Every change at 1e-5 lies at least 39 times below its figure.
+At ngspice's default reltol of 1e-3, Vsen carried 0.1 to 0.2 mV of solver noise. In a scratch ngspice run of the schematic at tt on 2026-12-23, not kept, the DC temperature sweep and an operating point solved at each temperature from the nodeset differed by up to 0.22 mV (at 100 C), and in the runs of the table the line regulation at fs read 1.87 mV where the converged figure is 1.33 mV. The configuration sets reltol = 1e-5 for every simulation (``[spice] options``, through the variable ``tolerance``). The table compares the five corners at that tolerance with a run at reltol = 1e-7, vntol = 1e-10 V and abstol = 1e-16 A (``signoff run signoff/tvc.toml --only spec -D tolerance="reltol=1e-7 vntol=1e-10 abstol=1e-16"``) and with one at the default (``-D tolerance="reltol=1e-3"``), all on 2026-12-23. For each row the corner with the largest change against its own figure is given. Every change at 1e-5 lies at least 39 times below its figure.
 
 .. list-table:: Solver noise on the schematic, corner with the smallest ratio of figure to change
    :header-rows: 1
@@ -350,7 +350,7 @@ At ngspice's default reltol of 1e-3, Vsen carried 0.1 to 0.2 mV of solver noise:
      - 1.6098
      - 4,800
 
-The ramp's two figures are the curvature of a nearly perfect ramp, a few microvolts, and still change by less than a fortieth of themselves. Raising the tolerance to 1e-5 cost no measurable time on the longest runs (ramp 5.5 s, start-up 3.4 s at tt).
+The ramp's two figures are the curvature of a nearly perfect ramp, a few microvolts, and change by about a fortieth of themselves. In single runs of the ramp and start-up decks at tt on 2026-12-23, timed by hand and not kept, reltol = 1e-5 took 5.5 s and 3.4 s against 5.5 s and 3.3 s at the default.
 
 Results
 ~~~~~~~
