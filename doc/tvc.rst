@@ -350,7 +350,7 @@ At ngspice's default reltol of 1e-3, Vsen carried 0.1 to 0.2 mV of solver noise.
      - 1.6098
      - 4,800
 
-The ramp's two figures are the curvature of a nearly perfect ramp, a few microvolts, and change by about a fortieth of themselves. In single runs of the ramp and start-up decks at tt on 2026-12-23, timed by hand and not kept, reltol = 1e-5 took 5.5 s and 3.4 s against 5.5 s and 3.3 s at the default.
+The ramp's two figures are the curvature of a nearly perfect ramp, a few microvolts, and change by about a fortieth of themselves. In single runs of the ramp and start-up decks at tt on 2026-12-23, timed with the shell and not kept, reltol = 1e-5 took 5.5 s and 3.4 s against 5.5 s and 3.3 s at the default.
 
 Results
 ~~~~~~~
