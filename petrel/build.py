@@ -4,9 +4,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .floorplan import FloorplanError
 from .kit import ParameterError
 from .loader import load
-from .render import spice, tcl
+from .render import block_tcl, spice, tcl
 
 
 def magicrc(kit):
@@ -29,17 +30,18 @@ def run_magic(script, workdir, rcfile, target):
 
 def build(path, out="build"):
     """Netlist and layout of one parameter file, under out/. A bad parameter set writes nothing."""
-    primitive = load(path)
+    item = load(path)
     out = Path(out).resolve()
-    if not hasattr(primitive, "drawing"):
-        # a block drawn from primitives, with its schematic only so far
-        text = primitive.netlist()
-        (out / "spice").mkdir(parents=True, exist_ok=True)
-        (out / "spice" / f"{primitive.name}.spice").write_text(text)
-        return primitive
+    source = Path(path).as_posix()
+    if hasattr(item, "instances"):
+        return build_block(item, source, out)
+    return build_primitive(item, source, out)
+
+
+def build_primitive(primitive, source, out):
     gds = out / "gds" / f"{primitive.name}.gds"
     script_text = tcl(primitive, gds)
-    netlist = spice(primitive, Path(path).as_posix())
+    netlist = spice(primitive, source)
     workdir = out / "mag" / primitive.name
     shutil.rmtree(workdir, ignore_errors=True)
     workdir.mkdir(parents=True)
@@ -57,6 +59,23 @@ def build(path, out="build"):
     return primitive
 
 
+def build_block(block, source, out):
+    """A block drawn from the primitives' GDS under out/gds, which make builds first."""
+    for _, cell in block.subcells():
+        build_primitive(cell, source, out)
+    gds = out / "gds" / f"{block.name}.gds"
+    drawing = block.drawing(out / "gds")
+    workdir = out / "mag" / block.name
+    shutil.rmtree(workdir, ignore_errors=True)
+    workdir.mkdir(parents=True)
+    script = workdir / f"{block.name}.tcl"
+    script.write_text(block_tcl(drawing, gds))
+    run_magic(script.name, workdir, magicrc(block.kit), gds)
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{block.name}.spice").write_text(block.netlist())
+    return block
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
@@ -72,7 +91,7 @@ def main(argv=None):
         try:
             primitive = build(path, out)
             print(f"built {primitive.name}")
-        except (ParameterError, RuntimeError) as error:
+        except (ParameterError, FloorplanError, RuntimeError) as error:
             print(f"error: {error}", file=sys.stderr)
             status = 1
     return status

@@ -55,12 +55,16 @@ def parametrised(netlist):
     return f".param {PARAMETER}=1\n{text}"
 
 
+# IBIAS into the op-amp's bias diode, as in every bench of the converter
+LOAD = ("* IBIAS into the op-amp's bias diode: four 10/8 um nfet_g5v0d10v5, as the units of mirror_tvc_n\n"
+        + "".join(f"xload_{k} ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8\n" for k in range(4)))
+
 DECK = """{title}
 .include {header}
 .include {netlist}
 Vsupply vdd 0 {vdd}
-{stimulus}xtvc vdd 0 vsen vramp {reset} {cell}
-.nodeset v(xtvc.pg)={pg} v(xtvc.ng)=0.65
+{stimulus}xtvc vdd 0 vsen vramp {reset} ibias {cell}
+{load}.nodeset v(xtvc.pg)={pg} v(xtvc.ng)=0.65
 .control
 set num_threads=1
 {body}
@@ -75,7 +79,7 @@ def converter_deck(environment, netlist, title, body, ramp=False):
     stimulus = f"Vrst rst 0 pwl(0 {vdd:g} 20u {vdd:g} 20.1u 0)\n" if ramp else ""
     return DECK.format(title=title, header=environment["SIGNOFF_HEADER"], netlist=netlist, vdd=f"{vdd:g}",
                        stimulus=stimulus, reset="rst" if ramp else "vdd", cell=environment.get("SIGNOFF_CELL", "tvc"),
-                       pg=f"{vdd - 0.9:g}", body="\n".join(body))
+                       pg=f"{vdd - 0.9:g}", load=LOAD, body="\n".join(body))
 
 
 def drifting_netlist(environment, folder):

@@ -6,6 +6,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .drift import LOAD
 from .handcalc import array_resistance
 
 BOLTZMANN = 1.380649e-23
@@ -59,8 +60,8 @@ OPERATING_POINT = """operating point of {name}
 .lib {models} {corner}
 .include {netlist}
 Vsupply vdd 0 {vdd}
-xtvc vdd 0 vsen vramp vdd {name}
-.nodeset v(xtvc.pg)={pg} v(xtvc.ng)=0.65
+xtvc vdd 0 vsen vramp vdd ibias {name}
+{load}.nodeset v(xtvc.pg)={pg} v(xtvc.ng)=0.65
 .control
 set num_threads=1
 foreach t {temperatures}
@@ -90,7 +91,7 @@ def operating_points(converter, netlist, corner, temperatures=TEMPERATURES, vdd=
     i6 = " + ".join(f"abs(@m.xtvc.xm6_{k}.m{sensor}[id])" for k in range(converter.devices["sensor"].fingers))
     deck = OPERATING_POINT.format(
         name=converter.name, models=os.path.expandvars(MODELS), corner=corner, netlist=netlist, vdd=vdd,
-        pg=vdd - 0.9, temperatures=" ".join(f"{t:g}" for t in temperatures), gm=gm, id=idd, i6=i6)
+        pg=vdd - 0.9, load=LOAD, temperatures=" ".join(f"{t:g}" for t in temperatures), gm=gm, id=idd, i6=i6)
     with tempfile.TemporaryDirectory() as folder:
         values = run(deck, folder)
     points = {}

@@ -17,3 +17,7 @@ def spice(primitive, source):
 
 def tcl(primitive, gds):
     return TEMPLATES.get_template("layout.tcl.j2").render(d=primitive.drawing(), um=um, gds=gds)
+
+
+def block_tcl(drawing, gds):
+    return TEMPLATES.get_template("block.tcl.j2").render(d=drawing, um=um, gds=gds)

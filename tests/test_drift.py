@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from petrel.drift import PARAMETER, factor, parametrised, run_deck
+from petrel.drift import LOAD, PARAMETER, factor, parametrised, run_deck
 from petrel.measures import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,8 +115,8 @@ DRIFT_DECK = """drift against written lengths
 .option seed=3 reltol=1e-5
 .include {netlist}
 Vsupply vdd 0 3.3
-xtvc vdd 0 vsen vramp vdd tvc
-.nodeset v(xtvc.pg)=2.4 v(xtvc.ng)=0.65
+xtvc vdd 0 vsen vramp vdd ibias tvc
+{load}.nodeset v(xtvc.pg)=2.4 v(xtvc.ng)=0.65
 .control
 set num_threads=1
 {body}
@@ -127,7 +127,7 @@ set num_threads=1
 
 def vsen(folder, corner, netlist, body):
     printed = run_deck(folder, f"drift_{corner}", DRIFT_DECK.format(
-        models=MODELS, corner=corner, netlist=netlist, body="\n".join(body)))
+        models=MODELS, corner=corner, netlist=netlist, load=LOAD, body="\n".join(body)))
     return {name: float(values[0]) for name, values in printed.items()}
 
 

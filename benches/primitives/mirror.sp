@@ -50,18 +50,20 @@ xreplica_tvc_p_2 casc_tvc_p casc_tvc_p replica_tvc_p vdd sky130_fd_pr__pfet_g5v0
 xreplica_tvc_p_3 casc_tvc_p casc_tvc_p replica_tvc_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
 Ireplica_tvc_p casc_tvc_p 0 17.5n
 
-* mirror_tvc_out, 0:4:1 at 70 nA, its gate from a diode of four units outside the cell, as M2 in the converter
+* mirror_tvc_out, 0:4:1:4 at 70 nA, its gate from a diode of four units outside the cell, as M2 in the converter
 Vin_tvc_out in_tvc_out in_tvc_out_sink 0
 Iin_tvc_out in_tvc_out_sink 0 70n
 xdiode_tvc_out_0 in_tvc_out in_tvc_out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
 xdiode_tvc_out_1 in_tvc_out in_tvc_out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
 xdiode_tvc_out_2 in_tvc_out in_tvc_out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
 xdiode_tvc_out_3 in_tvc_out in_tvc_out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
-xtvc_out in_tvc_out out1_tvc_out out2_tvc_out casc_tvc_out vdd mirror_tvc_out
+xtvc_out in_tvc_out out1_tvc_out out2_tvc_out out3_tvc_out casc_tvc_out vdd mirror_tvc_out
 Vout1_tvc_out out1_tvc_out out1_tvc_out_held 0
 Vdrain1_tvc_out out1_tvc_out_held 0 0.6
 Vout2_tvc_out out2_tvc_out out2_tvc_out_held 0
 Vdrain2_tvc_out out2_tvc_out_held 0 0.6
+Vout3_tvc_out out3_tvc_out out3_tvc_out_held 0
+Vdrain3_tvc_out out3_tvc_out_held 0 0.6
 
 * cascode bias, one unit of one finger at 17.5 nA
 Ereplica_tvc_out replica_tvc_out 0 in_tvc_out 0 1
@@ -86,9 +88,10 @@ let i_out2_tvc_p = i(vout2_tvc_p)
 let i_in_tvc_out = i(vin_tvc_out)
 let i_out1_tvc_out = i(vout1_tvc_out)
 let i_out2_tvc_out = i(vout2_tvc_out)
+let i_out3_tvc_out = i(vout3_tvc_out)
 print i_in_n_small i_out1_n_small i_in_tvc_n i_out1_tvc_n
 print i_in_p_small i_out1_p_small i_out2_p_small i_in_tvc_p i_out1_tvc_p i_out2_tvc_p
-print i_in_tvc_out i_out1_tvc_out i_out2_tvc_out
+print i_in_tvc_out i_out1_tvc_out i_out2_tvc_out i_out3_tvc_out
 
 * cascode headroom and mirror drains
 let casc_p_small_sd_v = v(in_p_small) - v(out2_p_small)
@@ -132,6 +135,10 @@ echo mirror_tvc_out OUT2
 let ratio_error_pct = 100 * abs(i_out2_tvc_out / (0.25 * i_in_tvc_out) - 1)
 let deviation_tvc_out_out2_pct = 100 * (i_out2_tvc_out / (0.25 * i_in_tvc_out) - 1)
 print ratio_error_pct deviation_tvc_out_out2_pct
+echo mirror_tvc_out OUT3
+let ratio_error_pct = 100 * abs(i_out3_tvc_out / (1 * i_in_tvc_out) - 1)
+let deviation_tvc_out_out3_pct = 100 * (i_out3_tvc_out / (1 * i_in_tvc_out) - 1)
+print ratio_error_pct deviation_tvc_out_out3_pct
 .endc
 
 .end

@@ -2,7 +2,12 @@ ramp: crossing times of VRAMP after the reset is released at 20 us
 
 Vsupply vdd 0 {vdd}
 Vrst rst 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
-xtvc vdd 0 vsen vramp rst tvc
+xtvc vdd 0 vsen vramp rst ibias tvc
+* IBIAS into the op-amp's bias diode: four 10/8 um nfet_g5v0d10v5, as the units of mirror_tvc_n
+xload_0 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
+xload_1 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
+xload_2 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
+xload_3 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
 .nodeset v(xtvc.pg)={vdd - 0.9} v(xtvc.ng)=0.65
 
 .control

@@ -1,7 +1,12 @@
 startup: 10 us supply ramp from 0 V, 2 ms, against the started operating point
 
 Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xtvc vdd 0 vsen vramp vdd tvc
+xtvc vdd 0 vsen vramp vdd ibias tvc
+* IBIAS into the op-amp's bias diode: four 10/8 um nfet_g5v0d10v5, as the units of mirror_tvc_n
+xload_0 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
+xload_1 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
+xload_2 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
+xload_3 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
 * the nodeset guides only the operating point; the transient's own starts at 0 V, where it has no effect
 .nodeset v(xtvc.pg)={vdd - 0.9} v(xtvc.ng)=0.65
 
