@@ -4,10 +4,11 @@ DESIGNS := $(filter-out $(BLOCKS:%=designs/%.toml), $(wildcard designs/*.toml))
 CELLS := $(basename $(notdir $(DESIGNS)))
 NETLISTS := $(BLOCKS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
+BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
 CONFIGS := primitives tvc
 
-.PHONY: all setup layouts check-layout check-hand check-wiring test signoff clean
+.PHONY: all setup layouts primitives check-primitives check-layout check-hand check-wiring check-ir test signoff clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -19,15 +20,24 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-layouts: $(GDS) $(NETLISTS)
+layouts: $(GDS) $(BLOCK_GDS) $(NETLISTS)
+
+# the primitives alone, which their planted faults rebuild without the blocks that place them
+primitives: $(GDS)
 
 build/gds/%.gds: designs/%.toml $(SOURCES) | build/.setup
 	$(PYTHON) -m petrel.build $<
 
-build/spice/%.spice: designs/%.toml $(DESIGNS) $(SOURCES) | build/.setup
+$(BLOCK_GDS): build/gds/%.gds: designs/%.toml $(DESIGNS) $(GDS) $(SOURCES) | build/.setup
 	$(PYTHON) -m petrel.build $<
 
+$(NETLISTS): build/spice/%.spice: build/gds/%.gds
+	test -f $@
+
 check-layout: layouts
+	$(PYTHON) -m petrel.layoutcheck $(GDS) $(BLOCK_GDS)
+
+check-primitives: primitives
 	$(PYTHON) -m petrel.layoutcheck $(GDS)
 
 test: layouts
@@ -41,6 +51,9 @@ check-hand:
 
 check-wiring:
 	$(PYTHON) -m petrel.wiring build/signoff/primitives/netlists
+
+check-ir:
+	$(PYTHON) -m petrel.irlayout build/signoff/tvc/netlists/tvc.spice
 
 clean:
 	rm -rf build

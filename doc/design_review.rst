@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any block was built, and once more before the converter's layout was drawn. The first review, by three readers who each looked for one kind of failure, left twelve findings, and the plan was changed for each. The second review listed two cases read from the plan and the specification without simulation. Every finding is kept here with the test or run that covers it. A row whose part is not built yet says so, and the part is on ``signoff/pending``.
+The plan was reviewed twice before any block was built, and once more before the converter's layout was drawn. The first review, in three passes that each looked for one kind of failure, left twelve findings, and the plan was changed for each. The second review listed two cases read from the plan and the specification without simulation. Every finding is kept here with the test or run that covers it. A row whose part is not built yet says so, and the part is on ``signoff/pending``.
 
 First review
 ------------
@@ -24,17 +24,17 @@ First review
      - The start-up bench read the current of M6, which has no name in the extracted netlist, and a 0 V probe in the cell would be an ideal element.
      - high
      - The bias is read as the voltage across R, on the net VR labelled in the top cell.
-     - The start-up bench reads V(VDD) - V(VR) on the schematic at five corners and at 0 and 100 C. The converter has no layout yet, so the extracted run and its comparison with the M6 current wait for it; ``tests/test_tvc.py`` reads the currents in R and M6 of the schematic.
+     - The start-up bench reads V(VDD) - V(VR) on the extracted converter at five corners and at 0 and 100 C in ``signoff run signoff/tvc.toml``, with VR labelled on metal 3 in the top cell. ``tests/test_tvc.py`` reads the currents in R and M6 of the schematic, and ``petrel/irlayout.py`` reads the current in R of the extracted converter as V(VDD, VR) over R.
    * - 3
      - Line regulation failed at ss, ff and sf with L = 4 um, because the drain of M5 follows VDD.
      - high
      - M5 and M7 are cascoded. The mirror primitive has cascoded outputs for this, and the converter's copies (cell ``mirror_tvc_out``) cascode both outputs.
-     - M5 and M7 are the cascoded outputs of ``mirror_tvc_out``, signed off in ``signoff/primitives.toml``. The line row holds the converter's schematic to 1.87 mV at worst (fs) at five corners, and to 1.45 mV over the eleven corners of ``doc/studies/tvc_crossings.toml``.
+     - M5 and M7 are the cascoded outputs of ``mirror_tvc_out``, signed off in ``signoff/primitives.toml``. The line row holds the extracted converter to 1.33 mV at worst (fs) at five corners, and to 1.45 mV over the eleven corners of ``doc/studies/tvc_crossings.toml``.
    * - 4
      - Equation (1) against the current in M6 was 14 to 18 % off, because the drain voltage of M5 put more current in M6 than in R.
      - high
      - m is taken from M2 as I_D/(g_m kT/q), and the model is compared with both currents after the cascode.
-     - ``tests/test_tvc.py`` holds the model of ``petrel/irmodel.py`` within 10 % of the current in R (2.5 to 3.3 % low) and in M6 (4.3 to 5.4 % low) at five corners and 0, 27 and 100 C.
+     - ``tests/test_tvc.py`` holds the model of ``petrel/irmodel.py`` within 10 % of the current in R (2.5 to 3.3 % low) and in M6 (4.3 to 5.4 % low) of the schematic at five corners and 0, 27 and 100 C, and ``make check-ir`` holds it within 10 % of the current in R of the extracted converter (2.3 to 3.2 % low at five corners and 0, 27 and 100 C), reading R from the extracted units by the kit's formula.
    * - 5
      - 700 squares of 0.35 um res_xhigh_po simulate as 1.807 MOhm, not 1.4 MOhm, and ngspice applies no temperature coefficient to this device.
      - medium
@@ -49,7 +49,7 @@ First review
      - A start-up that does not shut off when hot is gated by nothing, because the supply current row runs only at 27 C.
      - medium
      - The startup_leakage row holds the supply current at the end of the start-up run at 0 and 100 C.
-     - The startup_leakage row at five corners at 0 and 100 C on the schematic, 0.401 uA at worst (ss, 100 C). The converter's start-up leaves no current once SU is drained.
+     - The startup_leakage row at five corners at 0 and 100 C after extraction, 0.495 uA at worst (sf, 100 C), the IBIAS current included. The converter's start-up leaves no current once SU is drained.
    * - 8
      - Magic exits 0 after a Tcl error, so a failed layout passes make, and a fault copy whose layout did not rebuild keeps the clean GDS.
      - medium
@@ -59,7 +59,7 @@ First review
      - The ramp mirror at minimum L with W kept runs at 2 to 4 uA, so its fault escapes and a ramp that fast voids a bench sampled for 150 us.
      - high
      - The patch keeps W/L, and the ramp bench measures crossing times.
-     - ``tests/test_measures.py`` runs the INL measure on straight, bowed and 1000 times faster ramps. The ramp_min_l fault escapes in this design, whose cascode holds M7's drain (INL at most 0.45 % at 19 times the current), and stands on ``signoff/pending``.
+     - ``tests/test_measures.py`` runs the INL measure on straight, bowed and 1000 times faster ramps. The ramp_min_l fault escapes in this design, whose cascode holds M7's drain (INL at most 0.69 % after extraction and 0.45 % on the schematic, at 19 times the current), and stands on ``signoff/pending``.
    * - 10
      - A met2 shield under the MiM puts 4.9 to 6 % on the bottom plate against the 5 % row.
      - high
@@ -90,7 +90,7 @@ Second review
    * - 1
      - The ramp current copies I_r, which rises as kT/q, so the ramp slope grows by about 37 % from 0 to 100 C. The time at which VRAMP crosses Vsen then bends by about 4 C from a straight line while the linearity row (Vsen only) and the ramp row (one ramp at 27 C) both pass.
      - The converter either gets a temperature-flat ramp current or a stated decoding of the crossing time. An own row holds the crossing time from 0 to 100 C, with R's drift applied, to 1.5 C. The rule is in the converter's design note.
-     - The case holds for the plan. ``python3 doc/studies/ramp_crossing.py``, with the planned Vsen taken as straight and the slope following absolute temperature, gives crossings of 375 us at 0 C to 166 us at 100 C and a largest residual of 5.05 C from the least-squares line over 0 to 100 C in 10 C steps. The converter is not built yet, and the row ``tvc:spec:crossing_linearity`` is on the pending list.
+     - The case holds for the plan. ``python3 doc/studies/ramp_crossing.py``, with the planned Vsen taken as straight and the slope following absolute temperature, gives crossings of 375 us at 0 C to 166 us at 100 C and a largest residual of 5.05 C from the least-squares line over 0 to 100 C in 10 C steps. The built converter's crossing time departs by 7.38 C from a straight line (crossing_straight), and decoded as T = A + B ln t it meets the own row crossing_linearity with 0.073 C at tt after extraction.
    * - 2
      - The op-amp has no bias source. Biased from an ideal current in its bench it passes every row but nothing in the library can drive it. Self-biased, it has a zero-current state and no start-up row.
      - The converter gets a bias output copied from I_r and the op-amp a matching input. The two are benched together from a 0 V supply ramp, and the bias current counts within the op-amp's 5 uA. The rule is in the op-amp's design note.
@@ -114,7 +114,7 @@ The plan for the converter's layout, its views, characterisation and datasheet, 
      - IBIAS planned as one unit of ``mirror_tvc_out`` gives about 18 nA, not 70 nA, so an op-amp sized for 70 nA would get a quarter of its current.
      - high
      - IBIAS is four units like M5 (about 72 nA), and the op-amp's sizing reads IBIAS from the converter's operating point.
-     - Not built yet. IBIAS over corners and temperature goes into the converter's design note with its layout, and the op-amp's rows on its schematic follow (``opamp:spec:*`` on the pending list).
+     - IBIAS is built as four cascoded units (M9, M9C) and carries 67 to 91 nA from 0 to 100 C over the five corners, 73.5 nA at tt and 27 C, into the op-amp's planned bias diode in every bench, after extraction (the converter's design note, Bias output). The op-amp's rows on its schematic follow (``opamp:spec:*`` on the pending list).
    * - 2
      - A Verilog-A model fitted to the extracted netlist with R flat would be off by about 13 mV in Vsen at 100 C and 20 % in the ramp current against rows judged with R's coefficient, yet pass a comparison made with R flat.
      - high
@@ -129,7 +129,7 @@ The plan for the converter's layout, its views, characterisation and datasheet, 
      - With the layout drawn, a start-up patch that edits only the netlist writer fails LVS instead of the start-up row, nodesets reach only labelled nets under a layout fault, and the I_r check loses its device probes to renumbering.
      - high
      - The patch changes the input that both writers read, VR, PG, NG, VCASC and SU are labelled on metal in the top cell, and the I_r check reads R from the extracted units by the kit's formula.
-     - Not built yet. The converter's layout carries these (``tvc:drc``, ``tvc:lvs`` and the spec rows stay on the pending list until it is signed off).
+     - The no_startup patch removes MS3 from the list ``OWN`` that both writers read; its faulted copy passes drc and lvs and fails the start-up row after extraction. VR, PG, NG, VCASC, SU and BIAS are labelled on metal 3 in the top cell. ``petrel/irlayout.py`` reads R from the extracted units by the kit's formula, and ``tests/test_tvc.py`` plants a unit of wrong length in a copy of the extracted netlist, which it must fail.
    * - 5
      - Writing R's coefficient into one netlist and one ngspice process per temperature multiplies the converter's runs by eleven, about 500 runs once the samples and the extracted netlist come, and uses up the CI budget before the op-amp arrives.
      - medium

@@ -242,8 +242,8 @@ Cells
      - 11,105
      - pass
    * - ``mirror_tvc_out``
-     - PMOS 0:4:1, no input units (IN is the gate only), both outputs cascoded, the converter's M5 and M7, unit 20/4 um
-     - 2,199
+     - PMOS 0:4:1:4, no input units (IN is the gate only), all three outputs cascoded, the converter's M5, M7 and M9 (IBIAS), unit 20/4 um
+     - 3,457
      - pass
    * - ``ring_ptap_small``
      - p+ tap ring, 10 x 10 um inside, around one NMOS of 2/1 um x 2 fingers
@@ -373,7 +373,7 @@ Mirror bench
      - 0.0151 / 0.0201 / 0.0374
      - 0.0907 / 0.0907 / 0.1037
 
-``mirror_tvc_out``, the converter's M5 and M7 with no input units of their own, reads 0.027, 0.028 and 0.040 % for both outputs at 0, 27 and 100 C at tt (``signoff sim signoff/primitives.toml mirror --corner tt`` on 2026-12-22). Its gate comes from a diode of four 20/4 um PMOS in the bench, standing for M2, which is a kit device that no layout holds. Under the kit's mismatch its outputs spread by -4.88 to 5.21 % (OUT1) and -5.88 to 8.88 % (OUT2), 3 sigma about the mean of 30 samples (stretch rows ``mismatch_tvc_out_out1`` and ``_out2``), the diode's own mismatch included.
+``mirror_tvc_out``, the converter's M5, M7 and M9 with no input units of their own, read 0.027, 0.028 and 0.040 % for M5 and M7 at 0, 27 and 100 C at tt before M9 was added (``signoff sim signoff/primitives.toml mirror --corner tt`` on 2026-12-22); M9, the output OUT3 for IBIAS, is a copy of M5 and is held to the same row. Its gate comes from a diode of four 20/4 um PMOS in the bench, standing for M2, which is a kit device that no layout holds. Under the kit's mismatch its outputs spread by -4.79 to 5.10 % (OUT1), -9.05 to 9.54 % (OUT2) and -4.38 to 5.56 % (OUT3), 3 sigma about the mean of 30 samples after extraction (stretch rows ``mismatch_tvc_out_out1``, ``_out2`` and ``_out3``, ``signoff run signoff/primitives.toml`` on 2026-12-23), the diode's own mismatch included. The cell grew from 2,199 to 3,457 um² with M9.
 
 The row's limit is 1.0 %. A plain output held at V(IN) copies an input unit exactly at DC, so its figure is solver noise. Mismatch is not part of this row. The cascoded output of ``mirror_p_small`` is off by DIBL, because the replica works at V_SD = V_SG while the cascode works at 1.5 to 1.8 V, which leaves the mirror drain within 3.4 mV of V(IN). The converter's mirror carries 4.4 nA a finger, and about 3.5 pA of n-well junction leakage (mostly from the cascode drain, reverse-biased by 2.7 V) makes up most of its 0.09 %. A scratch run at tt and 27 C that removed the drain offset lowered it only from 0.090 to 0.081 %. Extraction adds drain area and raises the figure at 100 C from 0.091 % (schematic) to 0.102 %.
 

@@ -5,7 +5,7 @@ The converter is the PMOS beta-multiplier of the reference paper's section IV, w
 
 I_r = (kT/q) m Kr ln K / R
 
-A copy of I_r biases the diode-connected sensor M6 in weak inversion, whose gate-source voltage is Vsen, and a quarter copy charges the ramp capacitor. The converter is a schematic so far (``designs/tvc.toml``, netlist ``build/spice/tvc.spice``), built from the primitives' subcircuits and a few kit devices, and held to every row of ``signoff/tvc.toml`` at the five corners on that schematic. Its layout is not drawn yet.
+A copy of I_r biases the diode-connected sensor M6 in weak inversion, whose gate-source voltage is Vsen, a quarter copy charges the ramp capacitor, and a third copy leaves at IBIAS as the op-amp's bias. The converter (``designs/tvc.toml``) is drawn whole from the signed-off primitives: ``make layouts`` writes its netlist ``build/spice/tvc.spice`` and its layout ``build/gds/tvc.gds`` from the one parameter set, and ``signoff run signoff/tvc.toml`` judges every row after extraction at the five corners (Layout, Results).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -22,8 +22,10 @@ A copy of I_r biases the diode-connected sensor M6 in weak inversion, whose gate
      - the ramp, top plate of the ramp capacitor
    * - ``RST``
      - high holds VRAMP at VSS
+   * - ``IBIAS``
+     - bias current out of the converter, sourced from VDD by a cascoded copy of I_r; 73.5 nA at tt and 27 C into the op-amp's bias diode (Bias output)
 
-The net ``VR``, between R and the sources of M1, is named in the netlist for the start-up bench.
+The inner nets ``VR`` (between R and the sources of M1), ``PG``, ``NG``, ``VCASC``, ``SU`` and ``BIAS`` are labelled on metal 3 in the top cell, so that the benches probe and nodeset them by name in the extracted netlist as in the schematic (review of the layout plan, finding 4).
 
 .. list-table:: Devices
    :header-rows: 1
@@ -40,9 +42,9 @@ The net ``VR``, between R and the sources of M1, is named in the netlist for the
    * - R
      - ``tvc_r``, the same array as ``res_tvc``: ten 0.35 x 20.31 um units of res_xhigh_po
      - from VDD to VR, 1.496 MOhm by the kit's formula
-   * - M5, M5C, M7, M7C
-     - ``mirror_tvc_out``: PMOS units of 20/4 um, no input units, gate on PG, outputs of 4 units (M5, Kr = 1) and 1 unit (M7), both cascoded
-     - copies of I_r into M6 and into the ramp capacitor
+   * - M5, M5C, M7, M7C, M9, M9C
+     - ``mirror_tvc_out``: PMOS units of 20/4 um, no input units, gate on PG, outputs of 4 units (M5, Kr = 1), 1 unit (M7) and 4 units (M9), all cascoded
+     - copies of I_r into M6, into the ramp capacitor and out at IBIAS
    * - M6
      - nfet_g5v0d10v5, 4 x 25/1 um
      - diode-connected sensor, Vsen = V_GS
@@ -58,6 +60,8 @@ The net ``VR``, between R and the sources of M1, is named in the netlist for the
    * - MS1, MS2, MS3
      - PMOS capacitor of 20/20 um from VDD to SU, NMOS diode of 0.42/20 um, NMOS of 1/1 um from PG to VSS
      - start-up
+
+M6, M8, MB1 to MB3 and MS1 to MS3 are drawn each alone in a cell of the library's ring primitive (``tvc_m6`` to ``tvc_ms3``). Both the netlist writer and the layout writer read them from the one list ``OWN`` in ``petrel/tvc.py``, so a device that is changed or left out changes both views.
 
 Sizing
 ------
@@ -219,6 +223,97 @@ Model of I_r
 
 The model reads 2.5 to 3.3 % low against R and 4.3 to 5.4 % low against M6. M6 carries more than R because M5's copy, cascoded, still reads M2's V_SD of about 0.9 V against M5's 0.2 to 1 V, and the NMOS mirror's M4 sits at 2.4 V against M3's 0.65 V.
 
+After extraction
+~~~~~~~~~~~~~~~~
+
+Extraction renumbers the devices, so the check of the extracted converter reads no device probe (review of the layout plan, finding 4). ``petrel/irlayout.py`` reads R from the extracted res_xhigh_po units, each by the kit's formula, as the resistance between VDD and VR of the network they form, so that a unit of wrong length or a short shows in R. The current is V(VDD, VR) of an operating point of the extracted netlist over that R, and m stays from the schematic's operating point. ``make check-ir`` runs it on the extracted netlist of the last ``signoff run signoff/tvc.toml`` and fails when a point lies more than 10 % from the model, or when the netlist cannot be read.
+
+.. list-table:: Model against the extracted converter (nA), from ``python3 -m petrel.irlayout`` on the extracted netlist of ``signoff run signoff/tvc.toml`` of 2026-12-23; R = 1.4959 MOhm
+   :header-rows: 1
+
+   * - corner
+     - C
+     - m
+     - model
+     - extracted current in R
+   * - tt
+     - 0
+     - 1.956
+     - 63.99
+     - 65.66 (-2.5 %)
+   * - tt
+     - 27
+     - 1.947
+     - 70.00
+     - 71.92 (-2.7 %)
+   * - tt
+     - 100
+     - 1.935
+     - 86.51
+     - 89.19 (-3.0 %)
+   * - ss
+     - 0
+     - 1.957
+     - 64.03
+     - 65.55 (-2.3 %)
+   * - ss
+     - 27
+     - 1.948
+     - 70.04
+     - 71.82 (-2.5 %)
+   * - ss
+     - 100
+     - 1.936
+     - 86.55
+     - 89.00 (-2.8 %)
+   * - ff
+     - 0
+     - 1.954
+     - 63.95
+     - 65.76 (-2.8 %)
+   * - ff
+     - 27
+     - 1.946
+     - 69.95
+     - 72.03 (-2.9 %)
+   * - ff
+     - 100
+     - 1.934
+     - 86.45
+     - 89.26 (-3.2 %)
+   * - sf
+     - 0
+     - 1.957
+     - 64.04
+     - 65.61 (-2.4 %)
+   * - sf
+     - 27
+     - 1.948
+     - 70.04
+     - 71.87 (-2.5 %)
+   * - sf
+     - 100
+     - 1.936
+     - 86.55
+     - 89.09 (-2.9 %)
+   * - fs
+     - 0
+     - 1.954
+     - 63.94
+     - 65.71 (-2.7 %)
+   * - fs
+     - 27
+     - 1.946
+     - 69.95
+     - 71.97 (-2.8 %)
+   * - fs
+     - 100
+     - 1.934
+     - 86.45
+     - 89.18 (-3.1 %)
+
+The model reads 2.3 to 3.2 % low against the extracted current, as against the schematic's. The extracted R equals the array's 1.4959 MOhm by the kit's formula, and the extracted current at tt and 27 C (71.92 nA) lies within 0.2 % of the current in R's first unit of the schematic (72.04 nA); ``tests/test_tvc.py`` holds both, on a netlist that it extracts with ``signoff extract``. The same test writes one unit of R at a tenth of its length into a copy of the extracted netlist, which ngspice then runs as well: R reads 9 % low, the current rises with it, and the check fails. ``tests/test_tvc.py`` also runs the reading of R on small netlists in ``tests/cases/irlayout/``: a chain with a parallel pair and a dummy by hand (1.5 units), and a unit with no length, a length that is no number, a model that names no width, an open chain, no unit and another cell's name, which must fail; and the 10 % bound just inside and just past it, with the model above and below the current.
+
 Start-up
 --------
 
@@ -355,59 +450,89 @@ The ramp's two figures are the curvature of a nearly perfect ramp, a few microvo
 Results
 ~~~~~~~
 
-.. list-table:: The schematic at the five corners, from ``signoff run signoff/tvc.toml`` on 2026-12-23
+.. list-table:: Worst of the five corners, schematic against extracted; schematic from ``signoff sim signoff/tvc.toml supply tempco line ramp startup crossing --schematic``, extracted from ``signoff run signoff/tvc.toml``, both on 2026-12-23
    :header-rows: 1
 
    * - row
      - limit
-     - worst
-     - at
+     - schematic
+     - extracted
+     - change
    * - supply_current
      - 1 uA
-     - 0.311 uA
-     - ff
+     - 0.3844 uA, ff
+     - 0.3844 uA, ff
+     - 0.0 %
    * - sensitivity
      - at least 1 mV/C
-     - 1.937 mV/C
-     - ss
+     - 1.9373 mV/C, ss
+     - 1.9374 mV/C, ss
+     - 0.0 %
    * - linearity
      - 1.5 C
-     - 0.594 C
-     - sf
+     - 0.594 C, sf
+     - 0.593 C, sf
+     - -0.3 %
    * - line_regulation
      - 3 mV
-     - 1.33 mV
-     - fs
+     - 1.327 mV, fs
+     - 1.330 mV, fs
+     - +0.2 %
    * - ramp_linearity
      - 1 %
-     - 0.0008 %
-     - sf
+     - 0.00076 %, sf
+     - 0.0061 %, fs
+     - 8 times
    * - startup
      - 500 us
-     - 236 us
-     - sf, 0 C
+     - 236.0 us, sf, 0 C
+     - 248.2 us, sf, 0 C
+     - +5.2 %
    * - startup_leakage
      - 1 uA
-     - 0.398 uA
-     - sf, 100 C
+     - 0.4928 uA, sf, 100 C
+     - 0.4954 uA, sf, 100 C
+     - +0.5 %
    * - vsen_sigma (stretch)
      - 3 mV
-     - 1.61 mV, 40 samples
-     - tt
+     - 1.34 mV, tt, 40 samples
+     - 1.75 mV, tt, 40 samples
+     - +31 %
+   * - area (stretch)
+     - 40,000 um²
+     - none
+     - 31,055 um²
+     - 
    * - crossing_linearity (own)
      - 1.5 C
-     - 0.093 C, decoded
-     - tt
+     - 0.093 C decoded, tt
+     - 0.073 C decoded, tt
+     - -22 %
    * - sensitivity_flat_r (own stretch)
      - none
-     - 2.101 mV/C
-     - ss
+     - 2.1008 mV/C, ss
+     - 2.1009 mV/C, ss
+     - 0.0 %
    * - linearity_flat_r (own stretch)
      - none
-     - 0.230 C
-     - sf
+     - 0.230 C, sf
+     - 0.228 C, sf
+     - -0.8 %
+   * - ramp_window (own stretch)
+     - none
+     - 0.00075 %, sf
+     - 0.00080 %, sf
+     - +7 %
+   * - crossing_straight (own stretch)
+     - none
+     - 7.382 C, tt
+     - 7.377 C, tt
+     - -0.1 %
 
-Every row stands on ``signoff/pending`` because the converter has no layout. The corners leave the passives typical.
+Every binding row is met after extraction at the five corners, and ``signoff/pending`` holds no row of the converter's specification. The corners leave the passives typical.
+
+Extraction changes three figures by more than a few per cent. The ramp's INL grows eight times, from 0.0008 to 0.006 %, still 160 times inside its row. The extracted netlist gives every drain its area and perimeter, which the schematic leaves at zero, so the drain junctions of M8 and M7C and the wiring on VRAMP add a capacitance that changes with VRAMP; that the junctions cause the bow is read from the netlists and was not isolated by a run. The window of 300 to 700 mV, where the junctions are further reverse-biased, changes by 7 % only. The start-up takes 12 us longer at sf and 0 C, as the wiring adds 0.3 pF on PG and 1 pF on VR (Layout). vsen_sigma is the spread of 40 mismatch samples, whose draw follows the order of the devices in the netlist, so the schematic and the extracted netlist draw different samples; the same extracted converter gave 2.15 mV with 3 um gaps between its cells and 1.75 mV with 2.5 um gaps, one sample set against another. The 500-run study (``study:monte_carlo_500`` on the pending list) is to settle the figure.
+
 
 Ramp against temperature
 ------------------------
@@ -417,7 +542,7 @@ The ramp current is a copy of I_r, which rises with absolute temperature, and R 
 Crossing runs
 -------------
 
-``signoff run doc/studies/tvc_crossings.toml --only spec`` runs every bench of the converter outside CI at tt and ten more corners: ss at 0 C with res and cap high, ff at 100 C and 3.0 V with res and cap low, sf and fs at 0 and 100 C, and typical transistors with the passives at four of their extremes (both high, both low, and each one high with the other low). The temperature and supply of a corner apply to the supply, line, ramp and start-up benches; the tempco and crossing benches sweep 0 to 100 C themselves, with R's coefficient. The study sets the same tolerance as ``signoff/tvc.toml``. Its last line is ``SIGNOFF FAIL``, because the study has no pending list and the converter no layout, so every row reads "met on the schematic" as a failure; the figures are read from its ``spec/values.csv``.
+``signoff run doc/studies/tvc_crossings.toml --only spec`` runs every bench of the converter outside CI at tt and ten more corners: ss at 0 C with res and cap high, ff at 100 C and 3.0 V with res and cap low, sf and fs at 0 and 100 C, and typical transistors with the passives at four of their extremes (both high, both low, and each one high with the other low). The temperature and supply of a corner apply to the supply, line, ramp and start-up benches; the tempco and crossing benches sweep 0 to 100 C themselves, with R's coefficient. The study sets the same tolerance as ``signoff/tvc.toml``. Its last line is ``SIGNOFF FAIL``, because the study has no pending list and the converter no layout, so every row reads "met on the schematic" as a failure; the figures are read from its ``spec/values.csv``. These runs were made on the schematic before IBIAS and the layout existed, and were not repeated on the extracted converter in this issue.
 
 .. list-table:: Worst of the eleven corners on the schematic, from ``signoff run doc/studies/tvc_crossings.toml --only spec`` on 2026-12-23
    :header-rows: 1
@@ -455,23 +580,206 @@ Every crossing run meets its row. The ramp's slope spans 1.19 to 2.76 mV/us over
 Planted faults
 --------------
 
-.. list-table:: [[fault]] entries of ``signoff/tvc.toml``, from ``signoff run signoff/tvc.toml`` in ``.ci/run`` on 2026-12-23
+.. list-table:: [[fault]] entries of ``signoff/tvc.toml``, from ``signoff run signoff/tvc.toml`` on 2026-12-23; each fault's benches run on the extracted netlist of the faulted copy
    :header-rows: 1
 
    * - patch
      - what it breaks
      - outcome
    * - ``tests/faults/no_startup.patch``
-     - MS3 is left out
-     - caught by startup: 2000 us (the end of the run) at 0 C at every corner, and 744 us or more at 100 C
+     - MS3 is left out of ``OWN``, which both the netlist and the layout writer read
+     - caught by startup: 2000 us (the end of the run) at 0 C at every corner; at 100 C the core starts without MS3 in 153 to 453 us. The faulted copy passes drc and lvs (``signoff run signoff/tvc.toml --only drc,lvs`` in a copy with the patch applied, the same day)
    * - ``tests/faults/ramp_min_l.patch``
-     - the unit of ``mirror_tvc_out`` (M5, M7 and their cascodes) at L = 0.5 um with W/L kept
-     - escapes: the ramp runs 19 times faster (31 mV/us at tt) and its INL stays at or below 0.45 % at the five corners against the 1 % row, because the cascode holds M7's drain; on ``signoff/pending``
+     - the unit of ``mirror_tvc_out`` (M5, M7, M9 and their cascodes) at L = 0.5 um with W/L kept, in its parameter file, which both views read
+     - escapes: the ramp runs 19 times faster (30 mV/us at tt) and its INL stays at or below 0.69 % (fs) at the five corners after extraction, 0.45 % on the schematic, against the 1 % row, because the cascode holds M7's drain; on ``signoff/pending``. The faulted copy passes drc and lvs (the same run as above)
    * - ``tests/faults/opened_strap.patch``
      - the strap at N2 of every series resistor array is left out of the layout
-     - cannot run: the converter has no layout, so its LVS has nothing to compare; on ``signoff/pending``
+     - caught by lvs: two res_xhigh_po groups in the layout against one in the schematic, and the strap's two ends left as nets of their own
+   * - ``tests/faults/no_sensor_ring.patch``
+     - M6's ring keeps its metal and loses its tap
+     - caught by ``make check-layout``: ``tvc: FAIL 4 NMOS gates not inside a closed p+ tap ring``
 
 Bias output
 -----------
 
-The plan gives the converter a bias current copied from I_r (port IBIAS) for the op-amp, so that no block needs an ideal bias source. It is not built yet.
+IBIAS is the third cascoded output of ``mirror_tvc_out``, M9 and M9C: four units like M5, sourced from VDD, with the gate on PG and the cascode on VCASC. It gives the op-amp its bias, so that no block needs an ideal bias source (second review, case 2; review of the layout plan, finding 1). One unit, as M7, would give only about 18 nA.
+
+Every bench of the converter loads IBIAS with four diode-connected nfet_g5v0d10v5 of 10/8 um in parallel, the size of the op-amp's bias diode (the op-amp's design note, Bias and start-up), as devices of the deck (``LOAD`` in ``petrel/drift.py`` for the command benches). The supply row counts the current, since the supply bench reads the whole current from VDD, so the row now reads 0.384 uA where it read 0.311 uA without IBIAS. The supply bench reads IBIAS through a 0 V source between the port and its load, which is part of the bench and not of the converter.
+
+.. list-table:: IBIAS into its load (nA), extracted converter, from ``signoff sim signoff/tvc.toml supply --samples 0`` on 2026-12-23
+   :header-rows: 1
+
+   * - corner
+     - 0 C
+     - 27 C
+     - 100 C
+   * - tt
+     - 67.09
+     - 73.49
+     - 91.16
+   * - ss
+     - 66.93
+     - 73.32
+     - 90.96
+   * - ff
+     - 67.25
+     - 73.65
+     - 91.39
+   * - sf
+     - 67.04
+     - 73.44
+     - 91.20
+   * - fs
+     - 67.15
+     - 73.54
+     - 91.19
+
+The schematic gives the same figures within 0.01 nA (``--schematic``, the same day). IBIAS follows I_r, which rises with absolute temperature, by 36 % from 0 to 100 C; the op-amp's sizing must hold its rows over that range. At tt and 27 C IBIAS carries 73.49 nA, as M6 does in the schematic (73.49 nA, Model of I_r), because both are four cascoded units on the same gate; the current in R is 2 % lower for the reasons given there. Under the kit's mismatch, OUT3 of ``mirror_tvc_out`` spreads by -4.38 to 5.56 % (3 sigma of 30 samples, stretch row ``mismatch_tvc_out_out3`` of ``signoff run signoff/primitives.toml`` on 2026-12-23).
+
+Layout
+------
+
+``petrel/tvc.py`` places the cells, ``petrel/floorplan.py`` routes them, and the Magic script of ``petrel/templates/block.tcl.j2`` reads each cell's GDS as a subcell, paints the block's own metal and labels, and writes ``build/gds/tvc.gds``. The primitives ``pair_tvc_core``, ``mirror_tvc_n``, ``mirror_tvc_out`` and ``mim_ramp`` are the cells signed off in ``signoff/primitives.toml``, read unchanged; R is ``tvc_r``, the resistor primitive with the parameters of ``res_tvc``. No transistor of the top cell lies outside a guard ring, and no kit cell is copied: the device cells inside the primitives are the ones Magic's device generator draws for the library.
+
+Routing
+~~~~~~~
+
+Every net has a horizontal metal 3 track in a band over the core pair's transistors, where the pair draws no metal above metal 2 and has no port; VSS has its track along the bottom edge, under the lowest row of rings. Each port of a cell reaches its track by a metal 4 column: a via 2 on the port's metal 2 (a via 1 and a jogged via 2 on a metal 1 port), a metal 3 stub, a via 3 and the column. A port within 5 um of its track reaches it in metal 3 alone. Vias are never stacked; each step from via 1 to via 2 and from via 2 to via 3 is 0.7 um. Each shape is checked against the cells' own metal and the other nets, at spacings above the kit's rules, before it is kept; the tracks are reserved across the whole block first and cut back to their use at the end. Cells stand at least 2.5 um apart box to box, above the kit's 2.0 um between n-wells of different nets, and the floorplan refuses cells that stand closer (``tests/test_floorplan.py``).
+
+.. list-table:: Floorplan, from ``python3 -m petrel.plan designs/tvc.toml`` on 2026-12-23; x and y of the cell's box in um
+   :header-rows: 1
+
+   * - place
+     - cells
+     - x
+     - y
+     - reason
+   * - top
+     - ``pair_tvc_core`` (M1, M2)
+     - 0 to 287.15
+     - 75.78 to 108.15
+     - The widest cell sets the block's width. The metal 3 band over it carries every track but VSS, so each cell below reaches any net by one column. Its n-well islands (M1's on VR, M2's on VDD) lie inside its own n+ ring.
+   * - bottom left
+     - ``mim_ramp`` (C)
+     - 0 to 103.95
+     - 0 to 71.97
+     - The MiM draws metal 3 and metal 4 over its plates, so no column crosses them; only the VSS track runs along its bottom edge, below the plates. It stands in a corner, bordered by two cells. Its shield (metal 1) and p+ ring are on VSS. The nearest n-wells are those of ``mirror_tvc_out``, whose box stands 2.5 um to the right, and the core pair's, whose box stands 3.8 um above, each with its cell's ring between; no n-well lies under or beside the shield.
+   * - middle, upper
+     - ``mirror_tvc_out`` (M5, M7, M9 and their cascodes)
+     - 106.45 to 167.23
+     - 16.40 to 73.28
+     - Next to the MiM, which its output M7 charges through VRAMP.
+   * - middle, lower
+     - M8, MS3, MS2
+     - 106.45 to 147.52
+     - 0 to 10.95
+     - The reset switch M8 beside the MiM on VRAMP; the start-up's NMOS in the free space under the output mirror, on the VSS track.
+   * - right, upper
+     - ``mirror_tvc_n`` (M3, M4)
+     - 169.73 to 277.92
+     - 54.33 to 73.28
+     - Directly under the core pair, whose drains NG and PG it carries.
+   * - right, middle row
+     - MB1, MB2, MS1, R
+     - 169.73 to 260.70
+     - 21.45 to 51.83
+     - The three PMOS rings, with n-wells on VDD, side by side, and R, all about 30 um high.
+   * - right, bottom row
+     - MB3, M6
+     - 169.73 to 272.76
+     - 0 to 33.95
+     - NMOS rings on the VSS track; M6 in the lower right corner, the tallest of them.
+
+.. list-table:: Block routing of the nets that set the converter's figures, from ``python3 -m petrel.plan designs/tvc.toml`` and the extracted netlist of ``signoff run signoff/tvc.toml``, both on 2026-12-23
+   :header-rows: 1
+
+   * - net
+     - track y (um)
+     - metal 3 (um)
+     - metal 4 (um)
+     - capacitance extracted on the net (fF)
+   * - PG
+     - 89.09
+     - 155.2
+     - 203.3
+     - 342
+   * - NG
+     - 87.69
+     - 156.0
+     - 108.1
+     - 215
+   * - VR
+     - 86.30
+     - 261.7
+     - 70.9
+     - 1,030
+   * - VSEN
+     - 94.69
+     - 167.6
+     - 207.3
+     - 89
+   * - VRAMP
+     - 96.09
+     - 111.2
+     - 175.7
+     - 550
+   * - VDD
+     - 84.89
+     - 162.3
+     - 471.1
+     - 1,124
+   * - VSS
+     - 0.45
+     - 294.5
+     - 105.1
+     - 2,325
+
+The lengths are the block's own metal 3 and metal 4, each shape counted by its long side, without the wiring inside the cells. The capacitance is every coupling capacitor that Magic's extraction gives the net, to any other net, the wiring inside the cells included. VR carries the most of the signal nets because the sources and n-wells of M1 are spread over the core pair's 287 um. Its 1 pF and PG's 0.34 pF sit on nets that settle once at power-up. VRAMP's 0.55 pF adds about 5 % to the 11.4 pF that ``mim_ramp`` extracts as a cell, and slows the ramp by as much.
+
+.. list-table:: Area of each part, from the same run of ``python3 -m petrel.plan``
+   :header-rows: 1
+
+   * - part
+     - cell
+     - um²
+   * - M1, M2
+     - ``pair_tvc_core``
+     - 9,295
+   * - C
+     - ``mim_ramp``
+     - 7,481
+   * - M5, M7, M9 and cascodes
+     - ``mirror_tvc_out``
+     - 3,457
+   * - M3, M4
+     - ``mirror_tvc_n``
+     - 2,050
+   * - MB1, MB2, MB3
+     - ``tvc_mb1``, ``tvc_mb2``, ``tvc_mb3``
+     - 2,004
+   * - MS1, MS2, MS3
+     - ``tvc_ms1``, ``tvc_ms2``, ``tvc_ms3``
+     - 1,026
+   * - R
+     - ``tvc_r``
+     - 437
+   * - M6
+     - ``tvc_m6``
+     - 325
+   * - M8
+     - ``tvc_m8``
+     - 62
+   * - cells in all
+     -
+     - 26,137
+   * - the block, 287.15 x 108.15 um
+     - ``tvc``
+     - 31,055
+
+The block meets the stretch row of 40,000 um² and misses the aim of 30,000 um² by 3.5 %. The cells fill 84 % of it. The core pair sets the width, and the right-hand column (``mirror_tvc_n`` over the PMOS row over the NMOS row, 73.28 um with its two gaps) sets the height under the pair, 1.3 um above the MiM. The first placement, with 3 um between cells, gave 31,486 um²; 2.5 um gaps give 31,055 um². Reaching 30,000 um² would need the lower part at most 69 um high under a 287 um pair, or a narrower pair of four rows with the cells below rearranged; neither was tried.
+
+Layout check
+~~~~~~~~~~~~
+
+``python3 -m petrel.layoutcheck build/gds/tvc.gds`` (in ``make check-layout``) runs the library's own layout check on the top cell. The block is read as one: every gate, resistor body and MiM plate must lie inside a closed tap ring of its kind, every n-well holding PMOS must hold an n+ tap on a labelled net, and every ring must reach a label, where only the block's own labels count. Rows of units and their end dummies are sought inside each placed cell, because two rings of the block that stand at one height are no row. The check reads ``ring closed around 114 gates and 12 resistor bodies and 6 MiM top plates in 13 placed cells; 7 rows with dummies at both ends`` on the converter. ``tests/faults/no_sensor_ring.patch`` draws M6's ring without its tap, keeping its metal so that the floorplan stays the same, and the check fails with ``4 NMOS gates not inside a closed p+ tap ring`` (``tests/test_faults.py``).
+

@@ -21,6 +21,7 @@ JOG = 700             # via1 to via2, and via2 to via3, never stacked
 M1_PAD = 500
 V1_ENCLOSURE = 85
 LANE_STEP = 100
+CELL_GAP = 2500       # box to box, as n-well to n-well of two nets (hvnwell.8 asks 2.0 um)
 DROP = 5000           # a pin this near its track drops to it in metal 3
 LANE_REACH = 30000    # how far a column may stand from its pin
 
@@ -85,7 +86,17 @@ class Floorplan:
         self.foreign = {layer: db.Region() for layer in METALS}
         self.pins = []
         self._cache = {}
+        self._check_apart()
         self._read_cells()
+
+    def _check_apart(self):
+        boxes = [(inst.name, inst.box()) for inst in self.instances]
+        for k, (name, box) in enumerate(boxes):
+            for other, box_other in boxes[k + 1:]:
+                grown = box.grown(CELL_GAP - 1)
+                if (grown.x0 < box_other.x1 and box_other.x0 < grown.x1
+                        and grown.y0 < box_other.y1 and box_other.y0 < grown.y1):
+                    raise FloorplanError(f"{name} and {other} stand less than {CELL_GAP / 1000:g} um apart")
 
     def _read_cells(self):
         for inst in self.instances:

@@ -15,7 +15,11 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
-LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 NSDM = (93, 44)
 PSDM = (94, 20)
 CAPM = (89, 44)
@@ -146,10 +150,10 @@ def devices_of(top, gates):
 
 
 def extract(layout, top):
-    """Connectivity from diffusion and poly up to metal 2."""
+    """Connectivity from diffusion and poly up to metal 4."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    names = {"diff": DIFF, "tap": TAP, "poly": POLY, "licon": LICON, "li1": LI1,
-             "mcon": MCON, "met1": MET1, "via": VIA, "met2": MET2}
+    names = {"diff": DIFF, "tap": TAP, "poly": POLY, "licon": LICON, "li1": LI1, "mcon": MCON, "met1": MET1,
+             "via": VIA, "met2": MET2, "via2": VIA2, "met3": MET3, "via3": VIA3, "met4": MET4, "capm": CAPM}
     names["poly_drawn"] = names.pop("poly")
     layers = {name: l2n.make_layer(layout.layer(*layer), name) for name, layer in names.items()}
     layers["sd"] = layers["diff"] - layers["poly_drawn"]
@@ -157,9 +161,13 @@ def extract(layout, top):
     # a resistor's body does not join its two heads
     layers["poly"] = layers["poly_drawn"] - l2n.make_layer(layout.layer(*POLY_RES), "poly_res")
     l2n.register(layers["poly"], "poly")
+    # a via 3 on a MiM top plate meets the plate, not the metal 3 bottom plate under it
+    layers["via3_m3"] = layers["via3"] - layers["capm"]
+    l2n.register(layers["via3_m3"], "via3_m3")
 
     stack = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li1"),
-             ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+             ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"),
+             ("via2", "met3"), ("met3", "via3_m3"), ("via3_m3", "met4"), ("capm", "via3"), ("via3", "met4")]
     for name in sorted({name for pair in stack for name in pair}):
         l2n.connect(layers[name])
     for lower, upper in stack:
@@ -286,21 +294,58 @@ def check_ties(layout, top, l2n, layers):
     return problems
 
 
+def placed_cells(top):
+    """The cells that a block places, or [] for a primitive.
+
+    A primitive places only the kit's bare device cells, which hold no cell themselves; a block
+    draws no device itself and places cells that hold cells. Rows are a primitive's matter: in a
+    block, two rings that stand at one height are no row, so rows are sought in each placed cell.
+    """
+    layout = top.layout()
+    children = [layout.cell(index) for index in top.each_child_cell()]
+    own_gates = db.Region(top.shapes(layout.layer(*POLY))) & db.Region(top.shapes(layout.layer(*DIFF)))
+    if own_gates.is_empty() and any(child.child_cells() for child in children):
+        return [child for child in children if child.child_cells()]
+    return []
+
+
+def gates_of(top):
+    return region(top, POLY) & region(top, DIFF)
+
+
 def check(path):
     """Problems found in one cell, and a summary for a pass."""
     layout, top = read_top(path)
+    placed = placed_cells(top)
+    problems = []
+    count = 0
+    if placed:
+        for cell in placed:
+            cell.flatten(True)
+            l2n, layers = extract(layout, cell)
+            found, rows_found = check_dummies(layout, cell, gates_of(cell), l2n, layers)
+            problems += [f"{cell.name}: {problem}" for problem in found]
+            count += rows_found
+        # only the block's own labels name its nets
+        for cell in layout.each_cell():
+            if cell.cell_index() != top.cell_index():
+                for layer in LABELS.values():
+                    cell.shapes(layout.layer(*layer)).clear()
     top.flatten(True)
-    gates = region(top, POLY) & region(top, DIFF)
-    problems = check_ring(top, gates)
+    gates = gates_of(top)
+    problems += check_ring(top, gates)
     l2n, layers = extract(layout, top)
     problems += check_wells(layout, top, gates, l2n, layers)
-    dummy_problems, count = check_dummies(layout, top, gates, l2n, layers)
-    problems += dummy_problems
+    if not placed:
+        dummy_problems, count = check_dummies(layout, top, gates, l2n, layers)
+        problems += dummy_problems
     problems += check_ties(layout, top, l2n, layers)
     devices = devices_of(top, gates)
     if not devices:
         return problems, "closed tap loop, no devices"
     devices_text = " and ".join(devices)
+    if placed:
+        devices_text += f" in {len(placed)} placed cells"
     if count == 0:
         return problems, f"ring closed around {devices_text}; no row of two or more units"
     rows_text = "1 row" if count == 1 else f"{count} rows"

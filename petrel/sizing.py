@@ -80,8 +80,8 @@ def capacitance_for(current, slope):
 def ramp_share(outputs):
     """I_ramp over I_r: M7's units of the output mirror against the units of M5, which copies I_r."""
     units = outputs.output_units
-    if len(units) != 2:
-        raise ValueError(f"{outputs.name} must have two outputs (M5 and M7), not {len(units)}")
+    if len(units) != 3:
+        raise ValueError(f"{outputs.name} must have three outputs (M5, M7 and M9 for IBIAS), not {len(units)}")
     return units[1] / units[0]
 
 

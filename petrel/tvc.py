@@ -202,7 +202,7 @@ BAND_LOW = -8400
 TRACK_PITCH = 1400
 TRACKS = ("VDD", "VR", "NG", "PG", "VCASC", "BIAS", "SU", "VSEN", "VRAMP", "IBIAS", "RST")
 INNER = ["VR", "PG", "NG", "VCASC", "SU", "BIAS"]
-GAP = 3000
+GAP = 2500
 
 
 def _even(value, step):
@@ -227,9 +227,12 @@ def place(cells):
     def tallest(keys):
         return max((h[k] for k in keys if k in h), default=0)
 
+    def across(keys):
+        return sum(w[k] + GAP for k in keys if k in w) - GAP
+
     put("capacitor", 0, 0)
     x_mid = w["capacitor"] + GAP
-    x_right = x_mid + w["outputs"] + GAP
+    x_right = x_mid + max(w["outputs"], across(("m8", "ms3", "ms2"))) + GAP
     row_b = tallest(("mb3",))
     row_a = tallest(("mb1", "mb2", "ms1", "r"))
     low = tallest(("m8", "ms3", "ms2"))

@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -48,6 +49,7 @@ FAULTS = [
     ("no_island_dummies.patch", "pair_tvc_core",
      "row at y=-0.025 um has no dummy at its right end; row at y=-0.025 um has no dummy at its left end; "
      "row at y=-0.025 um has no dummy at its right end; row at y=-0.025 um has no dummy at its left end"),
+    ("no_sensor_ring.patch", "tvc", "4 NMOS gates not inside a closed p+ tap ring"),
 ]
 PATCHES = sorted(path.name for path in (ROOT / "tests" / "faults").glob("*.patch"))
 
@@ -65,6 +67,15 @@ def run(copy, *args):
     return subprocess.run([sys.executable, "-m", *args], cwd=copy, capture_output=True, text=True)
 
 
+def build(copy, cell):
+    """Builds a cell in the copy; a block's primitives first, as make does."""
+    table = tomllib.loads((copy / "designs" / f"{cell}.toml").read_text())
+    for part in table.get("cells", {}).values():
+        built = run(copy, "petrel.build", f"designs/{part}.toml", "--out", "build")
+        assert built.returncode == 0, built.stderr
+    return run(copy, "petrel.build", f"designs/{cell}.toml", "--out", "build")
+
+
 @pytest.mark.parametrize("patch", PATCHES)
 def test_patch_says_it_is_a_test_bug(patch):
     first = (ROOT / "tests" / "faults" / patch).read_text().splitlines()[0]
@@ -74,7 +85,7 @@ def test_patch_says_it_is_a_test_bug(patch):
 @pytest.mark.parametrize("patch, cell, says", FAULTS)
 def test_layout_check_fails_on_planted_fault(tmp_path, patch, cell, says):
     copy = planted_copy(tmp_path, patch)
-    built = run(copy, "petrel.build", f"designs/{cell}.toml", "--out", "build")
+    built = build(copy, cell)
     assert built.returncode == 0, built.stderr
     checked = run(copy, "petrel.layoutcheck", f"build/gds/{cell}.gds")
     assert checked.returncode == 1
@@ -86,7 +97,7 @@ def test_layout_check_passes_on_clean_copy(tmp_path):
     for folder in ("petrel", "designs"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     for cell in ("mirror_n_small", "ring_ptap_small", "ring_ntap_small", "res_small", "mim_small",
-                 "pair_cc_n_small", "pair_tvc_core"):
-        assert run(copy, "petrel.build", f"designs/{cell}.toml", "--out", "build").returncode == 0
+                 "pair_cc_n_small", "pair_tvc_core", "tvc"):
+        assert build(copy, cell).returncode == 0
         checked = run(copy, "petrel.layoutcheck", f"build/gds/{cell}.gds")
         assert checked.returncode == 0, checked.stdout

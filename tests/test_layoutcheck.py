@@ -562,3 +562,77 @@ def test_inner_end_of_two_resistor_rings_without_dummy_fails(tmp_path, capsys, r
     status, out = run(capsys, write_cells(tmp_path, cells))
     assert status == 1
     assert out == f"layoutcheck: cell: FAIL resistor row at y=1.15 um has no dummy at its {end} end\n"
+
+
+# blocks: a top cell that places cells which hold cells, as the converter places its primitives
+
+def write_block(folder, cells, top_labels=True, own_unit=False, name="block"):
+    """Each cell of options drawn in a body cell under a placed cell, ISLAND_PITCH apart; the top
+    labels each ring's net at the spot where the body labels it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    for number, options in enumerate(cells):
+        placed = layout.create_cell(f"part{number}")
+        body = layout.create_cell(f"body{number}")
+        draw_cell(layout, body, **options)
+        placed.insert(db.CellInstArray(body.cell_index(), db.Trans()))
+        shift = number * ISLAND_PITCH
+        top.insert(db.CellInstArray(placed.cell_index(), db.Trans(shift, 0)))
+        x0, y0, _, _ = ring_outer(options.get("rows", ("DAAD",)))
+        if top_labels:
+            top.shapes(layout.layer(68, 5)).insert(db.Text("VSS", shift + x0 + RING_WIDTH // 2, y0 + RING_WIDTH))
+    if own_unit:
+        draw_unit(lambda layer, *box: top.shapes(layout.layer(*layer)).insert(db.Box(*box)),
+                  len(cells) * ISLAND_PITCH, 0, "A")
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_single_unit_rings_at_one_y_pass_in_a_block(tmp_path, capsys):
+    status, out = run(capsys, write_block(tmp_path, [{"rows": ("A",)}] * 3))
+    assert status == 0
+    assert out == ("layoutcheck: block: pass (ring closed around 6 gates in 3 placed cells; "
+                   "no row of two or more units)\n")
+
+
+def test_the_same_rings_drawn_flat_fail(tmp_path, capsys):
+    status, out = run(capsys, write_cells(tmp_path, [{"rows": ("A",)}] * 3))
+    assert status == 1 and "row at y=1.0 um has no dummy at its left end" in out
+
+
+def test_rows_of_placed_cells_pass(tmp_path, capsys):
+    status, out = run(capsys, write_block(tmp_path, [{}, {"rows": ("A",)}, {"rows": ("DAAD", "DAD")}]))
+    assert status == 0
+    assert out == ("layoutcheck: block: pass (ring closed around 24 gates in 3 placed cells; "
+                   "3 rows with dummies at both ends)\n")
+
+
+# the row without its dummy in the first or in the last placed cell
+@pytest.mark.parametrize("cells, part, end", [
+    ([{"rows": ("DAA",)}, {}], "part0", "right"),
+    ([{}, {"rows": ("AAD",)}], "part1", "left"),
+])
+def test_placed_row_without_end_dummy_fails(tmp_path, capsys, cells, part, end):
+    status, out = run(capsys, write_block(tmp_path, cells))
+    assert status == 1
+    assert out == f"layoutcheck: block: FAIL {part}: row at y=1.0 um has no dummy at its {end} end\n"
+
+
+def test_placed_cell_without_ring_fails(tmp_path, capsys):
+    status, out = run(capsys, write_block(tmp_path, [{}, {"rows": ("A",), "ring": False}]))
+    assert status == 1
+    assert out == ("layoutcheck: block: FAIL 2 NMOS gates not inside a closed p+ tap ring "
+                   "(one at x=20.75, y=1.0 um)\n")
+
+
+def test_block_ring_tied_only_to_a_label_of_its_cell_fails(tmp_path, capsys):
+    status, out = run(capsys, write_block(tmp_path, [{}, {}], top_labels=False))
+    assert status == 1 and out.count("is tied to no port label") == 2
+
+
+def test_block_with_a_device_of_its_own_is_checked_whole(tmp_path, capsys):
+    status, out = run(capsys, write_block(tmp_path, [{"rows": ("DAD",)}], own_unit=True))
+    assert status == 1
+    assert "2 NMOS gates not inside a closed p+ tap ring" in out and "row at y=1.0 um has no dummy" in out

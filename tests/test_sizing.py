@@ -25,6 +25,14 @@ def test_ramp_takes_a_quarter_of_the_core_current():
     assert capacitance_for(70e-9 * share, SLOPE) == pytest.approx(10.294e-12, rel=1e-3)
 
 
+@pytest.mark.parametrize("units", [[4, 1], [4, 1, 4, 1]])
+def test_ramp_share_refuses_other_outputs(units):
+    outputs = load(ROOT / "designs" / "mirror_tvc_out.toml")
+    outputs.output_units = units
+    with pytest.raises(ValueError, match="must have three outputs"):
+        ramp_share(outputs)
+
+
 @pytest.mark.parametrize("current, m, ratio", [
     (0.0, 1.9468, 8),
     (-70e-9, 1.9468, 8),

@@ -1,13 +1,17 @@
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from petrel.irlayout import LayoutError, misses, resistance, subcircuit, units
+from petrel.irlayout import compare as compare_extracted
+from petrel.irlayout import main as irlayout_main
 from petrel.irmodel import compare
 from petrel.loader import load
 from petrel.sizing import table, toml_text, unit_length, weak_inversion
-from petrel.handcalc import unit_resistance
+from petrel.handcalc import array_resistance, unit_resistance
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "tvc.toml"
@@ -28,7 +32,7 @@ def top_lines():
 
 def test_ports_and_labelled_bias_net():
     lines = top_lines()
-    assert lines[0] == ".subckt tvc VDD VSS VSEN VRAMP RST"
+    assert lines[0] == ".subckt tvc VDD VSS VSEN VRAMP RST IBIAS"
     assert "Xr VDD VR VSS tvc_r" in lines
 
 
@@ -101,3 +105,91 @@ def test_model_holds_to_the_current_in_r(rows):
 def test_model_holds_to_the_current_in_m6(rows):
     for corner, temperature, model, _, in_m6, _ in rows:
         assert abs(model / in_m6 - 1) <= 0.10, (corner, temperature, model, in_m6)
+
+
+# the model of I_r against the extracted converter
+
+CASES = ROOT / "tests" / "cases" / "irlayout"
+
+
+def case(name):
+    return subcircuit((CASES / name).read_text(), "tvc")
+
+
+def test_resistance_of_a_chain_by_hand():
+    # X1, then X2 and X3 in parallel: 1.5 units; the dummy and the transistor count for nothing
+    ports, lines = case("chain.spice")
+    assert ports == ["VDD", "VSS", "VSEN", "VRAMP", "RST", "IBIAS"]
+    assert resistance(units(lines), "VDD", "VR") == pytest.approx(1.5 * unit_resistance(0.35, 20.31), rel=1e-9)
+    assert resistance(units(lines), "vr", "vdd") == pytest.approx(1.5 * unit_resistance(0.35, 20.31), rel=1e-9)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("no_length.spice", "without a length"),
+    ("open.spice", "no res_xhigh_po path joins vdd and vr"),
+    ("garbled_model.spice", "cannot read the res_xhigh_po unit"),
+    ("garbled_length.spice", "is not a length in um"),
+    ("no_units.spice", "holds no res_xhigh_po unit"),
+    ("other_cell.spice", "holds no subcircuit tvc"),
+])
+def test_unreadable_netlist_fails(name, says):
+    with pytest.raises(LayoutError, match=says):
+        ports, lines = case(name)
+        resistance(units(lines), "VDD", "VR")
+
+
+# (model, extracted): just inside and just past 10 %, the model above and below
+@pytest.mark.parametrize("predicted, current, missed", [
+    (109.9, 100.0, False), (110.1, 100.0, True), (90.1, 100.0, False), (89.9, 100.0, True),
+    (100.0, 110.1, False), (100.0, 111.2, True), (100.0, 90.0, True),
+])
+def test_tolerance_both_ways(predicted, current, missed):
+    rows = [("tt", 27.0, predicted, current, 1.0, 1.9), ("ss", 27.0, 100.0, 100.0, 1.0, 1.9)]
+    assert (misses(rows) == rows[:1]) is missed
+
+
+def test_missing_extracted_netlist_fails(tmp_path, capsys):
+    assert irlayout_main([str(tmp_path / "tvc.spice")]) == 1
+    assert "irlayout: FAIL no such file" in capsys.readouterr().out
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    assert (ROOT / "build" / "gds" / "tvc.gds").is_file(), "build the layout first (make layouts)"
+    folder = tmp_path_factory.mktemp("extracted")
+    done = subprocess.run(["signoff", "extract", "signoff/tvc.toml", "tvc", "--to", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "tvc.spice"
+
+
+@pytest.fixture(scope="module")
+def extracted_rows(extracted):
+    return compare_extracted(converter(), NETLIST, extracted)
+
+
+def test_extracted_r_is_the_hand_array(extracted):
+    _, lines = subcircuit(extracted.read_text(), "tvc")
+    assert resistance(units(lines), "VDD", "VR") == pytest.approx(array_resistance(converter().resistor), rel=1e-4)
+
+
+def test_model_holds_to_the_extracted_current_in_r(extracted_rows):
+    assert len(extracted_rows) == 15 and misses(extracted_rows) == []
+
+
+def test_extracted_current_is_the_schematic_current_at_tt(extracted_rows, rows):
+    # a second simulation: the current in the body of R's first unit in the schematic
+    extracted = {(row[0], row[1]): row[3] for row in extracted_rows}
+    schematic = {(row[0], row[1]): row[3] for row in rows}
+    assert extracted[("tt", 27.0)] == pytest.approx(schematic[("tt", 27.0)], rel=0.01)
+
+
+def test_wrong_unit_length_in_the_extracted_netlist_fails(extracted, tmp_path):
+    # one unit of R at a tenth of its length, as a slipped decimal point would leave it
+    text = extracted.read_text()
+    line = next(line for line in text.splitlines() if "res_xhigh_po" in line and " vr " in f" {line.lower()} ")
+    planted = tmp_path / "tvc.spice"
+    planted.write_text(text.replace(line, re.sub(r"\bl=(\S+)", lambda m: f"l={float(m[1]) / 10:g}", line)))
+    rows = compare_extracted(converter(), NETLIST, planted, corners=("tt",), temperatures=(27.0,))
+    assert rows[0][4] < 0.92 * array_resistance(converter().resistor)
+    assert misses(rows) == rows

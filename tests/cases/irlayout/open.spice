@@ -1,0 +1,9 @@
+* chain.spice with the parallel pair moved to net b, which no unit joins to a
+.subckt tvc VDD VSS VSEN VRAMP RST IBIAS
+X1 VDD a VSS sky130_fd_pr__res_xhigh_po_0p35 l=20.31
+X2 b vr VSS sky130_fd_pr__res_xhigh_po_0p35 l=20.31
+X3 b vr VSS sky130_fd_pr__res_xhigh_po_0p35
++ l=20.31
+X4 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=20.31
+X5 vr VSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
+.ends tvc

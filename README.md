@@ -2,16 +2,16 @@
 
 petrel-cells is a library of thick-oxide analog layout primitives for SKY130, and of the blocks built from them, for battery-assisted UHF sensor tags that run from a 3.0 to 3.6 V lithium cell. Every device is a 5 V gate-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5) run at 3.3 V. Each primitive is described by one parameter set in `designs/`, from which the library writes a SPICE subcircuit and a Magic Tcl script that places the kit's own device generators, draws the primitive's guard ring and dummies, and wires it. Magic runs the script in batch and writes the layout.
 
-The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator is sized (`python3 -m petrel.sizing`) and held to its specification as a schematic in `signoff/tvc.toml`; its layout and the two-stage Miller op-amp follow. What is not built or not met yet is listed in `signoff/pending`.
+The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator and start-up is sized (`python3 -m petrel.sizing`), laid out whole from the primitives, and held to its specification after extraction in `signoff/tvc.toml`; the two-stage Miller op-amp follows. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `make` | installs the Python packages, builds every layout and netlist from `designs/`, and runs `signoff run` on `signoff/primitives.toml` and `signoff/tvc.toml` |
-| `make test` | installs the Python packages, builds the layouts, and runs the tests with pytest |
+| `make test` | installs the Python packages, builds the layouts, and runs the tests with pytest; the converter's tests extract its layout with `signoff extract` |
 
-`make layouts` builds only the layouts and netlists (under `build/`), and `make check-layout` runs the project's own layout check on them. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, and `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist.
+`make layouts` builds only the layouts and netlists (under `build/`), and `make check-layout` runs the project's own layout check on them; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` prints the converter's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, and `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners.
 
 ## Tools
 
@@ -33,6 +33,6 @@ The Python packages are listed in `requirements.txt`.
 
 ## CI
 
-`.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand` and `make check-wiring`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, or when the sides of a common-centroid pair are wired unlike.
+`.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand`, `make check-wiring` and `make check-ir`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, when the sides of a common-centroid pair are wired unlike, or when the extracted converter's current leaves its model.
 
 A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 337 s on 2026-12-23, of which pytest took 60 s. The rest is the layout build, `signoff run signoff/primitives.toml` with its eighteen fault entries, `signoff run signoff/tvc.toml` on the converter's schematic with its three fault entries and 40 mismatch samples of Vsen (the tempco and crossing benches each sweep 0 to 100 C in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), and the hand calculation and wiring checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because it has no layout yet and one planted fault escapes, which `signoff/pending` lists.
