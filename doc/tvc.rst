@@ -333,8 +333,8 @@ Benches
      - figure
      - what it does
    * - ``supply``
-     - ``idd_ua``
-     - operating point at the corner with RST high, so the ramp current flows through M8
+     - ``idd_ua``, ``ibias_na``, ``ibias_0c_na``, ``ibias_100c_na``
+     - operating point at the corner with RST high, so the ramp current flows through M8; the current from VDD, IBIAS into its load included, and IBIAS at the corner's temperature and at 0 and 100 C
    * - ``tempco``
      - ``slope_mv_per_c``, ``fit_error_c``, ``vsen_mv``, ``slope_flat_mv_per_c``, ``fit_error_flat_c``
      - a command (``benches/tvc/tempco.py``) that solves the operating point at each 10 C step from 0 to 100 C, first with R flat and then with R's declared temperature coefficient, in one ngspice run; ``petrel.measures.tempco`` fits a line to each sweep and gives the slope's magnitude and the largest departure in C; Vsen at the corner's temperature, with the coefficient, for the mismatch spread

@@ -35,4 +35,4 @@ The Python packages are listed in `requirements.txt`.
 
 `.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand`, `make check-wiring` and `make check-ir`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, when the sides of a common-centroid pair are wired unlike, or when the extracted converter's current leaves its model.
 
-A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 337 s on 2026-12-23, of which pytest took 60 s. The rest is the layout build, `signoff run signoff/primitives.toml` with its eighteen fault entries, `signoff run signoff/tvc.toml` on the converter's schematic with its three fault entries and 40 mismatch samples of Vsen (the tempco and crossing benches each sweep 0 to 100 C in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), and the hand calculation and wiring checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because it has no layout yet and one planted fault escapes, which `signoff/pending` lists.
+A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 563 s on 2026-12-23, of which pytest took 121 s. The rest is the layout build, `signoff run signoff/primitives.toml` with its eighteen fault entries, `signoff run signoff/tvc.toml` on the extracted converter with its four fault entries and 40 mismatch samples of Vsen (the tempco and crossing benches each sweep 0 to 100 C in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), and the hand calculation, wiring and I_r checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l) escapes, which `signoff/pending` lists.
