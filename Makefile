@@ -31,8 +31,9 @@ build/gds/%.gds: designs/%.toml $(SOURCES) | build/.setup
 $(BLOCK_GDS): build/gds/%.gds: designs/%.toml $(DESIGNS) $(GDS) $(SOURCES) | build/.setup
 	$(PYTHON) -m petrel.build $<
 
+# the block's build writes its netlist after its GDS; a netlist lost on its own is written again
 $(NETLISTS): build/spice/%.spice: build/gds/%.gds
-	test -f $@
+	test -f $@ || $(PYTHON) -m petrel.build designs/$*.toml
 
 check-layout: layouts
 	$(PYTHON) -m petrel.layoutcheck $(GDS) $(BLOCK_GDS)
