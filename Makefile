@@ -3,8 +3,10 @@ BLOCKS := tvc
 DESIGNS := $(filter-out $(BLOCKS:%=designs/%.toml), $(wildcard designs/*.toml))
 CELLS := $(basename $(notdir $(DESIGNS)))
 NETLISTS := $(BLOCKS:%=build/spice/%.spice)
+MODELS := $(BLOCKS:%=build/osdi/%.osdi)
 GDS := $(CELLS:%=build/gds/%.gds)
 BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
+LEFS := $(BLOCKS:%=build/lef/%.lef)
 SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
 CONFIGS := primitives tvc
 
@@ -20,7 +22,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-layouts: $(GDS) $(BLOCK_GDS) $(NETLISTS)
+layouts: $(GDS) $(BLOCK_GDS) $(NETLISTS) $(MODELS) $(LEFS)
 
 # the primitives alone, which their planted faults rebuild without the blocks that place them
 primitives: $(GDS)
@@ -34,6 +36,14 @@ $(BLOCK_GDS): build/gds/%.gds: designs/%.toml $(DESIGNS) $(GDS) $(SOURCES) | bui
 # the block's build writes its netlist after its GDS; a netlist lost on its own is written again
 $(NETLISTS): build/spice/%.spice: build/gds/%.gds
 	test -f $@ || $(PYTHON) -m petrel.build designs/$*.toml
+
+# the converter's Verilog-A model, which the model bench loads through [spice] osdi
+$(MODELS): build/osdi/%.osdi: views/%.va views/%_coefficients.vams
+	mkdir -p $(@D)
+	openvaf -I views -o $@ $<
+
+$(LEFS): build/lef/%.lef: build/gds/%.gds designs/%.toml $(SOURCES) | build/.setup
+	$(PYTHON) -m petrel.lef designs/$*.toml $@
 
 check-layout: layouts
 	$(PYTHON) -m petrel.layoutcheck $(GDS) $(BLOCK_GDS)

@@ -119,7 +119,7 @@ The plan for the converter's layout, its views, characterisation and datasheet, 
      - A Verilog-A model fitted to the extracted netlist with R flat would be off by about 13 mV in Vsen at 100 C and 20 % in the ramp current against rows judged with R's coefficient, yet pass a comparison made with R flat.
      - high
      - The model is fitted with R's coefficient applied, carries it as a parameter on by default, and is compared with the coefficient on both sides.
-     - Not built yet (``deliverables:verilog_a`` on the pending list). The benches that the model will be compared with apply the coefficient already (finding 5).
+     - ``views/tvc.va`` is fitted to the extracted converter with R's coefficient applied and carries it as ``rtc``, on by default. The own rows model_vsen, model_crossing and model_current compare it with the extracted converter, the coefficient on both sides, at the five corners, and the planted fault ``model_flat_r``, which turns it off, fails model_vsen with 13.1 to 13.2 mV (Views of the converter, ``signoff run signoff/tvc.toml`` of 2026-12-23).
    * - 3
      - A datasheet generated from build outputs and runs outside CI cannot be made again on a clean clone, and matplotlib's SVG date and ids change from run to run.
      - medium

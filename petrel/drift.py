@@ -105,8 +105,13 @@ def run_deck(folder, name, text):
     (folder / f"{name}.out").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise MeasureError(f"ngspice exited {result.returncode} on {deck.name}; see {name}.out")
+    return parse(result.stdout)
+
+
+def parse(text):
+    """Every 'name = value' of ngspice's output, names in lower case."""
     printed = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = PRINTED.match(line)
         if match:
             printed.setdefault(match[1].lower(), []).append(match[2])

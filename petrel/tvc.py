@@ -30,6 +30,11 @@ class Own:
 
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
 
+# ports in subcircuit order with their direction, read by the netlist and by every view
+PORTS = (("VDD", "inout"), ("VSS", "inout"), ("VSEN", "output"), ("VRAMP", "output"), ("RST", "input"),
+         ("IBIAS", "output"))
+PININFO = {"input": "I", "output": "O", "inout": "B"}
+
 # the one list of these devices, read by the netlist and by the layout
 OWN = (
     Own("m6", "sensor", "nmos", "VSEN", "VSEN", "VSS", "sensor: M6, a diode that turns I_r into Vsen"),
@@ -98,7 +103,7 @@ class Converter:
         return cls(name, kit, dict(cells), resistor, devices, where, parts)
 
     def ports(self):
-        return ["VDD", "VSS", "VSEN", "VRAMP", "RST", "IBIAS"]
+        return [name for name, _ in PORTS]
 
     def subcircuits(self):
         """SPICE text of every primitive that the converter places, its R included."""
@@ -109,6 +114,7 @@ class Converter:
     def lines(self):
         cells = self.cells
         out = [f".subckt {self.name} {' '.join(self.ports())}"]
+        out.append("*.PININFO " + " ".join(f"{name}:{PININFO[direction]}" for name, direction in PORTS))
         out.append("* core: M1 against M2, the NMOS mirror M3 and M4, and R from VDD to VR")
         out.append(f"Xr VDD VR VSS {self.resistor.name}")
         out.append(f"Xcore NG PG PG PG VR VDD {cells['core_pair']}")
@@ -189,7 +195,7 @@ class Converter:
         for net, route in plan.routes.items():
             for layer, rect in route.shapes:
                 drawing.rect(layer, rect)
-        for net in ["VDD", "VSS", "VSEN", "VRAMP", "RST", "IBIAS"] + INNER:
+        for net in self.ports() + INNER:
             if net not in plan.tracks:
                 continue
             track = plan.track_rect(net)

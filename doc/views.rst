@@ -1,0 +1,196 @@
+Views of the converter
+======================
+
+The converter is delivered in three more views besides its netlist and GDS: an xschem symbol with a testbench, a LEF abstract for a digital flow, and a Verilog-A model for fast simulation of the tag. Each is written from, or fitted to, the converter as laid out, and each is held to it in CI. The ports of every view come from the list ``PORTS`` in ``petrel/tvc.py``, which the netlist writer also reads. The netlist carries them as a ``*.PININFO`` line after ``.subckt tvc``.
+
+.. list-table:: Ports of every view
+   :header-rows: 1
+
+   * - pin
+     - number
+     - direction
+     - LEF use
+   * - ``VDD``
+     - 1
+     - inout
+     - POWER
+   * - ``VSS``
+     - 2
+     - inout
+     - GROUND
+   * - ``VSEN``
+     - 3
+     - output
+     - ANALOG
+   * - ``VRAMP``
+     - 4
+     - output
+     - ANALOG
+   * - ``RST``
+     - 5
+     - input
+     - SIGNAL
+   * - ``IBIAS``
+     - 6
+     - output
+     - ANALOG
+
+Symbol and testbench
+--------------------
+
+``views/tvc.sym`` places the converter in xschem. Its pins follow the subcircuit in name, order and direction. xschem orders the netlist's pins by their order in the symbol file, not by ``pinnumber``, so both are kept equal. The symbol includes ``build/spice/tvc.spice`` when a schematic that uses it is netlisted. ``views/xschemrc`` adds ``views/`` and the kit's xschem library to the search path.
+
+``views/tvc_tb.sch`` runs the converter at tt, 3.3 V and 27 C with RST held at VDD and IBIAS into four 10/8 um nfet_g5v0d10v5 diodes, as the benches load it, and prints ``vsen_mv``. It is netlisted in batch with ``xschem -n -s -q -x --rcfile views/xschemrc -o build/views -N tvc_tb.spice views/tvc_tb.sch`` and run by ngspice in ``build/views/``.
+
+``tests/test_symbol.py`` compares the symbol's pins with ``PORTS`` and with the netlist's ``.subckt`` and ``*.PININFO`` lines, and fails on cases with two pins swapped, a wrong direction, a missing or extra pin, pin numbers out of place and a garbled file (``tests/cases/symbol/``). It then netlists and runs the testbench, runs ``signoff sim signoff/tvc.toml tempco --corner tt --samples 0 --schematic``, and holds the testbench's Vsen to the bench's ``vsen_mv`` within 1 mV. On 2026-12-23 the testbench gave 500.31 mV and the bench 500.60 mV. The 0.28 mV is R's declared coefficient at 27 C, which the bench writes into R and plain ngspice leaves out: a copy of the bench's deck with R flat, run once and not kept, gave 500.31 mV.
+
+LEF
+---
+
+``views/tvc.lef`` is the converter's abstract, CLASS BLOCK, 287.15 by 108.15 um, the floorplan's box. Each pin is the 0.4 by 0.6 um metal 3 shape under its port label, and every other shape is an obstruction. ``python3 -m petrel.lef designs/tvc.toml build/lef/tvc.lef``, which ``make layouts`` runs, reads the GDS into Magic, sets the block's class and box and each port's index, direction and use, reads every pin back, and writes the LEF with ``lef write -pinonly``. Magic names an inout port bidirectional, and writes it as INOUT. The first line of the file names its generator. Because the committed copy is generated, it must be copied from ``build/lef/`` whenever the layout changes.
+
+``signoff run signoff/tvc.toml`` checks the LEF against the layout (``lef``: size, pins on their own net's metal, no metal outside a pin or obstruction), and its ``[[rebuilt]]`` entry requires the committed LEF to equal the one just built. ``tests/test_lef.py`` holds the pins to ``PORTS`` and the size to the floorplan, and fails on a missing or garbled GDS, a GDS without the RST label, and a missing, garbled or primitive design file.
+
+Verilog-A model
+---------------
+
+``views/tvc.va`` is the module ``petrel_tvc`` with the converter's six ports in order. It contains no transistor. Vsen is a source behind the small-signal conductance of M6, the ramp is C charged by the mirrored current and discharged by the reset switch, and IBIAS and the rest of the supply current are sources from VDD. With x = T - 27 C:
+
+- Vsen = v0 + v1 x + v2 x^2 + v3 x^3 + nsen (kT/q) ln(s) + (kv0 + kv1 x)(VDD - 3.3 V)
+- I_ramp = s (r0 + r1 x + r2 x^2), I_bias = s (b0 + b1 x + b2 x^2)(1 + kbias (VDD - 3.3 V)), and the core's current follows the same form with kcore
+- VRAMP: (C + cfeed) dV/dt = I_ramp, with cfeed from RST to VRAMP, and 5 kOhm to VSS while RST is above 1 V
+- every current and Vsen fade out below a 2 V supply
+
+The factor s is the fit's R over the model's R at the temperature. Every current is a copy of I_r, which goes as 1/R, and Vsen moves by nsen kT/q per e-fold of it. The fit is made with R's declared coefficient (tc1 = -2.47e-3/C and tc2 = 2.7e-6/C^2 about 25 C), so s = 1 with the defaults. ``rtc = 0`` gives R flat, as ngspice simulates res_xhigh_po, and ``tc1`` and ``tc2`` can be set to other values. The ramp current and the decoding of the crossing time follow R's coefficient, so it is on by default (review of the layout, views and op-amp plan, finding 2).
+
+.. list-table:: Model parameters
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - ``corner``
+     - 0
+     - coefficient set: 0 tt, 1 ss, 2 ff, 3 sf, 4 fs
+   * - ``rtc``
+     - 1
+     - 1 applies R's coefficient, 0 holds R flat
+   * - ``tc1``, ``tc2``
+     - -2.47e-3, 2.7e-6
+     - R's coefficient about 25 C
+   * - ``cramp``
+     - 11.39 pF
+     - ramp capacitor, as ``mim_ramp`` extracts
+   * - ``ron``
+     - 5 kOhm
+     - reset switch
+   * - ``vswitch``
+     - 1.0 V
+     - RST threshold
+   * - ``vmin``
+     - 2.0 V
+     - supply below which the outputs fade
+
+In ngspice the model is compiled with ``openvaf -I views -o build/osdi/tvc.osdi views/tvc.va`` (``make layouts`` does it), loaded with ``osdi build/osdi/tvc.osdi`` in ``.spiceinit``, and placed as ``Ntvc vdd 0 vsen vramp rst ibias tvc_va`` with ``.model tvc_va petrel_tvc corner=0``. ``signoff/tvc.toml`` loads it through ``[spice] osdi``.
+
+Coefficients
+~~~~~~~~~~~~
+
+``views/tvc_coefficients.vams`` holds one coefficient set per process corner and is included by the model. It is generated from ``views/tvc_model_runs.csv``, the committed figures of the characterisation runs, and says so in its first lines. ``python3 -m petrel.vamodel characterise`` extracts the converter with ``signoff extract``, writes R's coefficient into the extracted netlist as the tempco bench does, runs one ngspice deck per corner through the kit's corner section, writes the CSV and fits. ``python3 -m petrel.vamodel fit`` fits the committed CSV alone. Each deck solves the operating point from 0 to 100 C in 5 C steps with R flat and with R's coefficient, the supply's ends of 3.0 and 3.6 V at 0, 27 and 100 C, and the ramp after the reset's release at 0, 25, 50, 75 and 100 C, with IBIAS into its bias diode.
+
+The fit takes a cubic of Vsen, nsen from the difference between R flat and R drifting, kv from the supply's ends, the ramp's slope and start from the crossings of 50 to 700 mV, IBIAS and the rest of the current as quadratics, and kbias and kcore from the supply's ends at 27 C. The ramp starts about 1.9 mV below zero at the release because M8's channel charge is drawn from VRAMP, and cfeed gives the model that step.
+
+.. list-table:: Fitted coefficients at 27 C and 3.3 V, characterisation run of 2026-12-23 (``views/tvc_model_runs.csv``)
+   :header-rows: 1
+
+   * - corner
+     - Vsen (mV)
+     - dVsen/dT (mV/C)
+     - nsen
+     - kv0 (mV/V)
+     - I_ramp (nA)
+     - cfeed (fF)
+     - IBIAS (nA)
+     - core (nA)
+   * - tt
+     - 500.59
+     - -1.974
+     - 2.192
+     - 2.19
+     - 18.34
+     - 7.11
+     - 73.82
+     - 293.1
+   * - ss
+     - 533.80
+     - -1.970
+     - 2.196
+     - 2.18
+     - 18.29
+     - 7.22
+     - 73.66
+     - 292.5
+   * - ff
+     - 467.43
+     - -1.979
+     - 2.188
+     - 2.20
+     - 18.38
+     - 7.00
+     - 74.00
+     - 293.8
+   * - sf
+     - 426.83
+     - -1.976
+     - 2.185
+     - 2.17
+     - 18.33
+     - 6.92
+     - 73.78
+     - 292.8
+   * - fs
+     - 574.47
+     - -1.972
+     - 2.196
+     - 2.21
+     - 18.35
+     - 7.27
+     - 73.88
+     - 293.4
+
+The cubic holds every characterised Vsen within 3 uV. ``tests/test_vamodel.py`` holds three figures to a hand calculation or a second simulation. The ramp current is a quarter of IBIAS at 0, 27 and 100 C within 3 % at every corner, because one unit of ``mirror_tvc_out`` charges the ramp and four leave at IBIAS (18.34 against 73.82 / 4 = 18.46 nA at tt). nsen is held within 5 % to the single point at 100 C, where R's factor is 0.83 and the flat and drifting Vsen differ by 13.1 mV. It is also held within 2 % to Id / (gm kT/q) of one finger of M6 in an operating point of the schematic at tt and 27 C, which gave 2.189 against the fitted 2.192 on 2026-12-23. Vsen follows ln I_r with the slope factor of the thick-oxide sensor in weak inversion.
+
+Comparison with the extracted converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``model`` (``benches/tvc/model.py``) runs the extracted converter and the model side by side at each of the five corners of ``signoff/tvc.toml``, with R's coefficient on both sides, and prints the largest difference of each kind. It writes every point to ``model_table.md`` in its run folder. Three own rows hold the figures.
+
+.. list-table:: Model against the extracted converter, ``signoff run signoff/tvc.toml`` of 2026-12-23
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - worst corner
+     - worst point
+   * - ``model_vsen``
+     - Vsen, 0 to 100 C in 10 C steps at 3.3 V, and 3.0 and 3.6 V at 0, 27 and 100 C
+     - 2 mV
+     - 0.151 mV at ff
+     - 0 C, 3.3 V
+   * - ``model_crossing``
+     - time from the reset's release to VRAMP crossing 100, 300 and 600 mV, at 0, 50 and 100 C
+     - 2 %
+     - 0.636 % at fs
+     - 100 mV at 100 C
+   * - ``model_current``
+     - supply current and IBIAS at the points of ``model_vsen``
+     - 5 %
+     - 0.243 % at sf
+     - IBIAS at 3.0 V and 100 C
+
+At tt, sf and fs the Vsen difference is at most 0.021 mV. At ss and ff it reaches 0.14 and 0.15 mV at 0 C, though the cubic holds the characterised Vsen within 3 uV there. The characterisation reads the kit's combined library and the bench reads the header that signoff writes for the corner. That these differ at the slow and fast corners is inferred from the figures and was not isolated by a run. The crossing at 100 mV carries the largest time difference, 0.58 to 0.64 %, because the model's start after the release is the mean of five temperatures. At 600 mV it is 0.1 %.
+
+The planted fault ``tests/faults/model_flat_r.patch`` turns R's coefficient off by default in a copy of the model, which then reads Vsen with R flat. Its run in the same sign-off failed ``model_vsen`` with 13.11 to 13.18 mV at the five corners, as the hand figure of 13.1 mV at 100 C gives.
+
+``tests/test_vamodel.py`` also regenerates the coefficients from the committed CSV and compares them byte for byte, and fails on a CSV without its generator line, with a garbled row, a value that is no number, an unknown corner, a missing corner or a missing point. It holds the comparison's figures just past each limit (2.01 mV, 2.01 %, 5.01 %) and just inside, picks the worst of two points in both orders, and fails on ngspice output that is garbled, missing a figure, printed twice with different values or crossing before the release. It runs the compiled model at tt against its own coefficients: Vsen at 27 C equals v0, with ``rtc = 0`` Vsen at 100 C moves by nsen kT/q ln(s), and the crossing of 300 mV at 27 C lies within 0.5 % of (0.3 V - start)(C + cfeed)/I_ramp.

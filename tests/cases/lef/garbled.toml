@@ -1,0 +1,4 @@
+block = "tvc"
+name = "tvc
+kit = "sky130"
+[cells

@@ -1,0 +1,3 @@
+.subckt tvc VDD VSS VSEN VRAMP RST IBIAS
+Xr VDD VR VSS tvc_r
+.ends tvc

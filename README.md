@@ -2,7 +2,7 @@
 
 petrel-cells is a library of thick-oxide analog layout primitives for SKY130, and of the blocks built from them, for battery-assisted UHF sensor tags that run from a 3.0 to 3.6 V lithium cell. Every device is a 5 V gate-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5) run at 3.3 V. Each primitive is described by one parameter set in `designs/`, from which the library writes a SPICE subcircuit and a Magic Tcl script that places the kit's own device generators, draws the primitive's guard ring and dummies, and wires it. Magic runs the script in batch and writes the layout.
 
-The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator and start-up is sized (`python3 -m petrel.sizing`), laid out whole from the primitives, and held to its specification after extraction in `signoff/tvc.toml`; the two-stage Miller op-amp follows. What is not built or not met yet is listed in `signoff/pending`.
+The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator and start-up is sized (`python3 -m petrel.sizing`), laid out whole from the primitives, and held to its specification after extraction in `signoff/tvc.toml`. It comes with an xschem symbol and testbench, a LEF and a Verilog-A model, each held to the laid-out converter (`doc/views.rst`). The two-stage Miller op-amp follows. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -11,11 +11,11 @@ The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with 
 | `make` | installs the Python packages, builds every layout and netlist from `designs/`, and runs `signoff run` on `signoff/primitives.toml` and `signoff/tvc.toml` |
 | `make test` | installs the Python packages, builds the layouts, and runs the tests with pytest; the converter's tests extract its layout with `signoff extract` |
 
-`make layouts` builds only the layouts and netlists (under `build/`), and `make check-layout` runs the project's own layout check on them; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` prints the converter's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, and `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners.
+`make layouts` builds only the layouts, netlists, the converter's LEF and its compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` prints the converter's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the model's coefficients `views/tvc_coefficients.vams` (three minutes), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone. `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners.
 
 ## Tools
 
-The flow needs Magic, ngspice, netgen, KLayout and the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is not part of this repository. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics, and holds the benches' figures to the specification over corners. Only its last line `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The flow needs Magic, ngspice, netgen, KLayout, xschem, OpenVAF and the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is not part of this repository. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics, and holds the benches' figures to the specification over corners. Only its last line `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The Python packages are listed in `requirements.txt`.
 
@@ -28,6 +28,7 @@ The Python packages are listed in `requirements.txt`.
 | `designs/` | parameter sets of the signed-off cells, and of the converter (written by `python3 -m petrel.sizing`) |
 | `benches/` | ngspice decks and bench commands that `signoff` runs |
 | `signoff/` | configurations, the locked limits files and the pending list |
+| `views/` | the converter's xschem symbol and testbench, LEF, and Verilog-A model with its coefficients and characterisation runs |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with `tests/cases/` for own inputs and `tests/faults/` for planted patches |
 
