@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .drift import TC1, TC2, factor, parametrised, run_deck
-from .measures import MeasureError
+from .measures import MeasureError, value
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEWS = ROOT / "views"
@@ -108,18 +108,10 @@ def model_deck(header, corner, plan, title, flat=True, vdd=VDD):
 
 
 def number(printed, name):
-    found = printed.get(name)
-    if not found:
-        raise ModelError(f"the run printed no {name}")
-    if len(set(found)) > 1:
-        raise ModelError(f"the run printed {name} {len(found)} times with different values")
     try:
-        result = float(found[0])
-    except ValueError:
-        raise ModelError(f"{name} = {found[0]} is not a number") from None
-    if not math.isfinite(result):
-        raise ModelError(f"{name} = {found[0]} is not finite")
-    return result
+        return value(printed, name)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def readings(printed, plan, flat=True):
@@ -241,16 +233,16 @@ def read_runs(path):
     if next(reader, None) != ["corner", "name", "value"]:
         raise ModelError(f"{path} has no header row corner,name,value")
     runs = {}
-    for number_, row in enumerate(reader, start=3):
+    for line, row in enumerate(reader, start=3):
         if len(row) != 3 or row[0] not in CORNERS:
-            raise ModelError(f"{path}:{number_}: cannot read {row}")
+            raise ModelError(f"{path}:{line}: cannot read {row}")
         try:
-            value = float(row[2])
+            figure = float(row[2])
         except ValueError:
-            raise ModelError(f"{path}:{number_}: {row[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}:{number_}: {row[2]!r} is not finite")
-        runs.setdefault(row[0], {})[row[1]] = value
+            raise ModelError(f"{path}:{line}: {row[2]!r} is not a number") from None
+        if not math.isfinite(figure):
+            raise ModelError(f"{path}:{line}: {row[2]!r} is not finite")
+        runs.setdefault(row[0], {})[row[1]] = figure
     missing = [corner for corner in CORNERS if corner not in runs]
     if missing:
         raise ModelError(f"{path} has no runs at {', '.join(missing)}")

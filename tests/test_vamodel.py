@@ -187,7 +187,7 @@ def test_garbled_output_fails(runs):
         readings(printed, COMPARE, flat=False)
 
 
-@pytest.mark.parametrize("change, says", [("missing", "printed no"), ("failed", "not a number"),
+@pytest.mark.parametrize("change, says", [("missing", "has no drift_ibias_040"), ("failed", "drift_vsen_040 failed"),
                                           ("twice", "different values"), ("early", "before the reset")])
 def test_bad_output_fails(runs, change, says):
     printed = printed_from(runs["tt"])

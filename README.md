@@ -11,7 +11,7 @@ The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with 
 | `make` | installs the Python packages, builds every layout and netlist from `designs/`, and runs `signoff run` on `signoff/primitives.toml` and `signoff/tvc.toml` |
 | `make test` | installs the Python packages, builds the layouts, and runs the tests with pytest; the converter's tests extract its layout with `signoff extract` |
 
-`make layouts` builds only the layouts, netlists, the converter's LEF and its compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` prints the converter's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the model's coefficients `views/tvc_coefficients.vams` (three minutes), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone. `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners.
+`make layouts` builds only the layouts, netlists, the converter's LEF and its compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` prints the converter's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, and `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners. `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the Verilog-A model's coefficients `views/tvc_coefficients.vams` (three minutes), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone.
 
 ## Tools
 
@@ -36,4 +36,4 @@ The Python packages are listed in `requirements.txt`.
 
 `.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand`, `make check-wiring` and `make check-ir`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, when the sides of a common-centroid pair are wired unlike, or when the extracted converter's current leaves its model.
 
-A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 563 s on 2026-12-23, of which pytest took 121 s. The rest is the layout build, `signoff run signoff/primitives.toml` with its eighteen fault entries, `signoff run signoff/tvc.toml` on the extracted converter with its four fault entries and 40 mismatch samples of Vsen (the tempco and crossing benches each sweep 0 to 100 C in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), and the hand calculation, wiring and I_r checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l) escapes, which `signoff/pending` lists.
+A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 578 s on 2026-12-23, of which pytest took 125 s. The rest is the layout build with the converter's LEF and compiled model, `signoff run signoff/primitives.toml` with its eighteen fault entries, `signoff run signoff/tvc.toml` on the extracted converter with its five fault entries, 40 mismatch samples of Vsen and the comparison of the Verilog-A model with the extracted converter (the tempco, crossing and model benches each sweep 0 to 100 C in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), and the hand calculation, wiring and I_r checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l) escapes, which `signoff/pending` lists.
