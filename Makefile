@@ -10,7 +10,7 @@ LEFS := $(BLOCKS:%=build/lef/%.lef)
 SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
 CONFIGS := primitives tvc
 
-.PHONY: all setup layouts primitives check-primitives check-layout check-hand check-wiring check-ir test signoff clean
+.PHONY: all setup layouts primitives check-primitives check-layout check-hand check-wiring check-ir test signoff mc500 clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -56,6 +56,11 @@ test: layouts
 
 signoff: layouts
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+# the converter's sample rows over 500 mismatch samples on the extracted netlist, outside CI
+mc500: layouts
+	start=$$(date +%s); signoff sim signoff/tvc_mc500.toml tempco --samples 500 && \
+	$(PYTHON) -m petrel.mc500 build/signoff/tvc_mc500.sim.tempco doc/studies/mc500 --seconds $$(( $$(date +%s) - start ))
 
 check-hand:
 	$(PYTHON) -m petrel.handcalc build/signoff/primitives/spec/values.csv

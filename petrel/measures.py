@@ -139,7 +139,7 @@ def nonlinearity(points, prefix):
 def ramp(folder):
     printed = read_log(folder)
     inl, slope = nonlinearity(crossings(printed, "cross"), "cross")
-    figures = {"inl_pct": inl, "slope_v_per_us": slope * 1e-6}
+    figures = {"inl_pct": inl, "slope_v_per_us": slope * 1e-6, "slope_mv_per_us": slope * 1e-3}
     window = crossings(printed, "window")
     if window:
         figures["inl_window_pct"] = nonlinearity(window, "window")[0]

@@ -66,7 +66,7 @@ def test_startup_that_cannot_be_measured_fails(capsys, case, says):
 def test_straight_ramp_has_no_nonlinearity(capsys):
     # cross_010 to cross_300 at 10 to 300 us
     assert figures(capsys, "ramp", "ramp_straight") == pytest.approx(
-        {"inl_pct": 0, "slope_v_per_us": 0.001}, abs=1e-9)
+        {"inl_pct": 0, "slope_v_per_us": 0.001, "slope_mv_per_us": 1.0}, abs=1e-9)
 
 
 @pytest.mark.parametrize("case, slope", [
@@ -80,7 +80,8 @@ def test_straight_ramp_has_no_nonlinearity(capsys):
     ("ramp_bow_fast", 0.798212),
 ])
 def test_bowed_ramp(capsys, case, slope):
-    assert figures(capsys, "ramp", case) == pytest.approx({"inl_pct": 2.10728, "slope_v_per_us": slope}, rel=1e-5)
+    assert figures(capsys, "ramp", case) == pytest.approx(
+        {"inl_pct": 2.10728, "slope_v_per_us": slope, "slope_mv_per_us": 1000 * slope}, rel=1e-5)
 
 
 @pytest.mark.parametrize("case, inl", [
@@ -97,7 +98,7 @@ def test_window_has_its_own_nonlinearity(capsys):
     # straight cross_010 to cross_050, then window_300 to window_700 at 300, 410, 530, 660, 800 us:
     # the bowed shape above, ten times larger in both axes
     assert figures(capsys, "ramp", "ramp_window") == pytest.approx(
-        {"inl_pct": 0, "slope_v_per_us": 0.001, "inl_window_pct": 2.10728}, abs=1e-5)
+        {"inl_pct": 0, "slope_v_per_us": 0.001, "slope_mv_per_us": 1.0, "inl_window_pct": 2.10728}, abs=1e-5)
 
 
 @pytest.mark.parametrize("case, says", [

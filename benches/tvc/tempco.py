@@ -7,6 +7,7 @@ sys.path.insert(0, str(ROOT))
 
 from petrel.drift import converter_deck, drifting_netlist, run_deck, steps  # noqa: E402
 from petrel.measures import MeasureError, tempco, value  # noqa: E402
+from petrel.trim import TRIM, errors, read_decoding  # noqa: E402
 
 TEMPERATURES = range(0, 101, 10)
 
@@ -21,9 +22,11 @@ def deck(environment, netlist):
     for temperature in TEMPERATURES:
         body += [f"option temp={temperature:g}"] + probe(f"flat_{temperature:03d}")
 
-    # R with its coefficient, then Vsen at the corner's own temperature
+    # R with its coefficient, then Vsen at the one-point trim's 27 C and at the corner's own temperature
     for temperature, lines in steps(TEMPERATURES):
         body += lines + probe(f"drift_{temperature:03d}")
+    for _, lines in steps([TRIM]):
+        body += lines + probe("vsen_027_mv")
     corner = float(environment["SIGNOFF_TEMP"])
     for _, lines in steps([corner]):
         body += lines + probe("vsen_mv")
@@ -43,13 +46,16 @@ def main():
     environment = dict(os.environ)
     folder = Path(environment.get("SIGNOFF_DIR", "."))
     try:
+        constants = read_decoding(ROOT / "views" / "tvc_decoding.toml")
         netlist = drifting_netlist(environment, folder)
         printed = run_deck(folder, "tempco", deck(environment, netlist))
         drift = trace(folder, printed, "drift", "tempco.dat")
         flat = trace(folder, printed, "flat", "tempco_flat.dat")
         figures = {"slope_mv_per_c": drift["slope_mv_per_c"], "fit_error_c": drift["fit_error_c"],
                    "slope_flat_mv_per_c": flat["slope_mv_per_c"], "fit_error_flat_c": flat["fit_error_c"],
-                   "vsen_mv": value(printed, "vsen_mv")}
+                   "vsen_mv": value(printed, "vsen_mv"), "vsen_027_mv": value(printed, "vsen_027_mv")}
+        sweep = [value(printed, f"drift_{t:03d}") for t in TEMPERATURES]
+        figures |= errors(list(TEMPERATURES), sweep, figures["vsen_027_mv"], constants)
     except (MeasureError, KeyError, OSError, ValueError) as error:
         print(f"tempco: FAIL {error}")
         return 1

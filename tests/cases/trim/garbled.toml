@@ -1,0 +1,2 @@
+[decoding
+v27_mv = 500.0

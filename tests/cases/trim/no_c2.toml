@@ -1,0 +1,4 @@
+[decoding]
+v27_mv = 500.0
+slope_mv_per_c = -2.0
+c1 = -0.5

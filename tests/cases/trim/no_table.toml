@@ -1,0 +1,2 @@
+[other]
+v27_mv = 500.0
