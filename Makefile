@@ -59,8 +59,10 @@ signoff: layouts
 
 # the converter's sample rows over 500 mismatch samples on the extracted netlist, outside CI
 mc500: layouts
-	start=$$(date +%s); signoff sim signoff/tvc_mc500.toml tempco --samples 500 && \
-	$(PYTHON) -m petrel.mc500 build/signoff/tvc_mc500.sim.tempco doc/studies/mc500 --seconds $$(( $$(date +%s) - start ))
+	start=$$(date +%s); commit=$$(git describe --always --dirty); \
+	signoff sim signoff/tvc_mc500.toml tempco --samples 500 && \
+	$(PYTHON) -m petrel.mc500 build/signoff/tvc_mc500.sim.tempco doc/studies/mc500 --samples 500 \
+		--commit $$commit --seconds $$(( $$(date +%s) - start ))
 
 check-hand:
 	$(PYTHON) -m petrel.handcalc build/signoff/primitives/spec/values.csv

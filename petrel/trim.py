@@ -71,20 +71,23 @@ def _two_point(temperature, reading):
     return ENDS[0] + (ENDS[1] - ENDS[0]) * (reading - low) / (high - low)
 
 
-def errors(temperature, vsen_mv, vsen_27_mv, constants):
-    """Largest temperature error over the sweep after each trim, in C."""
+def readings(temperature, vsen_mv, vsen_27_mv, constants):
+    """The temperature that each trim reads at each point of the sweep, in C."""
     temperature, vsen_mv = _sweep(temperature, vsen_mv)
     if not math.isfinite(vsen_27_mv):
         raise MeasureError("Vsen at 27 C is not a finite number")
     nominal = constants["v27_mv"]
+    return {"trim_one_point_c": linear(vsen_mv, vsen_27_mv, constants),
+            "trim_two_point_c": _two_point(temperature, linear(vsen_mv, nominal, constants)),
+            "trim_one_point_decoded_c": decoded(vsen_mv, vsen_27_mv, constants),
+            "trim_two_point_decoded_c": _two_point(temperature, decoded(vsen_mv, nominal, constants))}
 
-    def worst(estimate):
-        return float(np.max(np.abs(estimate - temperature)))
 
-    return {"trim_one_point_c": worst(linear(vsen_mv, vsen_27_mv, constants)),
-            "trim_two_point_c": worst(_two_point(temperature, linear(vsen_mv, nominal, constants))),
-            "trim_one_point_decoded_c": worst(decoded(vsen_mv, vsen_27_mv, constants)),
-            "trim_two_point_decoded_c": worst(_two_point(temperature, decoded(vsen_mv, nominal, constants)))}
+def errors(temperature, vsen_mv, vsen_27_mv, constants):
+    """Largest temperature error over the sweep after each trim, in C."""
+    found = readings(temperature, vsen_mv, vsen_27_mv, constants)
+    temperature = np.asarray(temperature, float)
+    return {name: float(np.max(np.abs(reading - temperature))) for name, reading in found.items()}
 
 
 # fitting the constants to the nominal converter
@@ -134,7 +137,7 @@ def write_points(folder, out):
     from petrel.measures import read_trace, value
     folder = Path(folder)
     temperature, vsen = read_trace(folder, "tempco.dat", 3, "temperature")
-    vsen_27 = value(_printed(folder / "command.log"), "vsen_027_mv")
+    vsen_27 = value(read_printed(folder / "command.log"), "vsen_027_mv")
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     rows = [f"# Vsen of the converter at tt, 3.3 V, with R's declared coefficient, copied from {folder} "
             f"on {date.today().isoformat()} at commit {commit or 'unknown'} by python3 -m petrel.trim points",
@@ -143,7 +146,7 @@ def write_points(folder, out):
     Path(out).write_text("\n".join(rows) + "\n")
 
 
-def _printed(path):
+def read_printed(path):
     from petrel.measures import PRINTED
     if not path.is_file():
         raise MeasureError(f"no such file {path}")
