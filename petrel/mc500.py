@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -86,7 +87,7 @@ def collect(runs, out, seconds, commit, expected=None, decoding=None):
         summary[name] = {"worst": worst.max(), "mean": worst.mean(), "nominal": np.max(np.abs(nominal_errors[name])),
                          "mismatch_3sigma": spread.max(), "at": temperature[np.argmax(spread)]}
     lines = [f"# written by python3 -m petrel.mc500 from {runs}", 'command = "make mc500"',
-             f'date = "{date.today().isoformat()}"', f'commit = "{commit}"', f"seconds = {seconds}",
+             f'date = "{date.today().isoformat()}"', f'commit = "{commit}"', f"seconds = {seconds}", f"cores = {len(os.sched_getaffinity(0))}",
              f"samples = {len(rows)}", f"vsen_mean_mv = {vsen.mean():.6g}"]
     for name, figures in summary.items():
         lines += ["", f"[{name.removesuffix('_c')}]", f"worst_c = {figures['worst']:.4g}", f"mean_c = {figures['mean']:.4g}",
