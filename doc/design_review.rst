@@ -59,7 +59,7 @@ First review
      - The ramp mirror at minimum L with W kept runs at 2 to 4 uA, so its fault escapes and a ramp that fast voids a bench sampled for 150 us.
      - high
      - The patch keeps W/L, and the ramp bench measures crossing times.
-     - ``tests/test_measures.py`` runs the INL measure on straight, bowed and 1000 times faster ramps. The ramp_min_l fault escapes in this design, whose cascode holds M7's drain (INL at most 0.69 % after extraction and 0.45 % on the schematic, at 19 times the current), and stands on ``signoff/pending``.
+     - ``tests/test_measures.py`` runs the INL measure on straight, bowed and 1000 times faster ramps. The ramp_min_l fault escapes in this design, whose cascode holds M7's drain (INL at most 0.69 % after extraction and 0.45 % on the schematic, at 19 times the current), and stands on ``signoff/pending``. Three more variants that keep the design (M7 alone, M7 and M7C, and the whole mirror at L = 0.5 um with W kept) escape with at most 0.61 %, recorded with their analysis in the converter's design note (Ramp faults against ramp_linearity). The same patch is caught by the own row ramp_slope (fault entry ramp_min_l_slope).
    * - 10
      - A met2 shield under the MiM puts 4.9 to 6 % on the bottom plate against the 5 % row.
      - high

@@ -336,14 +336,14 @@ Benches
      - ``idd_ua``, ``ibias_na``, ``ibias_0c_na``, ``ibias_100c_na``
      - operating point at the corner with RST high, so the ramp current flows through M8; the current from VDD, IBIAS into its load included, and IBIAS at the corner's temperature and at 0 and 100 C
    * - ``tempco``
-     - ``slope_mv_per_c``, ``fit_error_c``, ``vsen_mv``, ``slope_flat_mv_per_c``, ``fit_error_flat_c``
-     - a command (``benches/tvc/tempco.py``) that solves the operating point at each 10 C step from 0 to 100 C, first with R flat and then with R's declared temperature coefficient, in one ngspice run; ``petrel.measures.tempco`` fits a line to each sweep and gives the slope's magnitude and the largest departure in C; Vsen at the corner's temperature, with the coefficient, for the mismatch spread
+     - ``slope_mv_per_c``, ``fit_error_c``, ``vsen_mv``, ``slope_flat_mv_per_c``, ``fit_error_flat_c``, ``vsen_027_mv``, ``trim_one_point_c``, ``trim_two_point_c``, ``trim_one_point_decoded_c``, ``trim_two_point_decoded_c``
+     - a command (``benches/tvc/tempco.py``) that solves the operating point at each 10 C step from 0 to 100 C, first with R flat and then with R's declared temperature coefficient, in one ngspice run; ``petrel.measures.tempco`` fits a line to each sweep and gives the slope's magnitude and the largest departure in C; Vsen at 27 C and at the corner's temperature, with the coefficient, for the trims and the mismatch spread; ``petrel.trim`` gives the largest error after each trim (Accuracy after trim)
    * - ``line``
      - ``vsen_change_mv``
      - Vsen at VDD of 3.0 and 3.6 V
    * - ``ramp``
-     - ``inl_pct``
-     - the reset is released at 20 us and the crossing times of 10 to 300 mV in 10 mV steps are fitted with a line; INL in % of 290 mV; the window of 300 to 700 mV gives ``inl_window_pct``
+     - ``inl_pct``, ``slope_mv_per_us``, ``inl_window_pct``
+     - the reset is released at 20 us and the crossing times of 10 to 300 mV in 10 mV steps are fitted with a line; INL in % of 290 mV, and the line's slope; the window of 300 to 700 mV gives ``inl_window_pct``
    * - ``startup``
      - ``settle_us``, ``idd_settled_ua``
      - 10 us supply ramp from 0 V, 2 ms; the time after which V(VDD) - V(VR) stays within 10 % of the operating point found from a nodeset on the on state, or the end of the run; the supply current at 2 ms
@@ -528,10 +528,183 @@ Results
      - 7.382 C, tt
      - 7.377 C, tt
      - -0.1 %
+   * - ramp_slope (own)
+     - 1.21 to 2.23 mV/us
+     - 1.6795 to 1.6870 mV/us, ss and ff
+     - 1.5981 to 1.6053 mV/us, ss and ff
+     - -4.8 %
+   * - trim_one_point (own stretch)
+     - none
+     - 0.858 C, ss
+     - 0.854 C, ss
+     - -0.4 %
+   * - trim_two_point (own stretch)
+     - none
+     - 0.988 C, sf
+     - 0.986 C, sf
+     - -0.2 %
+   * - trim_one_point_decoded (own stretch)
+     - none
+     - 0.117 C, ss
+     - 0.113 C, ss
+     - -3.1 %
+   * - trim_two_point_decoded (own stretch)
+     - none
+     - 0.067 C, sf
+     - 0.065 C, sf
+     - -3.1 %
+   * - trim_one_point_mismatch (own stretch)
+     - none
+     - 0.877 C, 40 samples
+     - 0.872 C, 40 samples
+     - -0.5 %
+   * - trim_two_point_mismatch (own stretch)
+     - none
+     - 0.965 C, 40 samples
+     - 0.965 C, 40 samples
+     - 0.0 %
+   * - trim_one_point_decoded_mismatch (own stretch)
+     - none
+     - 0.147 C, 40 samples
+     - 0.145 C, 40 samples
+     - -0.9 %
+   * - trim_two_point_decoded_mismatch (own stretch)
+     - none
+     - 0.020 C, 40 samples
+     - 0.018 C, 40 samples
+     - -8.7 %
 
 Every binding row is met after extraction at the five corners, and ``signoff/pending`` holds no row of the converter's specification. The corners leave the passives typical.
 
-Extraction changes three figures by more than a few per cent. The ramp's INL grows eight times, from 0.0008 to 0.006 %, still 160 times inside its row. The extracted netlist gives every drain its area and perimeter, which the schematic leaves at zero, so the drain junctions of M8 and M7C and the wiring on VRAMP add a capacitance that changes with VRAMP; that the junctions cause the bow is read from the netlists and was not isolated by a run. The window of 300 to 700 mV, where the junctions are further reverse-biased, changes by 7 % only. The start-up takes 12 us longer at sf and 0 C, as the wiring adds 0.3 pF on PG and 1 pF on VR (Layout). vsen_sigma is the spread of 40 mismatch samples, whose draw follows the order of the devices in the netlist, so the schematic and the extracted netlist draw different samples; the same extracted converter gave 2.15 mV with 3 um gaps between its cells and 1.75 mV with 2.5 um gaps, one sample set against another. The 500-run study (``study:monte_carlo_500`` on the pending list) is to settle the figure.
+The trim rows and ramp_slope come from ``signoff sim signoff/tvc.toml tempco --schematic`` and ``signoff sim signoff/tvc.toml ramp --schematic`` of the same day, against ``signoff run signoff/tvc.toml``. The ramp runs 4.8 % slower after extraction because of the 0.55 pF of wiring on VRAMP (Ramp slope and counter). On the schematic, which has no wiring, the slope at tt (1.6832 mV/us) lies 0.2 % above the 18.37 nA of M7 over the kit's 10.94 pF (1.6792 mV/us).
+
+Extraction changes three figures by more than a few per cent. The ramp's INL grows eight times, from 0.0008 to 0.006 %, still 160 times inside its row. The extracted netlist gives every drain its area and perimeter, which the schematic leaves at zero, so the drain junctions of M8 and M7C and the wiring on VRAMP add a capacitance that changes with VRAMP; that the junctions cause the bow is read from the netlists and was not isolated by a run. The window of 300 to 700 mV, where the junctions are further reverse-biased, changes by 7 % only. The start-up takes 12 us longer at sf and 0 C, as the wiring adds 0.3 pF on PG and 1 pF on VR (Layout). vsen_sigma is the spread of 40 mismatch samples, whose draw follows the order of the devices in the netlist, so the schematic and the extracted netlist draw different samples; the same extracted converter gave 2.15 mV with 3 um gaps between its cells and 1.75 mV with 2.5 um gaps, one sample set against another. Over 500 samples the extracted converter gives 1.93 mV (Mismatch over 500 samples).
+
+
+Accuracy after trim
+-------------------
+
+A tag stores a trim of its own converter, made at test, and the reader converts Vsen to temperature with it. Two trims are characterised, each on Vsen with R's declared coefficient at 0 to 100 C in 10 C steps:
+
+* one-point: Vsen of the part at 27 C is stored, and T = 27 C + (Vsen - Vsen(27 C)) / S, with the nominal slope S = -1.9402 mV/C (the sensitivity of the extracted converter at tt);
+* two-point: Vsen at 0 and 100 C is stored, and the reading by the nominal slope is scaled so that those two points read 0 and 100 C exactly.
+
+``petrel/trim.py`` gives the largest error of each over the sweep, inside the tempco bench and from the same ngspice run as the sensitivity rows, so the trims add no simulation to CI. The own stretch rows trim_one_point and trim_two_point print it at the five corners, and the rows ending in ``_mismatch`` print the worst of the 40 mismatch samples at tt. ``make mc500`` runs the same rows over 500 samples (Mismatch over 500 samples).
+
+Decoding
+~~~~~~~~
+
+Both trims leave a bow that every part shares. With R's coefficient Vsen departs from its best-fit line by 0.58 C (linearity), and the two-point trim, whose line is the chord from 0 to 100 C, reads 0.956 C low at 50 C at tt. Mismatch adds only 0.18 C to the one-point trim and 0.011 C to the two-point trim (3 sigma, below), so the shared bow dominates. The decoding therefore converts Vsen by a quadratic with design-wide constants:
+
+T = 27 C + c1 x + c2 x², with x = Vsen - Vsen(27 C) in mV
+
+.. list-table:: Constants of the decoding, ``views/tvc_decoding.toml``
+   :header-rows: 1
+
+   * - constant
+     - value
+   * - Vsen(27 C), nominal
+     - 500.595 mV
+   * - c1
+     - -0.506546 C/mV
+   * - c2
+     - 1.01183e-4 C/mV²
+   * - S, for the linear trims
+     - -1.94018 mV/C
+
+``python3 -m petrel.trim points`` copies the nominal tempco run at tt on the extracted netlist (``signoff sim signoff/tvc.toml tempco --corner tt --samples 0``) into ``views/tvc_decoding.csv``, and ``python3 -m petrel.trim fit`` fits c1 and c2 to it by least squares and writes the constants file; ``tests/test_trim.py`` fits the committed points again and compares the file byte for byte. After a one-point trim x is taken from the part's own Vsen(27 C). After a two-point trim the quadratic is applied with the nominal Vsen(27 C), and its readings are scaled as above. The quadratic leaves 0.008 C at tt; a cubic would leave 0.0004 C and is not needed. The rows trim_one_point_decoded and trim_two_point_decoded, with their ``_mismatch`` rows, print the errors with the decoding.
+
+.. list-table:: Largest error after trim (C), extracted converter, R's coefficient applied; five corners and 40 samples from ``signoff sim signoff/tvc.toml tempco``, 500 samples from ``make mc500``, both on 2026-12-23
+   :header-rows: 1
+
+   * - trim
+     - five corners, worst
+     - 40 samples at tt, worst
+     - 500 samples at tt, worst
+     - mismatch alone, 3 sigma of 500
+   * - one-point, nominal slope
+     - 0.854, ss
+     - 0.873
+     - 0.910
+     - 0.181, at 100 C
+   * - two-point, nominal slope
+     - 0.986, sf
+     - 0.965
+     - 0.967
+     - 0.011, at 50 C
+   * - one-point, decoded
+     - 0.113, ss
+     - 0.145
+     - 0.193
+     - 0.188, at 100 C
+   * - two-point, decoded
+     - 0.065, sf
+     - 0.018
+     - 0.020
+     - 0.013, at 50 C
+
+"Mismatch alone" is the largest, over the sweep, of three times the spread of the error at one temperature across the samples, from ``python3 -m petrel.mc500``; the bow that every sample shares drops out of it. With the decoding a one-point trim is left with the spread of the slope between parts, which grows with the distance from 27 C (0.19 C at 100 C), and with the corners' own slopes (0.113 C at ss); a two-point trim removes both and leaves 0.065 C at sf and 0.020 C under mismatch.
+
+Two figures were compared with a second calculation. The two-point trim at tt without the decoding (0.9563 C) is the distance of Vsen at 50 C from the chord: the tempco bench gives 554.461 and 360.422 mV at 0 and 100 C, the chord passes 457.442 mV at 50 C, 1.856 mV above Vsen there (455.586 mV), which is 0.9563 C at the chord's 1.9404 mV/C. At review the schematic at tt with R's coefficient gave 0.90 C for the one-point trim and 0.97 C for the two-point trim at worst, and 0.19 C and 0.012 C for mismatch alone (3 sigma). The schematic run ``signoff sim signoff/tvc.toml tempco --schematic`` of 2026-12-23 gives 0.877 C and 0.965 C at worst of 40 samples, and 0.188 C and 0.0092 C for mismatch alone (``python3 -m petrel.mc500`` on its runs).
+
+Mismatch over 500 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mc500`` runs ``signoff sim signoff/tvc_mc500.toml tempco --samples 500``. That configuration includes ``signoff/tvc.toml`` and with it the locked limits, so vsen_sigma and the ``_mismatch`` rows of the trims are judged over 500 fixed-seed samples (seeds 1 to 500, of which CI runs the first 40) on the extracted netlist, in a run folder of its own. ``python3 -m petrel.mc500`` then writes ``doc/studies/mc500/``: every sample's Vsen and trims (``samples.csv``), the histogram of Vsen at 27 C (``histogram.csv``), a copy of the run's ``values.csv``, and ``run.toml`` with the date, commit, cores and time of the run. ``tests/test_mc500.py`` runs it on three hand-made samples in ``tests/cases/mc500/``, whose spread is known, and on runs with a sample, a figure, the nominal run or ``values.csv`` missing, or a garbled sweep, which fail.
+
+.. list-table:: vsen_sigma, from ``make mc500`` on 2026-12-23 at commit a08252e
+   :header-rows: 1
+
+   * - samples
+     - sigma of Vsen at 27 C
+     - limit
+     - mean
+   * - 40 (CI)
+     - 1.754 mV
+     - 3 mV
+     - 
+   * - 500
+     - 1.934 mV
+     - 3 mV
+     - 500.64 mV
+
+The 500 samples ran in 130 s on eight cores (``signoff sim`` alone; 152 s for the whole ``make mc500``).
+
+.. list-table:: Histogram of Vsen at 27 C over the 500 samples, ``doc/studies/mc500/histogram.csv``
+   :header-rows: 1
+
+   * - Vsen (mV)
+     - samples
+   * - 494 to 495
+     - 2
+   * - 495 to 496
+     - 4
+   * - 496 to 497
+     - 7
+   * - 497 to 498
+     - 28
+   * - 498 to 499
+     - 54
+   * - 499 to 500
+     - 88
+   * - 500 to 501
+     - 111
+   * - 501 to 502
+     - 89
+   * - 502 to 503
+     - 64
+   * - 503 to 504
+     - 33
+   * - 504 to 505
+     - 15
+   * - 505 to 506
+     - 4
+   * - 506 to 509
+     - 0
+   * - 509 to 510
+     - 1
+
+One sample (509.94 mV) lies 4.8 sigma above the mean. In 500 draws from a normal spread a sample that far out would come about once in 950 such runs, so the spread may have a tail that 500 samples do not resolve; the sample was not traced to a device. The other 499 samples give a sigma of 1.89 mV (computed from ``samples.csv``).
 
 
 Ramp against temperature
@@ -539,43 +712,98 @@ Ramp against temperature
 
 The ramp current is a copy of I_r, which rises with absolute temperature, and R falls by about 0.25 %/C in silicon, which ngspice does not simulate (finding 5). The crossing time therefore falls faster than a line: against its best-fit line it departs by 7.4 C (``crossing_straight``, a stretch row). Its logarithm is a line to within 0.09 C, so the datasheet gives the decoding T = A + B ln t, with A and B from two calibration points, and the own row crossing_linearity holds the decoded temperature to 1.5 C from 0 to 100 C in 10 C steps with R's coefficient applied (second review, case 1).
 
+Ramp slope and counter
+----------------------
+
+The 8-bit single-slope converter that follows counts clock periods from the reset's release until VRAMP crosses Vsen, so the count is N = f t, with t the crossing time after release. The clock is chosen here as 375 kHz. The ramp's slope must then lie between two bounds, which the own row ramp_slope holds at 27 C with R flat, as the ramp bench runs it:
+
+* the ramp must cross the top of the Vsen window (700 mV) within the counter's 255 periods at 0 C, where it is slowest;
+* one code must span at most 3 C at the bottom of the window (300 mV) at 100 C, where the crossing is shortest.
+
+The ramp's change with temperature is taken from the nominal extracted converter at tt, from ``signoff run signoff/tvc.toml`` of 2026-12-23: the crossing bench gives t = 405.03 us at 0 C and 151.25 us at 100 C after release, at Vsen of 554.46 and 360.42 mV (tempco bench), so the mean slope up to Vsen is 0.8547 times the ramp bench's 1.6017 mV/us at 0 C and 1.4878 times it at 100 C. With the decoding T = A + B ln t, B = 100 C / ln(405.03 / 151.25) = 101.5 C, and one code spans B / N.
+
+s_min = 700 mV x f / (255 x 0.8547) = 1.2044 mV/us
+
+s_max = 300 mV x f x 3 C / (101.5 C x 1.4878) = 2.2345 mV/us
+
+The row's bounds are these rounded inwards, 1.21 and 2.23 mV/us. ``petrel/counter.py`` computes them and ``tests/test_counter.py`` holds the row of ``signoff/tvc.toml`` to the computation, with a hand case of a ramp that does not change with temperature.
+
+The five corners give 1.598 to 1.605 mV/us, and the passives' extremes of the crossing runs (below) give 1.245 mV/us with R and C high and 2.122 mV/us with both low. The bounds leave 3.4 % and 5.0 % to those two, and the spread of the passives is why the bounds must be so wide: 8 bits over a crossing time that falls 2.7 times from 0 to 100 C cannot give less than 1.07 C a code at 100 C even at the best slope, and the passives' spread of 1.70 in slope takes most of what is left. At tt and 375 kHz the count reads 152 at 0 C, 117 at 27 C and 57 at 100 C, which is 0.67, 0.87 and 1.79 C a code. A finer code needs more bits or a clock that follows the ramp current.
+
+The slope was compared with a hand calculation at tt and 27 C: M7 carries a quarter of IBIAS (73.49 nA, four units against one), 18.37 nA, into the 10.94 pF of ``mim_ramp`` by the kit's formula and the 0.55 pF of wiring that the extraction puts on VRAMP, which gives 1.599 mV/us against the bench's 1.6017 mV/us.
+
 Crossing runs
 -------------
 
-``signoff run doc/studies/tvc_crossings.toml --only spec`` runs every bench of the converter outside CI at tt and ten more corners: ss at 0 C with res and cap high, ff at 100 C and 3.0 V with res and cap low, sf and fs at 0 and 100 C, and typical transistors with the passives at four of their extremes (both high, both low, and each one high with the other low). The temperature and supply of a corner apply to the supply, line, ramp and start-up benches; the tempco and crossing benches sweep 0 to 100 C themselves, with R's coefficient. The study sets the same tolerance as ``signoff/tvc.toml``. Its last line is ``SIGNOFF FAIL``, because the study has no pending list and the converter no layout, so every row reads "met on the schematic" as a failure; the figures are read from its ``spec/values.csv``. These runs were made on the schematic before IBIAS and the layout existed, and were not repeated on the extracted converter in this issue.
+``signoff run doc/studies/tvc_crossings.toml --only spec`` runs every bench of the converter outside CI, on the extracted netlist, at tt and ten more corners: ss at 0 C with res and cap high, ff at 100 C and 3.0 V with res and cap low, sf and fs at 0 and 100 C, and typical transistors with the passives at four of their extremes (both high, both low, and each one high with the other low). The temperature and supply of a corner apply to the supply, line, ramp and start-up benches; the tempco and crossing benches sweep 0 to 100 C themselves, with R's coefficient, so their figures do not change between the cold and hot corners of one process. The study sets the same tolerance as ``signoff/tvc.toml``, and holds ramp_slope at the five corners that run the ramp at 27 C, since its bounds are for that temperature; the stretch row slope_at_corner prints the slope at every corner. Its last line is ``SIGNOFF PARTIAL``, because it runs the spec group alone.
 
-.. list-table:: Worst of the eleven corners on the schematic, from ``signoff run doc/studies/tvc_crossings.toml --only spec`` on 2026-12-23
+.. list-table:: Worst of the eleven corners after extraction, from ``signoff run doc/studies/tvc_crossings.toml --only spec`` on 2026-12-23
    :header-rows: 1
 
    * - row
+     - limit
      - worst
      - at
    * - supply_current
-     - 0.450 uA
+     - 1 uA
+     - 0.557 uA
      - ff, 100 C, 3.0 V, passives low
    * - sensitivity
+     - at least 1 mV/C
      - 1.910 mV/C
-     - tt, passives low
+     - tt, R low
    * - linearity
-     - 0.594 C
-     - sf, 100 C
+     - 1.5 C
+     - 0.593 C
+     - sf
    * - line_regulation
+     - 3 mV
      - 1.43 mV
      - fs, 100 C
    * - ramp_linearity
-     - 0.012 %
-     - sf, 100 C
+     - 1 %
+     - 0.0082 %
+     - tt, passives low
    * - startup
-     - 236 us
+     - 500 us
+     - 248 us
      - sf, 0 C
    * - startup_leakage
-     - 0.462 uA
+     - 1 uA
+     - 0.569 uA
      - ff, 100 C, 3.0 V, passives low
    * - crossing_linearity, decoded
-     - 0.31 C
-     - tt, passives low
+     - 1.5 C
+     - 0.32 C
+     - sf
+   * - ramp_slope (own)
+     - 1.21 to 2.23 mV/us
+     - 1.245 and 2.122 mV/us
+     - tt, passives high and low
+   * - slope_at_corner (own stretch)
+     - none
+     - 1.134 to 2.609 mV/us
+     - ss, 0 C, passives high; ff, 100 C, passives low
+   * - trim_one_point (own stretch)
+     - none
+     - 1.87 C
+     - tt, R low
+   * - trim_two_point (own stretch)
+     - none
+     - 0.99 C
+     - sf
+   * - trim_one_point_decoded (own stretch)
+     - none
+     - 1.17 C
+     - tt, R low
+   * - trim_two_point_decoded (own stretch)
+     - none
+     - 0.065 C
+     - sf
 
-Every crossing run meets its row. The ramp's slope spans 1.19 to 2.76 mV/us over these corners, and the crossing time against a straight line departs by 7.2 to 7.6 C in every one of them, which the decoding T = A + B ln t removes.
+Every crossing run meets its row, and ramp_slope is met at the passives' extremes with the margins given in Ramp slope and counter. Against the same runs on the schematic, made before IBIAS and the layout existed, the supply current and leakage rise by IBIAS into its load (0.450 to 0.557 uA), the start-up at sf and 0 C takes 248 us against 236 us, and the decoded crossing reads 0.32 C at sf against 0.31 C at tt with the passives low. Vsen itself spans 287 mV (sf, 100 C) to 628 mV (fs, 0 C), so at sf and 100 C it lies 13 mV below the window that the counter's bounds assume.
+
+The sheet resistance of R moves the sensitivity by 1.3 % either way (1.910 and 1.966 mV/C), which a one-point trim cannot see. With R at its extremes a one-point trim is left with 1.87 C, and 1.17 C with the decoding, against 0.76 C and 0.008 C at tt; a two-point trim holds 0.99 C, and 0.065 C with the decoding, at every corner. A tag that must read within 1 C over the kit's passive spread therefore needs the two-point trim, or a one-point trim with a slope measured per wafer. The bench applies R's coefficient at the typical sheet resistance at every corner (R's temperature coefficient), so the extremes' figures carry that approximation as well.
 
 Planted faults
 --------------
@@ -591,13 +819,60 @@ Planted faults
      - caught by startup: 2000 us (the end of the run) at 0 C at every corner; at 100 C the core starts without MS3 in 153 to 453 us. The faulted copy passes drc and lvs (``signoff run signoff/tvc.toml --only drc,lvs`` in a copy with the patch applied, the same day)
    * - ``tests/faults/ramp_min_l.patch``
      - the unit of ``mirror_tvc_out`` (M5, M7, M9 and their cascodes) at L = 0.5 um with W/L kept, in its parameter file, which both views read
-     - escapes: the ramp runs 19 times faster (30 mV/us at tt) and its INL stays at or below 0.69 % (fs) at the five corners after extraction, 0.45 % on the schematic, against the 1 % row, because the cascode holds M7's drain; on ``signoff/pending``. The faulted copy passes drc and lvs (the same run as above)
+     - against ramp_linearity (entry ramp_min_l), escapes: the ramp runs 19 times faster (30 mV/us at tt) and its INL stays at or below 0.69 % (fs) at the five corners after extraction, 0.45 % on the schematic, against the 1 % row, because the cascode holds M7's drain; on ``signoff/pending`` (Ramp faults against ramp_linearity). Against ramp_slope (entry ramp_min_l_slope), caught: 20.98 to 43.43 mV/us at the five corners against at most 2.23 mV/us. The faulted copy passes drc and lvs (the same run as above)
    * - ``tests/faults/opened_strap.patch``
      - the strap at N2 of every series resistor array is left out of the layout
      - caught by lvs: two res_xhigh_po groups in the layout against one in the schematic, and the strap's two ends left as nets of their own
    * - ``tests/faults/no_sensor_ring.patch``
      - M6's ring keeps its metal and loses its tap
      - caught by ``make check-layout``: ``tvc: FAIL 4 NMOS gates not inside a closed p+ tap ring``
+
+Ramp faults against ramp_linearity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ramp's INL is set by how much the current into C changes as VRAMP rises from 0 to 300 mV. A current that falls linearly by a share d over that span bows the ramp by about d/12 of its span, as the bench measures it (levels of 10 to 300 mV fitted by a line), so ramp_linearity fails only once the current falls by about 12 %. The cascode M7C holds M7's drain, so the output resistance is r_o of M7 times g_m r_o of M7C. In the design that is 513 GOhm at tt (g_m r_o of M7C is 553), and the current falls by 0.003 % over the span. A short M7 lowers r_o but leaves the cascode's gain, and a short M7C lowers the gain to about 43, which still leaves the current's fall below 0.4 %. No shortening of the mirror that leaves the design's cascode in place comes near 12 %.
+
+Three variants were tried besides ``ramp_min_l.patch``, each as a patch in ``tests/faults/`` that changes a copy and never the product, and each run with ``make layouts`` and ``signoff sim signoff/tvc.toml ramp`` on the extracted netlist at the five corners, and with ``--schematic``, on 2026-12-23. None is a [[fault]] entry, since none fails a row.
+
+.. list-table:: Attempts at a fault that fails ramp_linearity, worst of the five corners
+   :header-rows: 1
+
+   * - patch
+     - change
+     - INL extracted
+     - INL schematic
+     - slope at tt, extracted
+     - outcome
+   * - none
+     - the design
+     - 0.0061 %, fs
+     - 0.00076 %, sf
+     - 1.60 mV/us
+     - met
+   * - ``ramp_m7_min_l.patch``
+     - M7 alone at 2.5/0.5 um (W/L kept), M7C at 20/4 um
+     - 0.151 %, fs
+     - 0.0022 %, ff
+     - 25.1 mV/us
+     - escapes
+   * - ``ramp_m7_cascode_min_l.patch``
+     - M7 and M7C at 2.5/0.5 um
+     - 0.609 %, fs
+     - 0.447 %, fs
+     - 30.2 mV/us
+     - escapes
+   * - ``ramp_min_l_w_kept.patch``
+     - the whole mirror's unit at 20/0.5 um (W kept)
+     - 0.558 %, ff
+     - 0.025 %, ff
+     - 97.5 mV/us
+     - escapes
+
+To give M7 a size of its own, the first two patches take M7 and M7C out of ``mirror_tvc_out``, which keeps M5, M9 and their cascodes, and place them as devices of the converter, each in its own ring. A gate bar of 0.5 um leaves its via no room between the drain and source columns, so these patches also let a ring carry the bar of a gate shorter than 0.84 um past its outer columns; no device of the design is that short. A scratch run of that rearrangement with M7 and M7C back at 20/4 um gave 0.0046 to 0.0048 % and 1.60 mV/us after extraction, so the rearrangement alone does not change the ramp. Every variant passed LVS and the project's layout check, and every short device stays in saturation at 300 mV (V_DS at least 0.68 V against V_DSAT of at most 73 mV).
+
+The output resistance predicts the schematic INL of the first and third variants: 4.5 and 0.10 GOhm at tt give 0.002 % and 0.02 %, as measured (operating points of a scratch bench that holds VRAMP with a source, not kept). In the second variant the output resistance predicts only 0.03 %, and the bow comes from impact ionisation in the short M7C: with about 2 V across its 0.5 um channel the model adds 17 to 65 nA of substrate current, which falls by 40 to 60 % as VRAMP rises to 300 mV. The current swept with it predicts the schematic INL within 0.002 % at every corner; at ff, where the model gives no such current for this device, the INL is 0.03 %. After extraction the INL of the fast variants grows 17 to 72 times, with its largest residual at the first level. The extracted netlist couples RST and VRAMP into the bias nodes (RST to VCASC up to 1.8 fF, VRAMP to PG 9.5 fF), so the reset's release and the ramp itself move PG by a few millivolts within the 3 to 17 us that these ramps take to reach 300 mV; the design's ramp takes 180 us, by which time the release has settled.
+
+All three variants escape, so the entry ramp_min_l stays on ``signoff/pending`` with these records. The fast ramp that every shortening gives is caught by ramp_slope instead.
 
 Bias output
 -----------

@@ -87,8 +87,9 @@ def test_deck_sets_drift_and_temperature_before_each_run(name, runs):
     text = bench(name).deck(ENVIRONMENT, "netlist_drift.spice")
     body = text.split(".control")[1].splitlines()
     drifted = [i for i, line in enumerate(body) if line.startswith("alterparam")]
-    assert len(drifted) == {"tempco": 12, "crossing": 11}[name]
-    temperatures = [0, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100, 27]
+    assert len(drifted) == {"tempco": 13, "crossing": 11}[name]
+    # the tempco bench's last two are the one-point trim's 27 C and the corner's own temperature
+    temperatures = [0, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100, 27, 27]
     for index, temperature in zip(drifted, temperatures):
         assert body[index] == f"alterparam {PARAMETER} = {factor(temperature):.9g}"
         assert body[index + 1:index + 3] == ["reset", f"option temp={temperature}"]

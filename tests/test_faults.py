@@ -101,3 +101,9 @@ def test_layout_check_passes_on_clean_copy(tmp_path):
         assert build(copy, cell).returncode == 0
         checked = run(copy, "petrel.layoutcheck", f"build/gds/{cell}.gds")
         assert checked.returncode == 0, checked.stdout
+
+
+@pytest.mark.parametrize("patch", ["ramp_m7_min_l.patch", "ramp_m7_cascode_min_l.patch", "ramp_min_l_w_kept.patch"])
+def test_recorded_ramp_attempts_still_apply(tmp_path, patch):
+    # the attempts of the design note's ramp faults are records, run by hand, so they must stay appliable
+    planted_copy(tmp_path, patch)

@@ -10,8 +10,9 @@ The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with 
 | --- | --- |
 | `make` | installs the Python packages, builds every layout and netlist from `designs/`, and runs `signoff run` on `signoff/primitives.toml` and `signoff/tvc.toml` |
 | `make test` | installs the Python packages, builds the layouts, and runs the tests with pytest; the converter's tests extract its layout with `signoff extract` |
+| `make mc500` | runs the converter's mismatch rows (vsen_sigma and the accuracy after trim) over 500 samples on the extracted netlist, outside CI, and writes `doc/studies/mc500/` |
 
-`make layouts` builds only the layouts, netlists, the converter's LEF and its compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` prints the converter's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, and `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners. `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the Verilog-A model's coefficients `views/tvc_coefficients.vams` (three minutes), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone.
+`make layouts` builds only the layouts, netlists, the converter's LEF and its compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` prints the converter's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, and `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners. `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the Verilog-A model's coefficients `views/tvc_coefficients.vams` (three minutes), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone. `python3 -m petrel.trim points RUN CSV` copies the nominal Vsen of a tempco run into `views/tvc_decoding.csv`, and `python3 -m petrel.trim fit CSV TOML` writes the decoding's constants `views/tvc_decoding.toml`, which the tempco bench reads for its trim figures.
 
 ## Tools
 
@@ -28,8 +29,8 @@ The Python packages are listed in `requirements.txt`.
 | `designs/` | parameter sets of the signed-off cells, and of the converter (written by `python3 -m petrel.sizing`) |
 | `benches/` | ngspice decks and bench commands that `signoff` runs |
 | `signoff/` | configurations, the locked limits files and the pending list |
-| `views/` | the converter's xschem symbol and testbench, LEF, and Verilog-A model with its coefficients and characterisation runs |
-| `doc/` | design notes and the design review table |
+| `views/` | the converter's xschem symbol and testbench, LEF, Verilog-A model with its coefficients and characterisation runs, and the decoding of Vsen with its points |
+| `doc/` | design notes and the design review table; `doc/studies/` holds the configurations and outputs of the runs made outside CI |
 | `tests/` | pytest, with `tests/cases/` for own inputs and `tests/faults/` for planted patches |
 
 ## CI
