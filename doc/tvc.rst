@@ -612,7 +612,7 @@ T = 27 C + c1 x + c2 x², with x = Vsen - Vsen(27 C) in mV
    * - S, for the linear trims
      - -1.94018 mV/C
 
-``python3 -m petrel.trim points`` copies the nominal tempco run at tt on the extracted netlist (``signoff sim signoff/tvc.toml tempco --corner tt --samples 0``) into ``views/tvc_decoding.csv``, and ``python3 -m petrel.trim fit`` fits c1 and c2 to it by least squares and writes the constants file; ``tests/test_trim.py`` fits the committed points again and compares the file byte for byte. After a one-point trim x is taken from the part's own Vsen(27 C). After a two-point trim the quadratic is applied with the nominal Vsen(27 C), and its readings are scaled as above. The quadratic leaves 0.008 C at tt; a cubic would leave 0.0004 C and is not needed. The rows trim_one_point_decoded and trim_two_point_decoded, with their ``_mismatch`` rows, print the errors with the decoding.
+``python3 -m petrel.trim points`` copies the nominal tempco run at tt on the extracted netlist (``signoff sim signoff/tvc.toml tempco --corner tt --samples 0``) into ``views/tvc_decoding.csv``, and ``python3 -m petrel.trim fit`` fits c1 and c2 to it by least squares and writes the constants file; ``tests/test_trim.py`` fits the committed points again and compares the file byte for byte. After a one-point trim x is taken from the part's own Vsen(27 C). After a two-point trim the quadratic is applied with the nominal Vsen(27 C), and its readings are scaled as above. The quadratic leaves 0.008 C at tt; a cubic, in a scratch fit to the same points that was not kept, would leave 0.0004 C, so it is not needed. The rows trim_one_point_decoded and trim_two_point_decoded, with their ``_mismatch`` rows, print the errors with the decoding.
 
 .. list-table:: Largest error after trim (C), extracted converter, R's coefficient applied; five corners and 40 samples from ``signoff sim signoff/tvc.toml tempco``, 500 samples from ``make mc500``, both on 2026-12-23
    :header-rows: 1
@@ -668,7 +668,7 @@ Mismatch over 500 samples
      - 3 mV
      - 500.64 mV
 
-The 500 samples ran in 130 s on eight cores (``signoff sim`` alone; 152 s for the whole ``make mc500``).
+The 500 samples ran in 130 s on eight cores, while the runs of Ramp faults against ramp_linearity went on beside it (``signoff sim`` alone; 152 s for the whole ``make mc500``).
 
 .. list-table:: Histogram of Vsen at 27 C over the 500 samples, ``doc/studies/mc500/histogram.csv``
    :header-rows: 1

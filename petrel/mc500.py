@@ -11,9 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from petrel.measures import MeasureError, read_trace, value
+from petrel.measures import MeasureError, read_log, read_trace, value
 from petrel.trim import read_decoding, readings
-from petrel.trim import read_printed
 
 TRIMS = ("trim_one_point_c", "trim_two_point_c", "trim_one_point_decoded_c", "trim_two_point_decoded_c")
 SAMPLE = re.compile(r"tt_sample_(\d+)$")
@@ -34,8 +33,8 @@ def sample_folders(runs):
 
 def one_run(folder, constants):
     """What the tempco bench printed for one run, and the temperature each trim reads at each step."""
-    printed = read_printed(folder / "command.log")
-    figures = {name: value(printed, name) for name in ("vsen_mv", "vsen_027_mv", *TRIMS)}
+    printed = read_log(folder, "command.log")
+    figures = {name: value(printed, name, "command.log") for name in ("vsen_mv", "vsen_027_mv", *TRIMS)}
     temperature, vsen = read_trace(folder, "tempco.dat", 11, "temperature")
     read = readings(temperature, 1000 * vsen, figures["vsen_027_mv"], constants)
     return figures, temperature, 1000 * vsen, {name: read[name] - temperature for name in TRIMS}

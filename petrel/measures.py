@@ -19,9 +19,9 @@ class MeasureError(Exception):
 
 # reading ngspice output
 
-def read_log(folder):
-    """Every value printed for each name in run.log, names in lower case."""
-    path = Path(folder) / LOG
+def read_log(folder, name=LOG):
+    """Every value printed for each name in run.log, or in another log of the folder, names in lower case."""
+    path = Path(folder) / name
     if not path.is_file():
         raise MeasureError(f"no such file {path}")
     printed = {}
@@ -32,12 +32,12 @@ def read_log(folder):
     return printed
 
 
-def value(printed, name):
+def value(printed, name, source=LOG):
     found = printed.get(name)
     if not found:
-        raise MeasureError(f"{LOG} has no {name}")
+        raise MeasureError(f"{source} has no {name}")
     if len(set(found)) > 1:
-        raise MeasureError(f"{LOG} prints {name} {len(found)} times with different values")
+        raise MeasureError(f"{source} prints {name} {len(found)} times with different values")
     text = found[0]
     if text.lower() == "failed":
         raise MeasureError(f"{name} failed")

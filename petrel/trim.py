@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from petrel.measures import MeasureError
+from petrel.measures import MeasureError, read_log, read_trace, value
 
 TRIM = 27.0                 # C, the one-point trim
 ENDS = (0.0, 100.0)         # C, the two-point trim
@@ -134,27 +134,15 @@ def write_decoding(points, out):
 
 def write_points(folder, out):
     """The nominal tempco run's Vsen with R's coefficient, from its folder, as the fit's committed input."""
-    from petrel.measures import read_trace, value
     folder = Path(folder)
     temperature, vsen = read_trace(folder, "tempco.dat", 3, "temperature")
-    vsen_27 = value(read_printed(folder / "command.log"), "vsen_027_mv")
+    vsen_27 = value(read_log(folder, "command.log"), "vsen_027_mv", "command.log")
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     rows = [f"# Vsen of the converter at tt, 3.3 V, with R's declared coefficient, copied from {folder} "
             f"on {date.today().isoformat()} at commit {commit or 'unknown'} by python3 -m petrel.trim points",
             "temp_c,vsen_mv"]
     rows += [f"{t:g},{1000 * v:.6f}" for t, v in zip(temperature, vsen)] + [f"{TRIM:g},{vsen_27:.6f}"]
     Path(out).write_text("\n".join(rows) + "\n")
-
-
-def read_printed(path):
-    from petrel.measures import PRINTED
-    if not path.is_file():
-        raise MeasureError(f"no such file {path}")
-    printed = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if match := PRINTED.match(line):
-            printed.setdefault(match[1].lower(), []).append(match[2])
-    return printed
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from petrel.measures import MeasureError
-from petrel.trim import errors, fit, main, read_decoding, read_points, write_decoding
+from petrel.trim import errors, fit, main, read_decoding, read_points, write_decoding, write_points
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "trim"
@@ -146,3 +146,19 @@ def test_committed_decoding_is_generated_from_its_points(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     write_decoding("views/tvc_decoding.csv", tmp_path / "decoding.toml")
     assert (tmp_path / "decoding.toml").read_text() == (ROOT / "views" / "tvc_decoding.toml").read_text()
+
+
+def test_points_copied_from_a_run_fit_again(tmp_path):
+    # the run of a straight part at -2 mV/C through 500 mV at 27 C
+    write_points(CASES / "run", tmp_path / "points.csv")
+    lines = (tmp_path / "points.csv").read_text().splitlines()
+    assert lines[0].startswith("# Vsen of the converter") and lines[1] == "temp_c,vsen_mv"
+    temperature, vsen, at_27 = read_points(tmp_path / "points.csv")
+    assert temperature == SWEEP and at_27 == 500.0
+    assert vsen == pytest.approx(list(line(SWEEP)), abs=1e-6)
+
+
+def test_points_from_a_run_without_its_log_fail(tmp_path):
+    (tmp_path / "tempco.dat").write_text((CASES / "run" / "tempco.dat").read_text())
+    with pytest.raises(MeasureError, match="no such file"):
+        write_points(tmp_path, tmp_path / "points.csv")
