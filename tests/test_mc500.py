@@ -92,3 +92,30 @@ def test_a_missing_part_of_the_run_fails(tmp_path, lost):
 def test_the_command_fails_on_an_empty_folder(tmp_path, capsys):
     assert main([str(tmp_path), str(tmp_path / "out"), "--seconds", "1"]) == 1
     assert "mc500: FAIL" in capsys.readouterr().err
+
+
+def test_one_sample_short_of_the_count_fails(tmp_path):
+    with pytest.raises(MeasureError, match="3 samples found, 4 expected"):
+        run(tmp_path, expected=4)
+
+
+@pytest.mark.parametrize("sample", [1, 3])
+def test_the_worst_sample_first_or_last(tmp_path, sample):
+    runs, tempco = copy(tmp_path)
+    log = tempco / f"tt_sample_{sample}" / "command.log"
+    log.write_text(log.read_text().replace("trim_one_point_c = 0.73", "trim_one_point_c = 0.9"))
+    assert run(tmp_path, runs)["trim_one_point_c"]["worst"] == pytest.approx(0.9)
+
+
+def test_the_spread_worst_at_the_cold_end(tmp_path):
+    # slopes 1 % off below 27 C only: 0.27 C either way at 0 C, nothing above 27 C
+    runs, tempco = copy(tmp_path)
+    for sample, change in ((1, -0.01), (3, 0.01)):
+        rows = [line.split() for line in (tempco / f"tt_sample_{sample}" / "tempco.dat").read_text().splitlines()]
+        offset = float(rows[0][1]) - (500 - 2.0 * (1 + change) * -27) / 1000
+        text = "".join(f"{t} {(500 + 1000 * offset - 2.0 * (1 + (change if float(t) < 27 else 0)) * (float(t) - 27)) / 1000:.9g}\n"
+                       for t, _ in rows)
+        (tempco / f"tt_sample_{sample}" / "tempco.dat").write_text(text)
+    one = run(tmp_path, runs)["trim_one_point_c"]
+    assert one["at"] == 0
+    assert one["mismatch_3sigma"] == pytest.approx(0.81, abs=1e-6)

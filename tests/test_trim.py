@@ -162,3 +162,14 @@ def test_points_from_a_run_without_its_log_fail(tmp_path):
     (tmp_path / "tempco.dat").write_text((CASES / "run" / "tempco.dat").read_text())
     with pytest.raises(MeasureError, match="no such file"):
         write_points(tmp_path, tmp_path / "points.csv")
+
+
+@pytest.mark.parametrize("slope, reads", [(-1e-9, True), (0.0, False)])
+def test_the_slope_just_past_its_sign(tmp_path, slope, reads):
+    path = tmp_path / "decoding.toml"
+    path.write_text((CASES / "decoding.toml").read_text().replace("slope_mv_per_c = -2.0", f"slope_mv_per_c = {slope!r}"))
+    if reads:
+        assert read_decoding(path)["slope_mv_per_c"] == slope
+    else:
+        with pytest.raises(MeasureError, match="must be negative"):
+            read_decoding(path)
