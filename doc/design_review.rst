@@ -135,3 +135,43 @@ The plan for the converter's layout, its views, characterisation and datasheet, 
      - medium
      - R's length is a netlist parameter stepped with alterparam and reset in one ngspice run per corner or sample, and the README records the CI time on two cores.
      - The tempco and crossing benches (``benches/tvc/tempco.py``, ``benches/tvc/crossing.py``) write the parameter into their copy of the netlist and run once per corner or sample. ``tests/test_drift.py`` holds the stepped parameter to lengths written as numbers at 0 and 100 C within 5 uV, and a mismatch sample to its own Vsen after two resets. The README gives the time of the whole CI run on two cores.
+
+Review of wiring resistance, the model's comparison, the op-amp's layout, the buffered converter and the package layout
+--------------------------------------------------------------------------------------------------------------------------
+
+The plan for extraction with wiring resistance, the Verilog-A model's comparison off its fit grid, the op-amp's layout, the buffered converter and the regrouped package was read once more for the same three kinds of failure. Five findings were left. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The buffered converter, judged by the converter's rows on one supply, would draw the converter's 0.31 uA and the buffer's 5 uA, about 5.3 uA at 27 C against the 1 uA supply row and about 6.2 uA at 100 C against the start-up leakage row, which no design can meet.
+     - high
+     - The buffered cell has separate supply ports (VDD for the converter, VDDA for the buffer), the 1 uA row is measured on VDD, and its configuration judges only the rows that the buffer can move.
+     - Not built yet. The buffered converter is later work, and its configuration will carry the split supply.
+   * - 2
+     - An extracted netlist writes each res_xhigh_po unit with a literal l=, so a bench stepping R's length parameter would find none and run with R flat.
+     - high
+     - None needed. ``petrel/drift.py`` rewrites each extracted unit's l= to the stepped parameter, and the op-amp's nulling resistor will be rewritten the same way where its benches sweep temperature.
+     - The sensitivity rows after extraction against the flat-R rows in ``values.csv`` of each CI run (1.9403 against 2.1035 mV/C at tt, wiring resistance extracted, Results). ``tests/test_drift.py`` holds the stepped parameter to written lengths.
+   * - 3
+     - The CI budget, counted before the op-amp's extraction, the buffered converter and wiring resistance, would come near 63 minutes.
+     - medium
+     - Each work item records the CI time on two cores in the README. Extraction with wiring resistance made the converter's transients and the pairs' mismatch runs several times slower, so the transient decks run KLU with a 2 us step and each pair has its own offset deck (the converter's design note, Wiring resistance).
+     - The CI time in the README.
+   * - 4
+     - IBIAS is PTAT and moves with R's sheet resistance, so the buffer draws about 4 uA with R high at 0 C, and its bandwidth falls to about 0.78 of its tt value with R and the MiM high.
+     - medium
+     - IBIAS is given as about 72 nA (73.5 nA measured), the op-amp is sized for about 1.3 MHz at tt, and its benches join the crossing run at the passives' extremes.
+     - Not run yet. The op-amp's run at the passives' extremes belongs to its layout work.
+   * - 5
+     - Magic's resistance extraction can fail on cells with no MOS, which would fail the primitives' pex check.
+     - low
+     - Every cell that holds MOS devices extracts with ``parasitics = "rc"``, set per cell. The MiM arrays keep "c", with the reason beside them in ``signoff/primitives.toml``. The resistor arrays had extracted with "rc" since they were signed off, and they still do.
+     - The pex checks of ``signoff run signoff/primitives.toml`` (23 cells) and ``signoff run signoff/tvc.toml``, both passing with the parasitics set per cell.

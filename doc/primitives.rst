@@ -549,11 +549,13 @@ The resistors read high by their straps (two pieces of about 22 ohm for each uni
 Pair bench
 ----------
 
-``benches/primitives/pair.sp`` feeds each pair's common source from a tail current, holds both drains at one voltage through 0 V meters (1.65 V for NMOS, 1.0 V for PMOS), puts gate A at 1.5 V, and drives gate B from a behavioural loop of gain 1000 V per unit of relative current error, held within 0.3 V of gate A, until the current a unit of B equals that of A. The offset is V(GB) - V(GA). The kit varies only the threshold under mismatch, so the offset is the difference of the sides' mean thresholds, and a pair's 3 sigma is 3 sqrt(A²/(W L n_A) + A²/(W L n_B)) by hand, with A = 12 mV um for the PMOS and 8.2 mV um for the NMOS and W L n the gate area of a side. The centred pair is fed 78.75 nA, 8.75 nA a unit, which is M1's current a unit in the converter; its sources are joined, and each well stays on its source. The loop and the tail are elements of the bench, not of a cell.
+Each pair has its own deck: ``benches/primitives/pair.sp`` holds the op-amp's input pair and ``benches/primitives/pair_CELL.sp`` each of the others (``pair_tvc_core.sp`` and so on). A deck feeds the pair's common source from a tail current, holds both drains at one voltage through 0 V meters (1.65 V for NMOS, 1.0 V for PMOS), puts gate A at 1.5 V, and drives gate B from a behavioural loop of gain 1000 V per unit of relative current error, held within 0.3 V of gate A, until the current a unit of B equals that of A. The offset is V(GB) - V(GA). The kit varies only the threshold under mismatch, so the offset is the difference of the sides' mean thresholds, and a pair's 3 sigma is 3 sqrt(A²/(W L n_A) + A²/(W L n_B)) by hand, with A = 12 mV um for the PMOS and 8.2 mV um for the NMOS and W L n the gate area of a side. The centred pair is fed 78.75 nA, 8.75 nA a unit, which is M1's current a unit in the converter; its sources are joined, and each well stays on its source. The loop and the tail are elements of the bench, not of a cell.
 
-A statistic over samples needs one value a sample under a name, so the specification's pair_offset row holds ``offset_mv``, the offset of the op-amp's input pair, and the other pairs have rows of their own (``pair_offset_tvc_core`` and so on) with the same limit, samples and statistic, which gate as the specification's row does.
+The pairs were split into one deck each when the pair cells began to extract with wiring resistance. In 24 of the 35 runs of the one deck of all six pairs, Newton's method and gmin stepping then failed and the operating point fell back to source stepping, which took 90 to 130 s a run against 4 s before. Each deck now also sets a nodeset on the common source, and a sample of all six takes about 20 s. A loop that cannot settle rails at 300 mV, which fails the row. The split changed the order of the devices in each deck, so the mismatch draws of the five own rows differ from those before it; the op-amp's pair keeps its draws.
 
-.. list-table:: pair_offset (limit 6 mV, 3 sigma about the mean of 30 fixed-seed samples at tt), from ``signoff run signoff/primitives.toml`` on 2026-12-22
+A statistic over samples needs one value a sample under a name, so each deck prints ``offset_mv``. The specification's pair_offset row holds ``pair.offset_mv``, the offset of the op-amp's input pair, and the other pairs have rows of their own (``pair_offset_tvc_core`` on ``pair_tvc_core.offset_mv`` and so on) with the same limit, samples and statistic, which gate as the specification's row does.
+
+.. list-table:: pair_offset (limit 6 mV, 3 sigma about the mean of 30 fixed-seed samples at tt), from ``signoff run signoff/primitives.toml`` with wiring resistance on 2026-12-23
    :header-rows: 1
 
    * - cell
@@ -566,31 +568,33 @@ A statistic over samples needs one value a sample under a name, so the specifica
      - 3.29
    * - ``pair_tvc_core``
      - pair_offset_tvc_core
-     - -2.10, 2.03
+     - -2.04, 2.08
      - 2.13
    * - ``pair_cc_n_small``
      - pair_offset_cc_n_small
-     - -4.28, 4.57
+     - -3.67, 4.85
      - 4.35
    * - ``pair_cc_p_small``
      - pair_offset_cc_p_small
-     - -5.22, 4.43
+     - -4.74, 4.72
      - 4.50
    * - ``pair_id_n_small``
      - pair_offset_id_n_small
-     - -3.81, 3.28
+     - -3.05, 4.52
      - 4.35
    * - ``pair_id_p_small``
      - pair_offset_id_p_small
-     - -5.01, 4.57
+     - -4.92, 4.20
      - 4.50
 
-Every pair meets the limit. The 30-sample figures lie within 25 % of the hand calculation, against a standard error of about 13 % for a sigma from 30 samples. The small PMOS pairs, at 128 um² a side, come within 0.8 mV of the limit on their worst side; the plan's floor of 115 um² leaves less.
+Every pair meets the limit. The 30-sample figures lie within 25 % of the hand calculation, against a standard error of about 13 % for a sigma from 30 samples. The small pairs, at 128 um² a side, come within 1.2 mV of the limit on their worst side; the plan's floor of 115 um² leaves less.
 
 Wiring of the two sides
 -----------------------
 
 ``python3 -m petrel.wiring build/signoff/primitives/netlists`` (``make check-wiring``, run by ``.ci/run`` after ``make signoff``) sums the wiring capacitance on each net of the extracted netlist of every common-centroid pair in ``designs/``, and fails when DA and DB, or GA and GB, lie more than 1 % apart, or when a netlist, a net or a value is missing or unreadable. ``tests/test_wiring.py`` runs it on netlists of its own in ``tests/cases/wiring/``, just inside and just past 1 % with either side the larger.
+
+With wiring resistance (``parasitics = "rc"``) Magic splits a net into pieces joined by resistors Rw, and names every piece but the net itself NET__ and a suffix (DA__label2xt0). The check adds the capacitance of each piece to its net. A name is read as a piece only when the part before a ``__`` is a port or another net of the cell, so DAX__1 stays apart from DA. A capacitor between two pieces of one net is left out, because it couples the net to no other. On the 23 cells extracted both ways from the same layouts, every net sums to within 0.0004 % of its figure without wiring resistance. The cases whose names begin with ``rc_`` repeat the limits and the failures on split nets, with a piece that belongs to no net of the cell.
 
 .. list-table:: Wiring capacitance from the extracted netlists of ``signoff run signoff/primitives.toml`` on 2026-12-22 (fF)
    :header-rows: 1

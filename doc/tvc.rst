@@ -314,6 +314,8 @@ Extraction renumbers the devices, so the check of the extracted converter reads 
 
 The model reads 2.3 to 3.2 % low against the extracted current, as against the schematic's. The extracted R equals the array's 1.4959 MOhm by the kit's formula, and the extracted current at tt and 27 C (71.92 nA) lies within 0.2 % of the current in R's first unit of the schematic (72.04 nA); ``tests/test_tvc.py`` holds both, on a netlist that it extracts with ``signoff extract``. The same test writes one unit of R at a tenth of its length into a copy of the extracted netlist, which ngspice then runs as well: R reads 9 % low, the current rises with it, and the check fails. ``tests/test_tvc.py`` also runs the reading of R on small netlists in ``tests/cases/irlayout/``: a chain with a parallel pair and a dummy by hand (1.5 units), and a unit with no length, a length that is no number, a model that names no width, an open chain, no unit and another cell's name, which must fail; and the 10 % bound just inside and just past it, with the model above and below the current.
 
+With wiring resistance the units end on pieces of their nets (vr__label0xt0 and so on), which resistors Rw join. R stays the units' resistance by the kit's formula, with the pieces that the wires join taken as one node, so it equals the figure of an extraction without wiring resistance. The path from VDD to VR must still run through the wires. A piece that no wire joins leaves it open, and a wire between pieces of two nets fails the check. The wiring in series with R, the whole network's resistance less the units', is printed on a line of its own and is not added to R. The extracted converter carries 411 ohm of it (2.7e-4 of R), and V(VDD, VR) includes the drop across it, so the current reads that much high. The network is reduced by star-mesh elimination, which only adds conductances, to keep these ohms from being lost to rounding beside 1.5 MOhm. ``tests/cases/irlayout/`` holds the chain with its nets split (40 ohm of wiring by hand), and an unjoined piece, a wire to a piece of no net and wires without a value, with a garbled or a negative one, which must fail.
+
 Start-up
 --------
 
@@ -579,6 +581,48 @@ Every binding row is met after extraction at the five corners, and ``signoff/pen
 The trim rows and ramp_slope come from ``signoff sim signoff/tvc.toml tempco --schematic`` and ``signoff sim signoff/tvc.toml ramp --schematic`` of the same day, against ``signoff run signoff/tvc.toml``. The ramp runs 4.8 % slower after extraction because of the 0.55 pF of wiring on VRAMP (Ramp slope and counter). On the schematic, which has no wiring, the slope at tt (1.6832 mV/us) lies 0.2 % above the 18.37 nA of M7 over the kit's 10.94 pF (1.6792 mV/us).
 
 Extraction changes three figures by more than a few per cent. The ramp's INL grows eight times, from 0.0008 to 0.006 %, still 160 times inside its row. The extracted netlist gives every drain its area and perimeter, which the schematic leaves at zero, so the drain junctions of M8 and M7C and the wiring on VRAMP add a capacitance that changes with VRAMP; that the junctions cause the bow is read from the netlists and was not isolated by a run. The window of 300 to 700 mV, where the junctions are further reverse-biased, changes by 7 % only. The start-up takes 12 us longer at sf and 0 C, as the wiring adds 0.3 pF on PG and 1 pF on VR (Layout). vsen_sigma is the spread of 40 mismatch samples, whose draw follows the order of the devices in the netlist, so the schematic and the extracted netlist draw different samples; the same extracted converter gave 2.15 mV with 3 um gaps between its cells and 1.75 mV with 2.5 um gaps, one sample set against another. Over 500 samples the extracted converter gives 1.93 mV (Mismatch over 500 samples).
+
+
+Wiring resistance
+~~~~~~~~~~~~~~~~~
+
+The converter's top cell extracts with ``parasitics = "rc"`` (``signoff/tvc.toml``), so the netlist that every bench simulates carries the resistance of its wiring as well as its capacitance: 9,071 resistors and 483 capacitors beside the 132 devices, where the extraction without resistance gives 122 capacitors. Magic keeps every resistor of its extraction, including meshes of several megaohms a branch over the rings and wells of VDD and VSS, which carry no current of note but make the matrix about twice as large (1,435 equations against 640) and its factorisation about sixty times slower.
+
+.. list-table:: Figures at tt and 27 C, the same benches on both netlists; capacitance only from the clean-clone CI run at 834d314, wiring resistance from ``signoff run signoff/tvc.toml`` at 834d314 with the top cell set to "rc", both on 2026-12-23
+   :header-rows: 1
+
+   * - figure
+     - capacitance only
+     - with wiring resistance
+     - change
+   * - Vsen at 27 C
+     - 500.595 mV
+     - 500.583 mV
+     - -0.012 mV
+   * - sensitivity
+     - 1.94018 mV/C
+     - 1.94026 mV/C
+     - +0.004 %
+   * - linearity (fit error)
+     - 0.5792 C
+     - 0.5791 C
+     - -0.02 %
+   * - line_regulation
+     - 1.3134 mV
+     - 1.3135 mV
+     - +0.008 %
+   * - supply_current
+     - 0.38350 uA
+     - 0.38339 uA
+     - -0.03 %
+   * - ramp_linearity (INL)
+     - 0.00610 %
+     - 0.00608 %
+     - -0.3 %
+
+Vsen moves by 12 uV, well inside the 0.1 mV that would point at a routing fault. The core's branch currents are about 70 nA, so even the 411 ohm of wiring in series with R (``make check-ir``) drops only 30 uV, and that drop lies inside the loop that sets I_r. Every row holds at the five corners with wiring resistance, and no row moves by more than 0.5 %, except start-up leakage at tt and 0 C (+1.8 %), which reads the supply current at 2 ms on the slow tail of the start-up (Start-up).
+
+The transients paid for the larger matrix. At tt the ramp deck took 300 s at its old 0.2 us step against 40 s without wiring resistance, and the converter's benches took 1,343 s on four shared cores, against 234 s on two cores in the CI run without it. The transient decks (ramp, start-up, crossing and the model's crossings) therefore factor the matrix with KLU (``.option klu``) and step at 2 us. The ramp then takes 18 s at tt, its INL moves by 1 % of itself, its slope by less than 1e-5, and the worst start-up time by 0.06 us.
 
 
 Accuracy after trim
@@ -1056,5 +1100,7 @@ The block meets the stretch row of 40,000 um² and misses the aim of 30,000 um²
 Layout check
 ~~~~~~~~~~~~
 
-``python3 -m petrel.layoutcheck build/gds/tvc.gds`` (in ``make check-layout``) runs the library's own layout check on the top cell. The block is read as one: every gate, resistor body and MiM plate must lie inside a closed tap ring of its kind, every n-well holding PMOS must hold an n+ tap on a labelled net, and every ring must reach a label, where only the block's own labels count. Rows of units and their end dummies are sought inside each placed cell, because two rings of the block that stand at one height are no row. The check reads ``ring closed around 114 gates and 12 resistor bodies and 6 MiM top plates in 13 placed cells; 7 rows with dummies at both ends`` on the converter. ``tests/faults/no_sensor_ring.patch`` draws M6's ring without its tap, keeping its metal so that the floorplan stays the same, and the check fails with ``4 NMOS gates not inside a closed p+ tap ring`` (``tests/test_faults.py``).
+``python3 -m petrel.layoutcheck build/gds/tvc.gds`` (in ``make check-layout``) runs the library's own layout check on the top cell. The block is read as one: every gate, resistor body and MiM plate must lie inside a closed tap ring of its kind, every n-well holding PMOS must hold an n+ tap on a labelled net, and every ring must reach a label, where only the block's own labels count. Rows of units and their end dummies are sought inside each placed cell, because two rings of the block that stand at one height are no row. A placed cell is a cell that holds cells, or a cell drawn flat with a closed tap ring of its own. The top cell's own shapes and the kit device cells that it places directly are searched as one more placed cell, named ``tvc (top level)``, so a primitive flattened into the top cell, by one level or whole, is still held to its dummies. It is counted among the placed cells only when it holds devices. A placed cell that holds two or more transistor units, or two or more resistor bodies, and no row of them fails with its name. The converter's eight single-device cells (M6, M8, MB1 to MB3 and MS1 to MS3) hold one unit each and need no row. The check reads ``ring closed around 114 gates and 12 resistor bodies and 6 MiM top plates in 13 placed cells; 7 rows with dummies at both ends`` on the converter. ``tests/faults/no_sensor_ring.patch`` draws M6's ring without its tap, keeping its metal so that the floorplan stays the same, and the check fails with ``4 NMOS gates not inside a closed p+ tap ring`` (``tests/test_faults.py``).
+
+``tests/cases/layoutcheck_flat/make_flat_cases.py`` writes the converter with ``mirror_tvc_n`` or ``mirror_tvc_out`` flattened into its top cell, by one level and whole, for ``tests/test_layoutcheck.py``. With ``mirror_tvc_n`` flattened as drawn the check reads exactly as on the converter. Without the left end dummy of ``mirror_tvc_n``, or without the two vias that tie the right end dummy of the upper row of ``mirror_tvc_out`` to VDD, it fails on ``tvc (top level)``. Because the top level is searched as one part, the devices of two cells flattened into it that stand at one height are read as one row split by their rings, so two single-device cells flattened side by side fail for want of dummies.
 

@@ -96,11 +96,13 @@ In ngspice the model is compiled with ``openvaf -I views -o build/osdi/tvc.osdi 
 Coefficients
 ~~~~~~~~~~~~
 
-``views/tvc_coefficients.vams`` holds one coefficient set per process corner and is included by the model. It is generated from ``views/tvc_model_runs.csv``, the committed figures of the characterisation runs, and says so in its first lines. ``python3 -m petrel.vamodel characterise`` extracts the converter with ``signoff extract``, writes R's coefficient into the extracted netlist as the tempco bench does, runs one ngspice deck per corner through the kit's corner section, writes the CSV and fits. ``python3 -m petrel.vamodel fit`` fits the committed CSV alone. Each deck solves the operating point from 0 to 100 C in 5 C steps with R flat and with R's coefficient, the supply's ends of 3.0 and 3.6 V at 0, 27 and 100 C, and the ramp after the reset's release at 0, 25, 50, 75 and 100 C, with IBIAS into its bias diode.
+``views/tvc_coefficients.vams`` holds one coefficient set per process corner and is included by the model. It is generated from ``views/tvc_model_runs.csv``, the committed figures of the characterisation runs, and says so in its first lines. ``python3 -m petrel.vamodel characterise`` extracts the converter with ``signoff extract``, with the wiring resistance that ``signoff/tvc.toml`` sets for the cell, writes R's coefficient into the extracted netlist as the tempco bench does, runs one ngspice deck per corner through the kit's corner section, writes the CSV and fits. ``python3 -m petrel.vamodel fit`` fits the committed CSV alone. Each deck solves the operating point from 0 to 100 C in 5 C steps with R flat and with R's coefficient, the supply's ends of 3.0 and 3.6 V at 0, 27 and 100 C, and the ramp after the reset's release at 0, 25, 50, 75 and 100 C, with IBIAS into its bias diode. The points of the characterisation are the plan ``FIT`` in ``petrel/vamodel.py``. Each name carries its temperature to a tenth of a degree (``drift_vsen_012p5`` is Vsen at 12.5 C).
 
-The fit takes a cubic of Vsen, nsen from the difference between R flat and R drifting, kv from the supply's ends, the ramp's slope and start from the crossings of 50 to 700 mV, IBIAS and the rest of the current as quadratics, and kbias and kcore from the supply's ends at 27 C. The ramp starts about 1.9 mV below zero at the release because M8's channel charge is drawn from VRAMP, and cfeed gives the model that step.
+The fit takes a cubic of Vsen, nsen from the difference between R flat and R drifting, kv from the supply's ends, the ramp's slope and start from the crossings of 50 to 700 mV, IBIAS and the rest of the current as quadratics, and kbias and kcore from the supply's ends at 27 C. The ramp starts 2.0 to 2.1 mV below zero at the release because M8's channel charge is drawn from VRAMP, and cfeed gives the model that step.
 
-.. list-table:: Fitted coefficients at 27 C and 3.3 V, characterisation run of 2026-12-23 (``views/tvc_model_runs.csv``)
+The decks run with the ngspice settings of signoff's benches (``ngbehavior=hsa``). Without them the kit's ss models put Vsen 0.135 mV lower at 0 C and its ff models 0.152 mV higher, and a model fitted so differs from the extracted converter's Vsen by 0.13 and 0.16 mV at those corners instead of 0.004 and 0.005 mV. With the wiring resistance every deck takes about 15 minutes, so ``--jobs 3`` runs three corners at once. On 2026-12-23 the characterisation took 26 minutes with three jobs on three cores.
+
+.. list-table:: Fitted coefficients at 27 C and 3.3 V, characterisation run of 2026-12-23 on the extracted converter with wiring resistance (``views/tvc_model_runs.csv``)
    :header-rows: 1
 
    * - corner
@@ -113,84 +115,108 @@ The fit takes a cubic of Vsen, nsen from the difference between R flat and R dri
      - IBIAS (nA)
      - core (nA)
    * - tt
-     - 500.59
+     - 500.58
      - -1.974
      - 2.192
      - 2.19
-     - 18.34
-     - 7.11
-     - 73.82
-     - 293.1
+     - 18.33
+     - 7.19
+     - 73.80
+     - 293.0
    * - ss
-     - 533.80
-     - -1.970
-     - 2.196
-     - 2.18
+     - 533.89
+     - -1.971
+     - 2.195
+     - 2.19
      - 18.29
-     - 7.22
-     - 73.66
-     - 292.5
+     - 7.28
+     - 73.64
+     - 292.4
    * - ff
-     - 467.43
-     - -1.979
+     - 467.31
+     - -1.977
      - 2.188
-     - 2.20
-     - 18.38
-     - 7.00
-     - 74.00
-     - 293.8
+     - 2.19
+     - 18.37
+     - 7.08
+     - 73.96
+     - 293.7
    * - sf
-     - 426.83
+     - 426.82
      - -1.976
      - 2.185
      - 2.17
-     - 18.33
-     - 6.92
-     - 73.78
+     - 18.32
+     - 6.99
+     - 73.75
      - 292.8
    * - fs
-     - 574.47
+     - 574.45
      - -1.972
-     - 2.196
-     - 2.21
+     - 2.195
+     - 2.22
      - 18.35
-     - 7.27
-     - 73.88
-     - 293.4
+     - 7.33
+     - 73.86
+     - 293.3
 
-The cubic holds every characterised Vsen within 3 uV. ``tests/test_vamodel.py`` holds three figures to a hand calculation or a second simulation. The ramp current is a quarter of IBIAS at 0, 27 and 100 C within 3 % at every corner, because one unit of ``mirror_tvc_out`` charges the ramp and four leave at IBIAS (18.34 against 73.82 / 4 = 18.46 nA at tt). nsen is held within 5 % to the single point at 100 C, where R's factor is 0.83 and the flat and drifting Vsen differ by 13.1 mV. It is also held within 2 % to Id / (gm kT/q) of one finger of M6 in an operating point of the schematic at tt and 27 C, which gave 2.189 against the fitted 2.192 on 2026-12-23. Vsen follows ln I_r with the slope factor of the thick-oxide sensor in weak inversion.
+The cubic holds every characterised Vsen within 3 uV. ``tests/test_vamodel.py`` holds three figures to a hand calculation or a second simulation. The ramp current is a quarter of IBIAS at 0, 27 and 100 C within 3 % at every corner, because one unit of ``mirror_tvc_out`` charges the ramp and four leave at IBIAS (18.33 against 73.80 / 4 = 18.45 nA at tt). nsen is held within 5 % to the single point at 100 C, where R's factor is 0.83 and the flat and drifting Vsen differ by 13.1 mV. It is also held within 2 % to Id / (gm kT/q) of one finger of M6 in an operating point of the schematic at tt and 27 C, which gave 2.189 against the fitted 2.192 on 2026-12-23. Vsen follows ln I_r with the slope factor of the thick-oxide sensor in weak inversion.
 
 Comparison with the extracted converter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bench ``model`` (``benches/tvc/model.py``) runs the extracted converter and the model side by side at each of the five corners of ``signoff/tvc.toml``, with R's coefficient on both sides, and prints the largest difference of each kind. It writes every point to ``model_table.md`` in its run folder. Three own rows hold the figures.
 
-.. list-table:: Model against the extracted converter, ``signoff run signoff/tvc.toml`` of 2026-12-23
+The comparison is made at points that the characterisation never saw, so the figures measure how well the model interpolates between its fitted points rather than the residual of its fit. Its temperatures lie between the 5 C steps of ``FIT``, its supplies inside the characterised ends of 3.0 and 3.6 V, and its ramp levels between the characterised ones. The points are the plan ``COMPARE`` in ``petrel/vamodel.py``. As in the characterisation, the temperatures are stepped within one ngspice run per corner and side, by ``alterparam`` of R's drift factor, ``reset`` and ``option temp``, so each run solves 15 operating points and three ramps. One run of the extracted converter took 232 s on one idle core on 2026-12-23.
+
+.. list-table:: Comparison points
    :header-rows: 1
 
    * - row
-     - figure
+     - points
      - limit
-     - worst corner
-     - worst point
    * - ``model_vsen``
-     - Vsen, 0 to 100 C in 10 C steps at 3.3 V, and 3.0 and 3.6 V at 0, 27 and 100 C
+     - Vsen at 2.5 to 92.5 C in 10 C steps and at 97.5 C, at 3.3 V, and at 3.15 and 3.45 V at 13 and 63 C
      - 2 mV
-     - 0.151 mV at ff
-     - 0 C, 3.3 V
    * - ``model_crossing``
-     - time from the reset's release to VRAMP crossing 100, 300 and 600 mV, at 0, 50 and 100 C
+     - time from the reset's release to VRAMP crossing 150, 450 and 650 mV, at 12.5, 62.5 and 87.5 C and 3.3 V
      - 2 %
-     - 0.636 % at fs
-     - 100 mV at 100 C
    * - ``model_current``
      - supply current and IBIAS at the points of ``model_vsen``
      - 5 %
-     - 0.243 % at sf
-     - IBIAS at 3.0 V and 100 C
 
-At tt, sf and fs the Vsen difference is at most 0.021 mV. At ss and ff it reaches 0.14 and 0.15 mV at 0 C, though the cubic holds the characterised Vsen within 3 uV there. The characterisation reads the kit's combined library and the bench reads the header that signoff writes for the corner. That these differ at the slow and fast corners is inferred from the figures and was not isolated by a run. The crossing at 100 mV carries the largest time difference, 0.58 to 0.64 %, because the model's start after the release is the mean of five temperatures. At 600 mV it is 0.1 %.
+.. list-table:: Model against the extracted converter, ``signoff sim signoff/tvc.toml model --corner tt,ss,ff,sf,fs`` at commit 834d314 with the comparison off the fit grid, on 2026-12-23
+   :header-rows: 1
 
-The planted fault ``tests/faults/model_flat_r.patch`` turns R's coefficient off by default in a copy of the model, which then reads Vsen with R flat. Its run in the same sign-off failed ``model_vsen`` with 13.11 to 13.18 mV at the five corners, as the hand figure of 13.1 mV at 100 C gives.
+   * - corner
+     - ``model_vsen`` (mV)
+     - ``model_crossing`` (%)
+     - ``model_current`` (%)
+   * - tt
+     - 0.0046
+     - 0.444
+     - 0.068
+   * - ss
+     - 0.0037
+     - 0.450
+     - 0.070
+   * - ff
+     - 0.0050
+     - 0.435
+     - 0.068
+   * - sf
+     - 0.0035
+     - 0.420
+     - 0.073
+   * - fs
+     - 0.0061
+     - 0.454
+     - 0.065
 
-``tests/test_vamodel.py`` also regenerates the coefficients from the committed CSV and compares them byte for byte, and fails on a CSV without its generator line, with a garbled row, a value that is no number, an unknown corner, a missing corner or a missing point. It holds the comparison's figures just past each limit (2.01 mV, 2.01 %, 5.01 %) and just inside, picks the worst of two points in both orders, and fails on ngspice output that is garbled, missing a figure, printed twice with different values or crossing before the release. It runs the compiled model at tt against its own coefficients: Vsen at 27 C equals v0, with ``rtc = 0`` Vsen at 100 C moves by nsen kT/q ln(s), and the crossing of 300 mV at 27 C lies within 0.5 % of (0.3 V - start)(C + cfeed)/I_ramp.
+At 3.3 V the model's Vsen lies within 0.7 uV of the converter's at tt. The worst Vsen and the worst current lie at every corner on the supply's steps at 63 C (Vsen at 3.15 V, the supply current at 3.45 V), where the model takes kv as a line through three temperatures and kbias and kcore from 27 C alone.
+
+The model crosses early at every level and corner. The largest time difference is at 150 mV, 0.42 to 0.45 % at 62.5 or 87.5 C, and at 650 mV it is at most 0.13 %. The fit sets cfeed as if the whole fall of RST reached VRAMP, but the model's reset switch drains part of that step while RST is still above ``vswitch``. The compiled model alone at tt and 27 C starts its ramp 0.57 mV above the fitted start of -2.08 mV, which alone makes its crossing of 150 mV 0.37 % early there.
+
+The planted fault ``tests/faults/model_flat_r.patch`` turns R's coefficient off by default in a copy of the model, which then reads Vsen with R flat. The hottest comparison point is 97.5 C, where R's factor is 0.835 and the hand figure nsen (kT/q) ln(s) is 12.6 mV. With the patch applied, ``signoff sim signoff/tvc.toml model --corner tt`` gave 12.61 mV on 2026-12-23, and the fault's entry in ``signoff/tvc.toml`` expects ``model_vsen`` to fail.
+
+``tests/test_vamodel.py`` also regenerates the coefficients from the committed CSV and compares them byte for byte, and fails on a CSV without its generator line, with a garbled row, a value that is no number, an unknown corner, a missing corner or a missing point. It asserts that ``FIT`` and ``COMPARE`` share no temperature, supply, ramp level or point, and that every name carries its temperature to a tenth of a degree. The comparison is tested on the extracted converter's own printed figures at tt (``tests/cases/vamodel/compare_tt.out``), with one off-grid point of the model's side moved. A move just past a limit (2.01 mV, 2.01 %, 5.01 %) gives a figure above it and a move just inside one below it, in either direction. The worst point is found when the larger difference is the first of its kind in the order of points and when it is the last. The comparison fails on ngspice output that is garbled, missing a figure, printed twice with different values or crossing before the release, and on two runs that do not hold the same points. It runs the compiled model at tt against its own coefficients: Vsen at 27 C equals v0, with ``rtc = 0`` Vsen at 100 C moves by nsen kT/q ln(s), and the crossing of 300 mV at 27 C lies within 0.5 % of (0.3 V - start)(C + cfeed)/I_ramp.

@@ -62,7 +62,7 @@ LOAD = ("* IBIAS into the op-amp's bias diode: four 10/8 um nfet_g5v0d10v5, as t
 DECK = """{title}
 .include {header}
 .include {netlist}
-Vsupply vdd 0 {vdd}
+{options}Vsupply vdd 0 {vdd}
 {stimulus}xtvc vdd 0 vsen vramp {reset} ibias {cell}
 {load}.nodeset v(xtvc.pg)={pg} v(xtvc.ng)=0.65
 .control
@@ -74,10 +74,14 @@ set num_threads=1
 
 
 def converter_deck(environment, netlist, title, body, ramp=False):
-    """A deck of the converter at the run's supply; with ramp, RST falls at 20 us, else it is held high."""
+    """A deck of the converter at the run's supply; with ramp, RST falls at 20 us, else it is held high.
+
+    A ramp deck runs transients, which factor the extracted netlist's wiring resistors with KLU.
+    """
     vdd = float(environment["SIGNOFF_VDD"])
     stimulus = f"Vrst rst 0 pwl(0 {vdd:g} 20u {vdd:g} 20.1u 0)\n" if ramp else ""
     return DECK.format(title=title, header=environment["SIGNOFF_HEADER"], netlist=netlist, vdd=f"{vdd:g}",
+                       options=".option klu\n" if ramp else "",
                        stimulus=stimulus, reset="rst" if ramp else "vdd", cell=environment.get("SIGNOFF_CELL", "tvc"),
                        pg=f"{vdd - 0.9:g}", load=LOAD, body="\n".join(body))
 

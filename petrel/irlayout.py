@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -12,6 +13,7 @@ from .handcalc import unit_resistance
 from .irmodel import CORNERS, MODELS, TEMPERATURES, SpiceError, model, operating_points, run
 from .loader import load
 from .measures import MeasureError
+from .wiring import cell_nets, net_of
 
 ROOT = Path(__file__).resolve().parent.parent
 TOLERANCE = 0.10
@@ -58,35 +60,104 @@ def units(lines):
     return found
 
 
-def resistance(pieces, a, b):
-    """Resistance between nets a and b of the units, each by the kit's formula, in ohm."""
-    a, b = a.lower(), b.lower()
-    edges = [(n1, n2, 1 / unit_resistance(w, l)) for n1, n2, w, l in pieces if n1 != n2]
-    # the nets that a reaches through units
+def wires(lines, ports=()):
+    """(net, net, ohm) of each wiring resistor Rw* of rc extraction, which joins two pieces of one net."""
+    found = []
+    nets = cell_nets([port.lower() for port in ports], [line.lower() for line in lines])
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("rw"):
+            continue
+        if len(words) != 4:
+            raise LayoutError(f"wiring resistor line of {len(words)} words, not 4: {line.strip()}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise LayoutError(f"wiring resistor {words[0]} value {words[3]!r} is not a number")
+        if not value > 0:
+            raise LayoutError(f"wiring resistor {words[0]} of {value} ohm is not positive")
+        first, second = words[1].lower(), words[2].lower()
+        if net_of(first, nets) != net_of(second, nets):
+            raise LayoutError(f"wiring resistor {words[0]} joins {first} and {second}, pieces of two nets")
+        found.append((first, second, value))
+    return found
+
+
+def network(edges, a, b):
+    """Resistance between nodes a and b of (node, node, conductance) edges, in ohm."""
+    neighbours = {}
+    for n1, n2, _ in edges:
+        neighbours.setdefault(n1, set()).add(n2)
+        neighbours.setdefault(n2, set()).add(n1)
+
+    # the nodes that a reaches
     reached, todo = {a}, [a]
     while todo:
-        net = todo.pop()
-        for n1, n2, _ in edges:
-            for here, there in ((n1, n2), (n2, n1)):
-                if here == net and there not in reached:
-                    reached.add(there)
-                    todo.append(there)
+        for there in neighbours.get(todo.pop(), ()):
+            if there not in reached:
+                reached.add(there)
+                todo.append(there)
     if b not in reached:
         raise LayoutError(f"no res_xhigh_po path joins {a} and {b}")
-    nets = sorted(reached - {b})
+
+    # star-mesh elimination of every other node; it adds conductances only and never subtracts,
+    # so ohms of wiring stay exact beside megaohms of units
+    nets = sorted(reached, key=lambda net: (len(neighbours[net]), net))
     index = {net: k for k, net in enumerate(nets)}
-    matrix = np.zeros((len(nets), len(nets)))
+    weights = np.zeros((len(nets), len(nets)))
     for n1, n2, g in edges:
-        if n1 not in reached:
+        if n1 in reached and n1 != n2:
+            weights[index[n1], index[n2]] += g
+            weights[index[n2], index[n1]] += g
+    for net in nets:
+        if net in (a, b):
             continue
-        for here, there in ((n1, n2), (n2, n1)):
-            if here in index:
-                matrix[index[here], index[here]] += g
-                if there in index:
-                    matrix[index[here], index[there]] -= g
-    inject = np.zeros(len(nets))
-    inject[index[a]] = 1.0
-    return float(np.linalg.solve(matrix, inject)[index[a]])
+        k = index[net]
+        around = np.flatnonzero(weights[k])
+        row = weights[k, around]
+        weights[np.ix_(around, around)] += np.outer(row, row) / row.sum()
+        weights[around, around] = 0.0
+        weights[k, around] = weights[around, k] = 0.0
+    return float(1 / weights[index[a], index[b]])
+
+
+def resistance(pieces, a, b, wiring=()):
+    """Resistance between nets a and b of the units, each by the kit's formula, in ohm.
+
+    The pieces that wiring resistors join count as one node, as in an extraction without them.
+    """
+    a, b = a.lower(), b.lower()
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for n1, n2, _ in wiring:
+        parent[root(n1)] = root(n2)
+    if root(a) == root(b):
+        raise LayoutError(f"wiring alone joins {a} and {b}")
+    label = {root(a): a, root(b): b}
+
+    def node(net):
+        return label.get(root(net), root(net))
+
+    edges = [(node(n1), node(n2), 1 / unit_resistance(w, l)) for n1, n2, w, l in pieces]
+    return network(edges, a, b)
+
+
+def wiring_resistance(pieces, wiring, a, b):
+    """Resistance of the wiring in series with the units between nets a and b, in ohm.
+
+    It is the whole network's resistance less that of the units alone.
+    """
+    a, b = a.lower(), b.lower()
+    edges = [(n1, n2, 1 / unit_resistance(w, l)) for n1, n2, w, l in pieces]
+    edges += [(n1, n2, 1 / ohm) for n1, n2, ohm in wiring]
+    return network(edges, a, b) - resistance(pieces, a, b, wiring)
 
 
 DECK = """operating point of the extracted {name}
@@ -126,14 +197,22 @@ def voltages(name, ports, netlist, corner, temperatures, vdd=3.3):
     return {t: values[f"across_{t:g}"] for t in temperatures}
 
 
+def extracted_resistance(extracted, cell):
+    """(R, wiring in series with R) between VDD and VR of an extracted netlist, in ohm."""
+    ports, lines = subcircuit(Path(extracted).read_text(), cell)
+    pieces, wiring = units(lines), wires(lines, ports)
+    r = resistance(pieces, "VDD", "VR", wiring)
+    return r, wiring_resistance(pieces, wiring, "VDD", "VR") if wiring else 0.0
+
+
 def compare(converter, schematic, extracted, corners=CORNERS, temperatures=TEMPERATURES):
     """(corner, temperature, model, extracted current, extracted R, m) for every combination.
 
     R is read from the extracted units by the kit's formula and the current is V(VDD, VR) over it;
-    m stays from the schematic's operating point.
+    m stays from the schematic's operating point. The wiring in series with R is left out of both.
     """
-    ports, lines = subcircuit(Path(extracted).read_text(), converter.name)
-    r = resistance(units(lines), "VDD", "VR")
+    ports, _ = subcircuit(Path(extracted).read_text(), converter.name)
+    r, _ = extracted_resistance(extracted, converter.name)
 
     def one(corner):
         return (operating_points(converter, schematic, corner, temperatures),
@@ -165,11 +244,18 @@ def main(argv=None):
         for path in (extracted, schematic):
             if not path.is_file():
                 raise LayoutError(f"no such file {path}")
-        rows = compare(load(ROOT / "designs" / "tvc.toml"), schematic, extracted)
+        converter = load(ROOT / "designs" / "tvc.toml")
+        r, wiring = extracted_resistance(extracted, converter.name)
+        rows = compare(converter, schematic, extracted)
     except (LayoutError, SpiceError) as error:
         print(f"irlayout: FAIL {error}")
         return 1
-    print(f"irlayout: R between VDD and VR in {extracted}: {rows[0][4] / 1e6:.4f} MOhm")
+    print(f"irlayout: R between VDD and VR in {extracted}: {r / 1e6:.4f} MOhm")
+    if wiring:
+        print(f"irlayout: wiring in series with R: {wiring:.1f} ohm ({wiring / r:.1e} of R), "
+              f"left out of R and of the current")
+    else:
+        print("irlayout: no wiring resistance in the netlist")
     print("corner  C      m      model nA  extracted nA  off")
     for corner, t, predicted, current, _, m in rows:
         print(f"{corner:6}  {t:5g}  {m:.3f}  {predicted * 1e9:8.2f}  {current * 1e9:12.2f}  "

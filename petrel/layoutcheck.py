@@ -297,16 +297,43 @@ def check_ties(layout, top, l2n, layers):
 def placed_cells(top):
     """The cells that a block places, or [] for a primitive.
 
-    A primitive places only the kit's bare device cells, which hold no cell themselves; a block
-    draws no device itself and places cells that hold cells. Rows are a primitive's matter: in a
-    block, two rings that stand at one height are no row, so rows are sought in each placed cell.
+    A primitive places only the kit's bare device cells, which hold neither cells nor a tap. A block
+    places cells that hold cells, or cells drawn flat with a closed tap ring of their own. Rows are
+    sought in each placed cell, because in a block two rings that stand at one height are no row.
     """
     layout = top.layout()
     children = [layout.cell(index) for index in top.each_child_cell()]
-    own_gates = db.Region(top.shapes(layout.layer(*POLY))) & db.Region(top.shapes(layout.layer(*DIFF)))
-    if own_gates.is_empty() and any(child.child_cells() for child in children):
-        return [child for child in children if child.child_cells()]
-    return []
+    return [child for child in children if child.child_cells() or holes(region(child, TAP))]
+
+
+def top_level(top, placed):
+    """The top's own shapes and the kit device cells that it places directly, as one more cell.
+
+    A placed cell flattened into the block leaves its ring and wiring among the top's shapes and its
+    devices there or in kit device cells placed by the top, so these are searched for rows together.
+    """
+    layout = top.layout()
+    part = layout.create_cell(f"{top.name} (top level)")
+    for layer in layout.layer_indexes():
+        part.shapes(layer).insert(top.shapes(layer))
+    kept = {cell.cell_index() for cell in placed}
+    for instance in top.each_inst():
+        if instance.cell_index not in kept:
+            part.insert(instance.cell_inst)
+    part.flatten(True)
+    return part
+
+
+def rowless(layout, cell, gates):
+    """Two or more transistor units, or two or more resistor bodies, with no row among them."""
+    tolerance = ROW_TOLERANCE_UM / layout.dbu
+    problems = []
+    for kind, units in (("transistor units", region(cell, DIFF).merged().interacting(gates)),
+                        ("resistor bodies", region(cell, POLY_RES).merged())):
+        found = list(units.each())
+        if len(found) > 1 and all(len(line) < 2 for line in lines(found, tolerance)):
+            problems.append(f"{len(found)} {kind} but no row of two or more")
+    return problems
 
 
 def gates_of(top):
@@ -319,13 +346,19 @@ def check(path):
     placed = placed_cells(top)
     problems = []
     count = 0
+    parts = []
     if placed:
-        for cell in placed:
+        own = top_level(top, placed)
+        parts = placed + ([own] if devices_of(own, gates_of(own)) else [])
+        for cell in parts:
             cell.flatten(True)
+            part_gates = gates_of(cell)
             l2n, layers = extract(layout, cell)
-            found, rows_found = check_dummies(layout, cell, gates_of(cell), l2n, layers)
+            found, rows_found = check_dummies(layout, cell, part_gates, l2n, layers)
+            found += rowless(layout, cell, part_gates)
             problems += [f"{cell.name}: {problem}" for problem in found]
             count += rows_found
+        layout.delete_cell(own.cell_index())
         # only the block's own labels name its nets
         for cell in layout.each_cell():
             if cell.cell_index() != top.cell_index():
@@ -344,8 +377,8 @@ def check(path):
     if not devices:
         return problems, "closed tap loop, no devices"
     devices_text = " and ".join(devices)
-    if placed:
-        devices_text += f" in {len(placed)} placed cells"
+    if parts:
+        devices_text += f" in {len(parts)} placed cells"
     if count == 0:
         return problems, f"ring closed around {devices_text}; no row of two or more units"
     rows_text = "1 row" if count == 1 else f"{count} rows"

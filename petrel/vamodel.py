@@ -4,6 +4,7 @@ import datetime
 import math
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,11 +27,20 @@ CRAMP = 11.39e-12
 REFERENCE = 27.0
 REFERENCE_LINE = 27
 
-# characterisation, and the comparison of the model with the extracted netlist
+# characterisation
 FIT = {"temperatures": range(0, 101, 5), "line": (0, 27, 100), "supplies": (3.0, 3.6),
-       "ramp": (0, 25, 50, 75, 100), "levels": (50, 100, 200, 300, 400, 500, 600, 700)}
-COMPARE = {"temperatures": range(0, 101, 10), "line": (0, 27, 100), "supplies": (3.0, 3.6),
-           "ramp": (0, 50, 100), "levels": (100, 300, 600)}
+       "ramp": (0, 25, 50, 75, 100), "levels": (50, 100, 200, 300, 400, 500, 600, 700),
+       "step": "0.2u", "solver": ""}
+
+# comparison with the extracted netlist, at temperatures, supplies and levels that FIT never holds;
+# its crossings run with KLU at 2 us, because the wiring resistors made them ten times slower
+COMPARE = {"temperatures": tuple(2.5 + 10 * k for k in range(10)) + (97.5,), "line": (13, 63),
+           "supplies": (3.15, 3.45), "ramp": (12.5, 62.5, 87.5), "levels": (150, 450, 650),
+           "step": "2u", "solver": ".option klu\n"}
+QUANTITIES = ("vsen", "idd", "ibias")
+
+# signoff runs its benches with these settings; without hsa the kit's ss and ff models move Vsen 0.14 mV at 0 C
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 LOAD = "".join(f"xload_{k} load load 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8\n" for k in range(4))
 
@@ -42,7 +52,7 @@ Vrst rst 0 pwl(0 {vdd:g} 20u {vdd:g} 20.1u 0)
 {instance} vdd 0 vsen vramp rst ibias {cell}
 * IBIAS into the op-amp's bias diode through a 0 V source that reads it
 Vload ibias load 0
-{load}{nodeset}.control
+{load}{nodeset}{solver}.control
 set num_threads=1
 set numdgt=10
 {body}
@@ -56,7 +66,11 @@ class ModelError(Exception):
 
 
 def tag(temperature):
-    return f"{temperature:03d}"
+    """Temperature in a name, to a tenth of a degree: 12.5 C gives 012p5, -5 C gives m005p0."""
+    text = f"{abs(temperature):05.1f}"
+    if abs(float(text) - abs(temperature)) > 1e-9:
+        raise ModelError(f"{temperature} C cannot be named to a tenth of a degree")
+    return ("m" if temperature < 0 else "") + text.replace(".", "p")
 
 
 def supply_tag(volts):
@@ -68,10 +82,10 @@ def body(plan, flat=True):
     lines = []
     if flat:
         for temperature in plan["temperatures"]:
-            lines += [f"option temp={temperature}", "op"] + probe(f"flat_{{}}_{tag(temperature)}")
+            lines += [f"option temp={temperature:g}", "op"] + probe(f"flat_{{}}_{tag(temperature)}")
 
     def step(temperature):
-        return [f"alterparam rdrift = {factor(temperature):.9g}", "reset", f"option temp={temperature}"]
+        return [f"alterparam rdrift = {factor(temperature):.9g}", "reset", f"option temp={temperature:g}"]
 
     for temperature in plan["temperatures"]:
         lines += step(temperature) + ["op"] + probe(f"drift_{{}}_{tag(temperature)}")
@@ -80,22 +94,22 @@ def body(plan, flat=True):
             lines += step(temperature) + [f"alter vsupply dc = {volts:g}", "op"]
             lines += probe(f"line_{{}}_{supply_tag(volts)}_{tag(temperature)}")
     for temperature in plan["ramp"]:
-        lines += step(temperature) + ["tran 0.2u 0.8m"]
+        lines += step(temperature) + [f"tran {plan['step']} 0.8m"]
         for level in plan["levels"]:
             lines.append(f"meas tran cross_{level:03d}_{tag(temperature)} when v(vramp)={level / 1000:g} rise=1")
     return lines
 
 
 def probe(pattern):
-    names = [pattern.format(quantity) for quantity in ("vsen", "idd", "ibias")]
-    return [f"let {names[0]} = v(vsen)", f"let {names[1]} = -i(vsupply)", f"let {names[2]} = i(vload)",
-            "print " + " ".join(names)]
+    vectors = [pattern.format(quantity) for quantity in QUANTITIES]
+    return [f"let {vectors[0]} = v(vsen)", f"let {vectors[1]} = -i(vsupply)", f"let {vectors[2]} = i(vload)",
+            "print " + " ".join(vectors)]
 
 
 def transistor_deck(header, netlist, plan, title, flat=True, vdd=VDD):
     return DECK.format(title=title, header=header, definition=f".include {netlist}", vdd=vdd, instance="xtvc",
                        cell="tvc", load=LOAD, nodeset=f".nodeset v(xtvc.pg)={vdd - 0.9:g} v(xtvc.ng)=0.65\n",
-                       body="\n".join(body(plan, flat)))
+                       solver=plan["solver"], body="\n".join(body(plan, flat)))
 
 
 def model_deck(header, corner, plan, title, flat=True, vdd=VDD):
@@ -104,7 +118,7 @@ def model_deck(header, corner, plan, title, flat=True, vdd=VDD):
     # rdrift is declared so that the bench's alterparam lines run, though the model follows rtc instead
     definition = f".param rdrift=1\n.model tvc_va petrel_tvc corner={CORNERS.index(corner)}"
     return DECK.format(title=title, header=header, definition=definition, vdd=vdd, instance="Ntvc", cell="tvc_va",
-                       load=LOAD, nodeset="", body="\n".join(body(plan, flat)))
+                       load=LOAD, nodeset="", solver=plan["solver"], body="\n".join(body(plan, flat)))
 
 
 def number(printed, name):
@@ -114,27 +128,28 @@ def number(printed, name):
         raise ModelError(str(error)) from None
 
 
-def readings(printed, plan, flat=True):
-    """Every figure of one run by name; crossing times from the reset's release."""
-    values = {}
-    names = []
-    kinds = (["flat"] if flat else []) + ["drift"]
-    for kind in kinds:
+def names(plan, flat=True):
+    """Every name that a run of plan prints, operating points first, then crossings."""
+    points = []
+    for kind in (["flat"] if flat else []) + ["drift"]:
         for temperature in plan["temperatures"]:
-            names += [f"{kind}_{quantity}_{tag(temperature)}" for quantity in ("vsen", "idd", "ibias")]
+            points += [f"{kind}_{quantity}_{tag(temperature)}" for quantity in QUANTITIES]
     for temperature in plan["line"]:
         for volts in plan["supplies"]:
-            names += [f"line_{quantity}_{supply_tag(volts)}_{tag(temperature)}"
-                      for quantity in ("vsen", "idd", "ibias")]
-    for name in names:
-        values[name] = number(printed, name)
-    for temperature in plan["ramp"]:
-        for level in plan["levels"]:
-            name = f"cross_{level:03d}_{tag(temperature)}"
-            time = number(printed, name) - RELEASE
-            if not time > 0:
-                raise ModelError(f"{name} lies at or before the reset's release")
-            values[name] = time
+            points += [f"line_{quantity}_{supply_tag(volts)}_{tag(temperature)}" for quantity in QUANTITIES]
+    crossings = [f"cross_{level:03d}_{tag(temperature)}" for temperature in plan["ramp"] for level in plan["levels"]]
+    return points, crossings
+
+
+def readings(printed, plan, flat=True):
+    """Every figure of one run by name; crossing times from the reset's release."""
+    points, crossings = names(plan, flat)
+    values = {name: number(printed, name) for name in points}
+    for name in crossings:
+        time = number(printed, name) - RELEASE
+        if not time > 0:
+            raise ModelError(f"{name} lies at or before the reset's release")
+        values[name] = time
     return values
 
 
@@ -195,23 +210,26 @@ def header_file(folder, corner):
     return path.name
 
 
-def characterise(netlist, folder):
+def characterise(netlist, folder, jobs=1):
     """Rows of (corner, name, value) from the extracted netlist with R's coefficient at each corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "netlist_drift.spice").write_text(parametrised(Path(netlist).read_text()))
-    rows = []
-    for corner in CORNERS:
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    def corner_run(corner):
         deck = transistor_deck(header_file(folder, corner), "netlist_drift.spice", FIT,
                                f"characterisation of the converter at {corner}")
         try:
             printed = run_deck(folder, f"characterise_{corner}", deck)
         except MeasureError as error:
             raise ModelError(str(error)) from None
-        values = readings(printed, FIT)
-        rows += [(corner, name, values[name]) for name in sorted(values)]
-        print(f"characterised {corner}")
-    return rows
+        print(f"characterised {corner}", flush=True)
+        return readings(printed, FIT)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = dict(zip(CORNERS, pool.map(corner_run, CORNERS)))
+    return [(corner, name, runs[corner][name]) for corner in CORNERS for name in sorted(runs[corner])]
 
 
 def write_runs(rows, path, note):
@@ -378,11 +396,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m petrel.vamodel")
     parser.add_argument("step", choices=["characterise", "fit"])
     parser.add_argument("--folder", default=str(ROOT / "build" / "model"))
+    parser.add_argument("--jobs", type=int, default=1, help="corners run at once, one ngspice each")
     arguments = parser.parse_args(argv)
     try:
         if arguments.step == "characterise":
             netlist = extract(Path(arguments.folder) / "extracted")
-            rows = characterise(netlist, Path(arguments.folder) / "runs")
+            rows = characterise(netlist, Path(arguments.folder) / "runs", arguments.jobs)
             note = (f"extracted converter, five corners, R's declared coefficient, on "
                     f"{datetime.date.today().isoformat()} at commit {commit()}")
             write_runs(rows, RUNS, note)

@@ -1,3 +1,4 @@
+import math
 import sys
 from collections import Counter
 from pathlib import Path
@@ -15,14 +16,66 @@ class WiringError(Exception):
     """A netlist that cannot be read, which therefore fails."""
 
 
+def element_nodes(words):
+    """Node names of one element line: two for R and C, those before the model for M and X."""
+    kind = words[0][0].upper()
+    if kind in "RC":
+        return words[1:3]
+    if kind in "MX":
+        given = [word for word in words[1:] if "=" not in word]
+        return given[:-1]
+    return []
+
+
+def cell_nets(ports, lines):
+    """Nets of a cell: its ports and every node named without a piece's suffix."""
+    nets = set(ports)
+    for line in lines:
+        words = line.split()
+        if words and not words[0].startswith((".", "*", "+")):
+            nets.update(node for node in element_nodes(words) if "__" not in node)
+    return nets
+
+
+def net_of(node, nets):
+    """The net that a node belongs to.
+
+    With rc extraction a net NET is split into NET and pieces NET__*. A node is taken as a piece only
+    when the name before its suffix is a net of the cell, so DAX__1 stays a net of its own beside DA.
+    """
+    base = node
+    while "__" in base:
+        base = base.rsplit("__", 1)[0]
+        if base in nets:
+            return base
+    return node
+
+
+def netlist_lines(path):
+    """Ports, and (line number, line) of a netlist with continuation lines joined."""
+    numbered, ports = [], []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if line.startswith("+") and numbered:
+            numbered[-1][1] += " " + line[1:]
+        else:
+            numbered.append([number, line])
+    for _, line in numbered:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports += words[2:]
+    return ports, numbered
+
+
 def wiring_capacitance(path):
-    """Total wiring capacitance on each net of an extracted netlist, in F."""
+    """Total wiring capacitance on each net of an extracted netlist, in F, summed over the net's pieces."""
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"no such file {path}")
+    ports, numbered = netlist_lines(path)
+    nets = cell_nets(ports, [line for _, line in numbered])
     totals = Counter()
     found = 0
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in numbered:
         words = line.split()
         if not words or not words[0][0] in "Cc":
             continue
@@ -32,11 +85,18 @@ def wiring_capacitance(path):
             value = float(words[3])
         except ValueError:
             raise WiringError(f"{path}:{number}: value {words[3]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise WiringError(f"{path}:{number}: value {words[3]!r} is not a number")
         if value < 0:
             raise WiringError(f"{path}:{number}: negative capacitance {value}")
-        totals[words[1]] += value
-        totals[words[2]] += value
         found += 1
+
+        # a capacitor between two pieces of one net couples the net to nothing else, so it is left out
+        first, second = net_of(words[1], nets), net_of(words[2], nets)
+        if first == second:
+            continue
+        totals[first] += value
+        totals[second] += value
     if not found:
         raise WiringError(f"{path} holds no capacitor")
     return totals

@@ -70,17 +70,25 @@ def test_every_mim_is_driven_on_its_bottom_plate():
 
 def test_every_pair_has_an_offset_row_at_the_limit():
     library = config()["library"]["cells"]
-    deck = (ROOT / "benches" / "primitives" / "pair.sp").read_text()
-    placed = instances(deck)
     pairs = {cell for cell in library if cell.startswith("pair_")}
-    assert pairs and pairs == set(placed)
-    printed = set(re.findall(r"^let offset_(\w+)_mv = 1000 \* \(v\(gb_\1\) - v\(ga_\1\)\)", deck, re.MULTILINE))
-    assert printed == {instance.removeprefix("x") for instance in placed.values()}
-    rows = {row["figure"]: row for row in config()["spec"] if row["figure"].startswith("pair.offset_")}
-    assert "let offset_mv = offset_opamp_p_mv" in deck
-    assert set(rows) == {f"pair.offset_{stem}_mv" for stem in printed - {"opamp_p"}}
+    benches = {bench["name"]: bench["deck"] for bench in config()["bench"] if bench["name"].startswith("pair")}
+    placed = {}
+    for name, path in benches.items():
+        deck = (ROOT / path).read_text()
+        cells = instances(deck)
+        assert len(cells) == 1, name
+        cell, instance = next(iter(cells.items()))
+        stem = instance.removeprefix("x")
+        assert f"let offset_mv = 1000 * (v(gb_{stem}) - v(ga_{stem}))" in deck
+        assert f".nodeset v(gb_{stem})=1.5 v(s_{stem})=" in deck
+        placed[name] = cell
+    assert pairs and pairs == set(placed.values())
+    assert placed["pair"] == "pair_opamp_p"
+    rows = {row["figure"]: row for row in config()["spec"] if row["figure"].startswith("pair_")}
+    assert set(rows) == {f"{name}.offset_mv" for name in placed if name != "pair"}
     with (ROOT / "signoff" / "primitives.limits.toml").open("rb") as stream:
         locked = next(row for row in tomllib.load(stream)["spec"] if row["name"] == "pair_offset")
+    assert locked["figure"] == "pair.offset_mv"
     for row in rows.values():
         assert (row["samples"], row["statistic"], row["max"]) == (locked["samples"], locked["statistic"], locked["max"])
         assert "stretch" not in row

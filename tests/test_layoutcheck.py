@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -566,19 +567,26 @@ def test_inner_end_of_two_resistor_rings_without_dummy_fails(tmp_path, capsys, r
 
 # blocks: a top cell that places cells which hold cells, as the converter places its primitives
 
-def write_block(folder, cells, top_labels=True, own_unit=False, name="block"):
-    """Each cell of options drawn in a body cell under a placed cell, ISLAND_PITCH apart; the top
+def write_block(folder, cells, top_labels=True, own_unit=False, name="block", flat=(), in_top=()):
+    """Each cell of options drawn in a body cell under a placed cell, ISLAND_PITCH apart, or drawn
+    straight into the placed cell (numbers in flat) or into the top (numbers in in_top); the top
     labels each ring's net at the spot where the body labels it."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
     for number, options in enumerate(cells):
-        placed = layout.create_cell(f"part{number}")
-        body = layout.create_cell(f"body{number}")
-        draw_cell(layout, body, **options)
-        placed.insert(db.CellInstArray(body.cell_index(), db.Trans()))
         shift = number * ISLAND_PITCH
-        top.insert(db.CellInstArray(placed.cell_index(), db.Trans(shift, 0)))
+        if number in in_top:
+            draw_cell(layout, top, **{"shift": shift, **options})
+        else:
+            placed = layout.create_cell(f"part{number}")
+            if number in flat:
+                draw_cell(layout, placed, **options)
+            else:
+                body = layout.create_cell(f"body{number}")
+                draw_cell(layout, body, **options)
+                placed.insert(db.CellInstArray(body.cell_index(), db.Trans()))
+            top.insert(db.CellInstArray(placed.cell_index(), db.Trans(shift, 0)))
         x0, y0, _, _ = ring_outer(options.get("rows", ("DAAD",)))
         if top_labels:
             top.shapes(layout.layer(68, 5)).insert(db.Text("VSS", shift + x0 + RING_WIDTH // 2, y0 + RING_WIDTH))
@@ -632,7 +640,94 @@ def test_block_ring_tied_only_to_a_label_of_its_cell_fails(tmp_path, capsys):
     assert status == 1 and out.count("is tied to no port label") == 2
 
 
-def test_block_with_a_device_of_its_own_is_checked_whole(tmp_path, capsys):
+def test_block_device_of_its_own_outside_a_ring_fails(tmp_path, capsys):
     status, out = run(capsys, write_block(tmp_path, [{"rows": ("DAD",)}], own_unit=True))
     assert status == 1
-    assert "2 NMOS gates not inside a closed p+ tap ring" in out and "row at y=1.0 um has no dummy" in out
+    assert out == ("layoutcheck: block: FAIL 2 NMOS gates not inside a closed p+ tap ring "
+                   "(one at x=20.75, y=1.0 um)\n")
+
+
+def test_placed_cell_with_units_and_no_row_fails(tmp_path, capsys):
+    status, out = run(capsys, write_block(tmp_path, [{}, {"rows": ("A", "A")}]))
+    assert status == 1
+    assert out == "layoutcheck: block: FAIL part1: 2 transistor units but no row of two or more\n"
+
+
+# placed cells drawn flat, with no cell of their own under them
+
+def test_single_unit_rings_at_one_y_pass_in_flat_placed_cells(tmp_path, capsys):
+    status, out = run(capsys, write_block(tmp_path, [{"rows": ("A",)}] * 3, flat=(0, 1, 2)))
+    assert status == 0
+    assert out == ("layoutcheck: block: pass (ring closed around 6 gates in 3 placed cells; "
+                   "no row of two or more units)\n")
+
+
+def test_flat_placed_row_without_end_dummy_fails(tmp_path, capsys):
+    status, out = run(capsys, write_block(tmp_path, [{}, {"rows": ("AAD",)}], flat=(1,)))
+    assert status == 1
+    assert out == "layoutcheck: block: FAIL part1: row at y=1.0 um has no dummy at its left end\n"
+
+
+# a cell drawn straight into the top of a block, checked as its top level
+
+def test_row_drawn_in_the_top_passes(tmp_path, capsys):
+    status, out = run(capsys, write_block(tmp_path, [{}, {}], in_top=(1,)))
+    assert status == 0
+    assert out == ("layoutcheck: block: pass (ring closed around 16 gates in 2 placed cells; "
+                   "2 rows with dummies at both ends)\n")
+
+
+@pytest.mark.parametrize("cell, message", [
+    ({"rows": ("DAA",)}, "row at y=1.0 um has no dummy at its right end"),
+    ({"rows": (), "resistors": "UUD"}, "resistor row at y=1.15 um has no dummy at its left end"),
+    ({"rows": ("A", "A")}, "2 transistor units but no row of two or more"),
+])
+def test_top_level_without_end_dummy_or_row_fails(tmp_path, capsys, cell, message):
+    status, out = run(capsys, write_block(tmp_path, [{}, cell], in_top=(1,)))
+    assert status == 1
+    assert out == f"layoutcheck: block: FAIL block (top level): {message}\n"
+
+
+@pytest.mark.xfail(strict=True, reason="the top level is searched as one part, so single units in rings "
+                                       "of their own at one height are taken for islands of one row")
+def test_single_unit_rings_at_one_y_pass_in_the_top(tmp_path, capsys):
+    status, out = run(capsys, write_block(tmp_path, [{"rows": ("A",)}] * 3, in_top=(1, 2)))
+    assert status == 0, out
+
+
+# the converter with a mirror flattened into its top cell, from tests/cases/layoutcheck_flat/
+
+CONVERTER = ROOT / "build" / "gds" / "tvc.gds"
+MAKE_FLAT_CASES = ROOT / "tests" / "cases" / "layoutcheck_flat" / "make_flat_cases.py"
+TOP_LEVEL_ROW = r"layoutcheck: tvc: FAIL tvc \(top level\): row at y=-?[\d.]+ um has "
+
+
+@pytest.fixture(scope="module")
+def flat_cases(tmp_path_factory):
+    assert CONVERTER.is_file(), "build the layout first (make layouts)"
+    folder = tmp_path_factory.mktemp("layoutcheck_flat")
+    made = subprocess.run([sys.executable, str(MAKE_FLAT_CASES), str(CONVERTER), str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    return folder
+
+
+@pytest.mark.parametrize("variant", ["flat_n", "full_n"])
+def test_converter_with_mirror_flattened_reads_as_the_original(flat_cases, capsys, variant):
+    status, original = run(capsys, CONVERTER)
+    assert status == 0 and " placed cells; " in original
+    status, out = run(capsys, flat_cases / variant / "tvc.gds")
+    assert status == 0
+    assert out == original
+
+
+@pytest.mark.parametrize("variant, fault", [
+    ("flat_n_no_left_dummy", "no dummy at its left end"),
+    ("full_n_no_left_dummy", "no dummy at its left end"),
+    ("flat_out_no_rail_tie", "its right end dummy off the net of its tap ring"),
+    ("full_out_no_rail_tie", "its right end dummy off the net of its tap ring"),
+])
+def test_converter_with_faulty_flattened_mirror_fails(flat_cases, capsys, variant, fault):
+    status, out = run(capsys, flat_cases / variant / "tvc.gds")
+    assert status == 1
+    assert re.fullmatch(TOP_LEVEL_ROW + re.escape(fault) + "\n", out), out

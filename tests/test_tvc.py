@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from petrel.irlayout import LayoutError, misses, resistance, subcircuit, units
+from petrel.irlayout import LayoutError, extracted_resistance, misses, resistance, subcircuit, units, wires
 from petrel.irlayout import compare as compare_extracted
+from petrel.irlayout import wiring_resistance
 from petrel.irlayout import main as irlayout_main
 from petrel.irmodel import compare
 from petrel.loader import load
@@ -138,6 +139,44 @@ def test_unreadable_netlist_fails(name, says):
         resistance(units(lines), "VDD", "VR")
 
 
+def test_resistance_of_an_rc_chain_by_hand():
+    # the units of chain.spice through wires: R as without them, and 40 ohm of wiring beside it
+    ports, lines = case("rc_chain.spice")
+    pieces, wiring = units(lines), wires(lines, ports)
+    assert len(wiring) == 12
+    unit = unit_resistance(0.35, 20.31)
+    for a, b in (("VDD", "VR"), ("vr", "vdd")):
+        assert resistance(pieces, a, b, wiring) == pytest.approx(1.5 * unit, rel=1e-9)
+        assert wiring_resistance(pieces, wiring, a, b) == pytest.approx(40.0, rel=1e-6)
+
+
+def test_chain_without_wires_has_no_wiring_resistance():
+    _, lines = case("chain.spice")
+    assert wires(lines) == []
+    assert wiring_resistance(units(lines), [], "VDD", "VR") == 0.0
+
+
+@pytest.mark.parametrize("name, says", [
+    ("rc_open_wire.spice", "no res_xhigh_po path joins vdd and vr"),
+    ("rc_other_net.spice", "joins vrx__t0 and vr, pieces of two nets"),
+    ("rc_garbled_wire.spice", "value 'lots' is not a number"),
+    ("rc_short_wire_line.spice", "wiring resistor line of 3 words"),
+    ("rc_negative_wire.spice", "of -30.0 ohm is not positive"),
+])
+def test_unreadable_rc_netlist_fails(name, says):
+    with pytest.raises(LayoutError, match=says):
+        ports, lines = case(name)
+        pieces, wiring = units(lines), wires(lines, ports)
+        resistance(pieces, "VDD", "VR", wiring)
+        wiring_resistance(pieces, wiring, "VDD", "VR")
+
+
+def test_wiring_alone_between_the_ends_fails():
+    _, lines = case("chain.spice")
+    with pytest.raises(LayoutError, match="wiring alone joins vdd and vr"):
+        resistance(units(lines), "VDD", "VR", [("vdd", "vr", 1.0)])
+
+
 # (model, extracted): just inside and just past 10 %, the model above and below
 @pytest.mark.parametrize("predicted, current, missed", [
     (109.9, 100.0, False), (110.1, 100.0, True), (90.1, 100.0, False), (89.9, 100.0, True),
@@ -169,8 +208,14 @@ def extracted_rows(extracted):
 
 
 def test_extracted_r_is_the_hand_array(extracted):
-    _, lines = subcircuit(extracted.read_text(), "tvc")
-    assert resistance(units(lines), "VDD", "VR") == pytest.approx(array_resistance(converter().resistor), rel=1e-4)
+    r, _ = extracted_resistance(extracted, "tvc")
+    assert r == pytest.approx(array_resistance(converter().resistor), rel=1e-4)
+
+
+def test_extracted_wiring_is_ohms_beside_megaohms(extracted):
+    # rc extraction leaves wires in series with R; they must be there, and far below R
+    r, wiring = extracted_resistance(extracted, "tvc")
+    assert 0 < wiring < 1e-3 * r
 
 
 def test_model_holds_to_the_extracted_current_in_r(extracted_rows):
@@ -187,7 +232,8 @@ def test_extracted_current_is_the_schematic_current_at_tt(extracted_rows, rows):
 def test_wrong_unit_length_in_the_extracted_netlist_fails(extracted, tmp_path):
     # one unit of R at a tenth of its length, as a slipped decimal point would leave it
     text = extracted.read_text()
-    line = next(line for line in text.splitlines() if "res_xhigh_po" in line and " vr " in f" {line.lower()} ")
+    line = next(line for line in text.splitlines()
+                if "res_xhigh_po" in line and re.search(r"\svr(__\S*)?\s", f" {line.lower()} "))
     planted = tmp_path / "tvc.spice"
     planted.write_text(text.replace(line, re.sub(r"\bl=(\S+)", lambda m: f"l={float(m[1]) / 10:g}", line)))
     rows = compare_extracted(converter(), NETLIST, planted, corners=("tt",), temperatures=(27.0,))

@@ -10,8 +10,8 @@ import pytest
 
 from petrel import vamodel
 from petrel.drift import factor, parse, run_deck
-from petrel.vamodel import (COMPARE, CORNERS, RELEASE, ModelError, differences, evaluate, read_runs, readings,
-                            thermal_voltage)
+from petrel.vamodel import (COMPARE, CORNERS, FIT, RELEASE, ModelError, differences, evaluate, group, names,
+                            read_runs, readings, tag, thermal_voltage)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "vamodel"
@@ -33,25 +33,38 @@ def limits():
     return {row["figure"].split(".", 1)[1]: row["max"] for row in config["spec"] if row["figure"].startswith("model.")}
 
 
-def printed_from(values):
-    """What ngspice would print for the points of COMPARE, from characterised values."""
-    printed = {}
-    for name in readings_names():
-        value = values[name] + (RELEASE if name.startswith("cross_") else 0)
-        printed[name] = [f"{value:.10e}"]
-    return printed
+def compared():
+    """The extracted converter's printed figures at the points of COMPARE, tt."""
+    return parse((CASES / "compare_tt.out").read_text())
 
 
-def readings_names():
-    names = []
-    for temperature in COMPARE["temperatures"]:
-        names += [f"drift_{q}_{temperature:03d}" for q in ("vsen", "idd", "ibias")]
-    for temperature in COMPARE["line"]:
-        for volts in COMPARE["supplies"]:
-            names += [f"line_{q}_{vamodel.supply_tag(volts)}_{temperature:03d}" for q in ("vsen", "idd", "ibias")]
-    for temperature in COMPARE["ramp"]:
-        names += [f"cross_{level:03d}_{temperature:03d}" for level in COMPARE["levels"]]
-    return names
+def moved(printed, name, offset):
+    """printed with one point moved by offset in the unit of its figure, mV or %."""
+    value = readings(printed, COMPARE, flat=False)[name]
+    if group(name) == "vsen":
+        value += offset / 1000
+    else:
+        value *= 1 + offset / 100
+    if name.startswith("cross_"):
+        value += RELEASE
+    changed = dict(printed)
+    changed[name] = [f"{value:.12e}"]
+    return changed
+
+
+def compare(model):
+    return differences(readings(compared(), COMPARE, flat=False), readings(model, COMPARE, flat=False))
+
+
+def points(plan):
+    """(temperature, supply, ramp level) of every figure of a plan; operating points have no level."""
+    held = {(float(t), vamodel.VDD, None) for t in plan["temperatures"]}
+    held |= {(float(t), volts, None) for t in plan["line"] for volts in plan["supplies"]}
+    return held | {(float(t), vamodel.VDD, level) for t in plan["ramp"] for level in plan["levels"]}
+
+
+def temperatures(plan):
+    return {float(t) for key in ("temperatures", "line", "ramp") for t in plan[key]}
 
 
 # generated coefficients
@@ -89,9 +102,10 @@ def test_runs_without_a_corner_fail(tmp_path):
 
 def test_runs_without_a_point_fail(tmp_path):
     lines = vamodel.RUNS.read_text().splitlines()
-    kept = [line for line in lines if not line.startswith("ss,drift_vsen_050,")]
+    kept = [line for line in lines if not line.startswith("ss,drift_vsen_050p0,")]
+    assert len(kept) == len(lines) - 1
     (tmp_path / "runs.csv").write_text("\n".join(kept) + "\n")
-    with pytest.raises(ModelError, match="drift_vsen_050"):
+    with pytest.raises(ModelError, match="drift_vsen_050p0"):
         vamodel.fit(tmp_path / "runs.csv", tmp_path / "out.vams")
 
 
@@ -108,7 +122,7 @@ def test_ramp_current_is_a_quarter_of_ibias(fits, corner):
 
 def test_nsen_against_one_point_by_hand(runs, fits):
     values = runs["tt"]
-    by_hand = ((values["flat_vsen_100"] - values["drift_vsen_100"])
+    by_hand = ((values["flat_vsen_100p0"] - values["drift_vsen_100p0"])
                / (thermal_voltage(100) * math.log(factor(100))))
     assert fits["tt"].nsen == pytest.approx(by_hand, rel=0.05)
 
@@ -116,89 +130,114 @@ def test_nsen_against_one_point_by_hand(runs, fits):
 def test_cubic_holds_every_characterised_vsen(runs, fits):
     for corner in CORNERS:
         for temperature in vamodel.FIT["temperatures"]:
-            measured = runs[corner][f"drift_vsen_{temperature:03d}"]
+            measured = runs[corner][f"drift_vsen_{tag(temperature)}"]
             assert evaluate(fits[corner].vsen, temperature) == pytest.approx(measured, abs=2e-4)
 
 
-# comparison figures
+# points of the comparison
 
-def pair(vsen=0.0, cross=0.0, current=0.0):
-    transistor = {"drift_vsen_000": 0.55, "cross_300_000": 2e-4, "drift_idd_000": 4e-7}
-    model = {"drift_vsen_000": 0.55 + vsen / 1000, "cross_300_000": 2e-4 * (1 + cross / 100),
-             "drift_idd_000": 4e-7 * (1 + current / 100)}
-    return transistor, model
-
-
-@pytest.mark.parametrize("figure, offset", [("vsen_diff_mv", {"vsen": 2.01}), ("crossing_diff_pct", {"cross": 2.01}),
-                                            ("current_diff_pct", {"current": 5.01})])
-def test_just_past_each_limit(figure, offset):
-    _, _, figures = differences(*pair(**offset))
-    assert figures[figure] > limits()[figure]
-    assert figures[figure] == pytest.approx(list(offset.values())[0], rel=1e-6)
+def test_comparison_lies_off_the_fit():
+    assert not points(COMPARE) & points(FIT)
+    assert not temperatures(COMPARE) & temperatures(FIT)
+    assert not set(COMPARE["supplies"]) & set(FIT["supplies"])
+    assert not set(COMPARE["levels"]) & set(FIT["levels"])
 
 
-@pytest.mark.parametrize("figure, offset", [("vsen_diff_mv", {"vsen": -1.99}), ("crossing_diff_pct", {"cross": -1.99}),
-                                            ("current_diff_pct", {"current": -4.99})])
-def test_just_inside_each_limit(figure, offset):
-    _, _, figures = differences(*pair(**offset))
-    assert figures[figure] <= limits()[figure]
+def test_names_carry_tenths_of_a_degree():
+    assert [tag(t) for t in (0, 12.5, 97.5, 100, -5)] == ["000p0", "012p5", "097p5", "100p0", "m005p0"]
+    with pytest.raises(ModelError, match="tenth"):
+        tag(12.25)
+    printed = [name for plan in (FIT, COMPARE) for kind in names(plan) for name in kind]
+    assert len(printed) == len(set(printed))
+
+
+# comparison figures at off-grid points
+
+OFF_GRID = [("vsen_diff_mv", "drift_vsen_042p5"), ("vsen_diff_mv", "line_vsen_3v45_063p0"),
+            ("crossing_diff_pct", "cross_150_087p5"), ("crossing_diff_pct", "cross_650_012p5"),
+            ("current_diff_pct", "drift_idd_097p5"), ("current_diff_pct", "line_ibias_3v15_013p0")]
 
 
 def test_rows_hold_the_three_figures():
     assert limits() == {"vsen_diff_mv": 2.0, "crossing_diff_pct": 2.0, "current_diff_pct": 5.0}
 
 
-@pytest.mark.parametrize("first, second", [(0.5, -1.5), (-1.5, 0.5)])
-def test_worst_point_in_both_orders(first, second):
-    transistor, model = pair()
-    transistor["drift_vsen_010"] = 0.53
-    model["drift_vsen_000"] = 0.55 + first / 1000
-    model["drift_vsen_010"] = 0.53 + second / 1000
-    _, worst, figures = differences(transistor, model)
-    assert figures["vsen_diff_mv"] == pytest.approx(1.5)
-    assert worst["vsen"][1] == ("drift_vsen_000" if abs(first) > abs(second) else "drift_vsen_010")
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("figure, name", OFF_GRID)
+def test_just_past_a_limit_at_one_point(figure, name, sign):
+    assert name not in names(FIT)[0] + names(FIT)[1]
+    limit = limits()[figure]
+    _, worst, figures = compare(moved(compared(), name, sign * (limit + 0.01)))
+    assert figures[figure] > limit
+    assert figures[figure] == pytest.approx(limit + 0.01, rel=1e-6)
+    assert worst[group(name)][1] == name
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("figure, name", OFF_GRID)
+def test_just_inside_a_limit_at_one_point(figure, name, sign):
+    limit = limits()[figure]
+    _, _, figures = compare(moved(compared(), name, sign * (limit - 0.01)))
+    assert limit - 0.02 < figures[figure] < limit
+
+
+@pytest.mark.parametrize("larger", ["first", "last"])
+@pytest.mark.parametrize("kind", ["vsen", "cross", "current"])
+def test_worst_point_first_or_last(kind, larger):
+    order = [name for name in sorted(readings(compared(), COMPARE, flat=False)) if group(name) == kind]
+    first, last = order[0], order[-1]
+    big, small = (first, last) if larger == "first" else (last, first)
+    model = moved(moved(compared(), big, -1.5), small, 0.5)
+    _, worst, figures = compare(model)
+    assert worst[kind][1] == big
+    assert figures[vamodel.FIGURES[kind][0]] == pytest.approx(1.5, rel=1e-6)
 
 
 def test_unlike_points_fail():
-    transistor, model = pair()
-    del model["drift_idd_000"]
+    extracted = readings(compared(), COMPARE, flat=False)
+    model = dict(extracted)
+    del model["drift_idd_052p5"]
     with pytest.raises(ModelError, match="same points"):
-        differences(transistor, model)
+        differences(extracted, model)
 
 
 def test_zero_current_fails():
-    transistor, model = pair()
-    transistor["drift_idd_000"] = 0.0
+    extracted = readings(compared(), COMPARE, flat=False)
+    model = dict(extracted)
+    extracted["drift_idd_052p5"] = 0.0
     with pytest.raises(ModelError, match="zero"):
-        differences(transistor, model)
+        differences(extracted, model)
 
 
 # printed output of a run
 
-def test_full_output_is_read(runs):
-    values = readings(printed_from(runs["tt"]), COMPARE, flat=False)
-    assert values["cross_300_050"] == pytest.approx(runs["tt"]["cross_300_050"])
+def test_full_output_is_read():
+    values = readings(compared(), COMPARE, flat=False)
+    assert len(values) == sum(map(len, names(COMPARE, flat=False)))
+    assert 0.3 < values["drift_vsen_042p5"] < 0.6
+    assert 0 < values["cross_450_062p5"] < values["cross_650_062p5"]
 
 
-def test_garbled_output_fails(runs):
-    printed = printed_from(runs["tt"])
+def test_garbled_output_fails():
+    printed = compared()
     printed.update(parse((CASES / "garbled.out").read_text()))
-    with pytest.raises(ModelError, match="not a number"):
+    with pytest.raises(ModelError, match="drift_vsen_042p5.*not a number"):
         readings(printed, COMPARE, flat=False)
 
 
-@pytest.mark.parametrize("change, says", [("missing", "has no drift_ibias_040"), ("failed", "drift_vsen_040 failed"),
+@pytest.mark.parametrize("change, says", [("missing", "has no line_ibias_3v45_013p0"),
+                                          ("failed", "cross_450_087p5 failed"),
                                           ("twice", "different values"), ("early", "before the reset")])
-def test_bad_output_fails(runs, change, says):
-    printed = printed_from(runs["tt"])
+def test_bad_output_fails(change, says):
+    printed = compared()
     if change == "missing":
-        del printed["drift_ibias_040"]
+        del printed["line_ibias_3v45_013p0"]
     elif change == "failed":
-        printed["drift_vsen_040"] = ["failed"]
+        printed["cross_450_087p5"] = ["failed"]
     elif change == "twice":
-        printed["drift_vsen_040"].append("0.1")
+        printed["drift_vsen_022p5"] = printed["drift_vsen_022p5"] + ["0.1"]
     else:
-        printed["cross_100_000"] = [f"{RELEASE:.10e}"]
+        printed["cross_150_012p5"] = [f"{RELEASE:.10e}"]
     with pytest.raises(ModelError, match=says):
         readings(printed, COMPARE, flat=False)
 

@@ -14,7 +14,7 @@ TEMPERATURES = range(0, 101, 10)
 def deck(environment, netlist):
     body = []
     for temperature, lines in steps(TEMPERATURES):
-        body += lines + ["tran 0.5u 1m", f"meas tran crossing_{temperature:03d} when v(vramp)=v(vsen) rise=1"]
+        body += lines + ["tran 2u 1m", f"meas tran crossing_{temperature:03d} when v(vramp)=v(vsen) rise=1"]
     return converter_deck(environment, netlist, "crossing: VRAMP over Vsen from 0 to 100 C, with R's declared "
                           "temperature coefficient", body, ramp=True)
 

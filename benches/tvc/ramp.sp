@@ -9,10 +9,13 @@ xload_1 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
 xload_2 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
 xload_3 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
 .nodeset v(xtvc.pg)={vdd - 0.9} v(xtvc.ng)=0.65
+* KLU and a 2 us step, because the wiring resistors of the extracted netlist made the transient at
+* 0.2 us eight times slower (300 s at tt); so it takes 18 s, and the INL moved by 1 % of itself
+.option klu
 
 .control
 set num_threads=1
-tran 0.2u 1.5m
+tran 2u 1.5m
 let vr = v(vramp)
 meas tran cross_010 when vr=0.010 rise=1
 meas tran cross_020 when vr=0.020 rise=1

@@ -9,10 +9,12 @@ xload_2 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
 xload_3 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
 * the nodeset guides only the operating point; the transient's own starts at 0 V, where it has no effect
 .nodeset v(xtvc.pg)={vdd - 0.9} v(xtvc.ng)=0.65
+* KLU and a 2 us step, as in the ramp deck; the start-up time moved by 0.06 us
+.option klu
 
 .control
 set num_threads=1
-tran 0.5u 2m
+tran 2u 2m
 let bias = v(vdd) - v(xtvc.vr)
 wrdata startup.dat bias
 meas tran idd_end find i(vsupply) at=2m

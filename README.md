@@ -12,11 +12,11 @@ The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with 
 | `make test` | installs the Python packages, builds the layouts, and runs the tests with pytest; the converter's tests extract its layout with `signoff extract` |
 | `make mc500` | runs the converter's mismatch rows (vsen_sigma and the accuracy after trim) over 500 samples on the extracted netlist, outside CI, and writes `doc/studies/mc500/` |
 
-`make layouts` builds only the layouts, netlists, the converter's LEF and its compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` prints the converter's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners, and `make check-opamp` holds the op-amp's phase margin, THD, bandwidth and noise of the last `signoff run signoff/opamp.toml` to their second calculation. `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the Verilog-A model's coefficients `views/tvc_coefficients.vams` (three minutes), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone. `python3 -m petrel.trim points RUN CSV` copies the nominal Vsen of a tempco run into `views/tvc_decoding.csv`, and `python3 -m petrel.trim fit CSV TOML` writes the decoding's constants `views/tvc_decoding.toml`, which the tempco bench reads for its trim figures.
+`make layouts` builds only the layouts, netlists, the converter's LEF and its compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them, including the devices of any cell drawn flat in the converter's top cell; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` prints the converter's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners, and `make check-opamp` holds the op-amp's phase margin, THD, bandwidth and noise of the last `signoff run signoff/opamp.toml` to their second calculation. `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the Verilog-A model's coefficients `views/tvc_coefficients.vams` (26 minutes with `--jobs 3`, as the extracted netlist carries its wiring resistance), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone. `python3 -m petrel.trim points RUN CSV` copies the nominal Vsen of a tempco run into `views/tvc_decoding.csv`, and `python3 -m petrel.trim fit CSV TOML` writes the decoding's constants `views/tvc_decoding.toml`, which the tempco bench reads for its trim figures.
 
 ## Tools
 
-The flow needs Magic, ngspice, netgen, KLayout, xschem, OpenVAF and the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is not part of this repository. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics, and holds the benches' figures to the specification over corners. Only its last line `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The flow needs Magic, ngspice, netgen, KLayout, xschem, OpenVAF and the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is not part of this repository. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics (with wiring resistance on every cell that holds MOS devices and on the resistor arrays, capacitance only on the MiM arrays), and holds the benches' figures to the specification over corners. Only its last line `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The Python packages are listed in `requirements.txt`.
 
@@ -37,4 +37,4 @@ The Python packages are listed in `requirements.txt`.
 
 `.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand`, `make check-wiring`, `make check-ir` and `make check-opamp`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, when the sides of a common-centroid pair are wired unlike, when the extracted converter's current leaves its model, or when an op-amp figure departs from its second calculation.
 
-A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 1696 s on 2026-12-23 at commit f7d69fa, of which pytest took 282 s. The rest is the layout build with the converter's LEF and compiled model, `signoff run signoff/primitives.toml` on 23 cells with its eighteen fault entries, `signoff run signoff/tvc.toml` on the extracted converter with its six fault entries, 40 mismatch samples of Vsen, from which the same runs give the accuracy after trim, and the comparison of the Verilog-A model with the extracted converter (the tempco, crossing and model benches each sweep 0 to 100 C in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), `signoff run signoff/opamp.toml` on the op-amp's schematic with its fault entry (354 s of benches, most of it the start-up and range transients with the converter), and the hand calculation, wiring, I_r and op-amp checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l against ramp_linearity) escapes, and the op-amp's ends in `SIGNOFF OPEN`, because it has no layout yet, so its binding rows and the noise goal stand on `signoff/pending`, while its schematic is held to every row. `make mc500` is not part of CI.
+A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 1696 s on 2026-12-23 at commit f7d69fa, of which pytest took 282 s. The rest is the layout build with the converter's LEF and compiled model, `signoff run signoff/primitives.toml` on 23 cells with its eighteen fault entries, `signoff run signoff/tvc.toml` on the extracted converter with its six fault entries, 40 mismatch samples of Vsen, from which the same runs give the accuracy after trim, and the comparison of the Verilog-A model with the extracted converter (the tempco, crossing and model benches each sweep the temperature in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), `signoff run signoff/opamp.toml` on the op-amp's schematic with its fault entry (354 s of benches, most of it the start-up and range transients with the converter), and the hand calculation, wiring, I_r and op-amp checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l against ramp_linearity) escapes, and the op-amp's ends in `SIGNOFF OPEN`, because it has no layout yet, so its binding rows and the noise goal stand on `signoff/pending`, while its schematic is held to every row. `make mc500` is not part of CI.
