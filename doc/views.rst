@@ -167,7 +167,7 @@ Comparison with the extracted converter
 
 The bench ``model`` (``benches/tvc/model.py``) runs the extracted converter and the model side by side at each of the five corners of ``signoff/tvc.toml``, with R's coefficient on both sides, and prints the largest difference of each kind. It writes every point to ``model_table.md`` in its run folder. Three own rows hold the figures.
 
-The comparison is made at points that the characterisation never saw, so the figures measure how well the model interpolates between its fitted points rather than the residual of its fit. Its temperatures lie between the 5 C steps of ``FIT``, its supplies inside the characterised ends of 3.0 and 3.6 V, and its ramp levels between the characterised ones. The points are the plan ``COMPARE`` in ``petrel/vamodel.py``. As in the characterisation, the temperatures are stepped within one ngspice run per corner and side, by ``alterparam`` of R's drift factor, ``reset`` and ``option temp``, so each run solves 15 operating points and three ramps. One run of the extracted converter took 232 s on one idle core on 2026-12-23.
+The comparison is made at points that the characterisation never saw, so the figures measure how well the model interpolates between its fitted points rather than the residual of its fit. Its temperatures lie between the 5 C steps of ``FIT``, its supplies inside the characterised ends of 3.0 and 3.6 V, and its ramp levels between the characterised ones. The points are the plan ``COMPARE`` in ``petrel/vamodel.py``. As in the characterisation, the temperatures are stepped within one ngspice run per corner and side, by ``alterparam`` of R's drift factor, ``reset`` and ``option temp``, so each run solves 15 operating points and three ramps. Its ramps run with KLU at a 2 us step (the characterisation keeps 0.2 us and the default solver, with which its committed runs were made), so one run of the extracted converter took 25 s at tt in the CI run, against 232 s at 0.2 us with the default solver on one idle core. The solver and the step moved no figure by more than 0.003 mV or 0.003 % at any corner.
 
 .. list-table:: Comparison points
    :header-rows: 1
@@ -185,7 +185,7 @@ The comparison is made at points that the characterisation never saw, so the fig
      - supply current and IBIAS at the points of ``model_vsen``
      - 5 %
 
-.. list-table:: Model against the extracted converter, ``signoff sim signoff/tvc.toml model --corner tt,ss,ff,sf,fs`` at commit 834d314 with the comparison off the fit grid, on 2026-12-23
+.. list-table:: Model against the extracted converter, ``signoff run signoff/tvc.toml`` in the clean-clone CI run at commit 38cb207 on 2026-12-23
    :header-rows: 1
 
    * - corner
@@ -193,29 +193,29 @@ The comparison is made at points that the characterisation never saw, so the fig
      - ``model_crossing`` (%)
      - ``model_current`` (%)
    * - tt
-     - 0.0046
-     - 0.444
+     - 0.0068
+     - 0.442
      - 0.068
    * - ss
      - 0.0037
-     - 0.450
+     - 0.451
      - 0.070
    * - ff
-     - 0.0050
-     - 0.435
+     - 0.0049
+     - 0.434
      - 0.068
    * - sf
      - 0.0035
-     - 0.420
+     - 0.421
      - 0.073
    * - fs
-     - 0.0061
-     - 0.454
+     - 0.0060
+     - 0.456
      - 0.065
 
-At 3.3 V the model's Vsen lies within 0.7 uV of the converter's at tt. The worst Vsen and the worst current lie at every corner on the supply's steps at 63 C (Vsen at 3.15 V, the supply current at 3.45 V), where the model takes kv as a line through three temperatures and kbias and kcore from 27 C alone.
+At 3.3 V the model's Vsen lies within 0.7 uV of the converter's at tt. The worst Vsen and the worst current lie at every corner on the supply's steps (Vsen at 3.15 V and 63 C, at tt at 3.15 V and 13 C, the supply current at 3.45 V and 63 C), where the model takes kv as a line through three temperatures and kbias and kcore from 27 C alone.
 
-The model crosses early at every level and corner. The largest time difference is at 150 mV, 0.42 to 0.45 % at 62.5 or 87.5 C, and at 650 mV it is at most 0.13 %. The fit sets cfeed as if the whole fall of RST reached VRAMP, but the model's reset switch drains part of that step while RST is still above ``vswitch``. The compiled model alone at tt and 27 C starts its ramp 0.57 mV above the fitted start of -2.08 mV, which alone makes its crossing of 150 mV 0.37 % early there.
+The model crosses early at every level and corner. The largest time difference is at 150 mV, 0.42 to 0.46 % at 62.5 or 87.5 C, and at 650 mV it is at most 0.13 %. The fit sets cfeed as if the whole fall of RST reached VRAMP, but the model's reset switch drains part of that step while RST is still above ``vswitch``. The compiled model alone at tt and 27 C starts its ramp 0.57 mV above the fitted start of -2.08 mV, which alone makes its crossing of 150 mV 0.37 % early there.
 
 The planted fault ``tests/faults/model_flat_r.patch`` turns R's coefficient off by default in a copy of the model, which then reads Vsen with R flat. The hottest comparison point is 97.5 C, where R's factor is 0.835 and the hand figure nsen (kT/q) ln(s) is 12.6 mV. With the patch applied, ``signoff sim signoff/tvc.toml model --corner tt`` gave 12.61 mV on 2026-12-23, and the fault's entry in ``signoff/tvc.toml`` expects ``model_vsen`` to fail.
 

@@ -10,7 +10,7 @@ xload_2 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
 xload_3 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8
 .nodeset v(xtvc.pg)={vdd - 0.9} v(xtvc.ng)=0.65
 * KLU and a 2 us step, because the wiring resistors of the extracted netlist made the transient at
-* 0.2 us eight times slower (300 s at tt); so it takes 18 s, and the INL moved by 1 % of itself
+* 0.2 us eight times slower (300 s at tt); so it takes 18 s, and the INL moved by 1.3 % of itself
 .option klu
 
 .control
