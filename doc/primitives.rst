@@ -551,7 +551,7 @@ Pair bench
 
 Each pair has its own deck: ``benches/primitives/pair.sp`` holds the op-amp's input pair and ``benches/primitives/pair_CELL.sp`` each of the others (``pair_tvc_core.sp`` and so on). A deck feeds the pair's common source from a tail current, holds both drains at one voltage through 0 V meters (1.65 V for NMOS, 1.0 V for PMOS), puts gate A at 1.5 V, and drives gate B from a behavioural loop of gain 1000 V per unit of relative current error, held within 0.3 V of gate A, until the current a unit of B equals that of A. The offset is V(GB) - V(GA). The kit varies only the threshold under mismatch, so the offset is the difference of the sides' mean thresholds, and a pair's 3 sigma is 3 sqrt(A²/(W L n_A) + A²/(W L n_B)) by hand, with A = 12 mV um for the PMOS and 8.2 mV um for the NMOS and W L n the gate area of a side. The centred pair is fed 78.75 nA, 8.75 nA a unit, which is M1's current a unit in the converter; its sources are joined, and each well stays on its source. The loop and the tail are elements of the bench, not of a cell.
 
-The pairs were split into one deck each when the pair cells began to extract with wiring resistance. In 24 of the 35 runs of the one deck of all six pairs, Newton's method and gmin stepping then failed and the operating point fell back to source stepping, which took 90 to 130 s a run against 4 s before. Each deck now also sets a nodeset on the common source, and a sample of all six takes about 20 s. A loop that cannot settle rails at 300 mV, which fails the row. The split changed the order of the devices in each deck, so the mismatch draws of the five own rows differ from those before it; the op-amp's pair keeps its draws.
+The pairs were split into one deck each when the pair cells began to extract with wiring resistance. In 24 of the 35 runs of the one deck of all six pairs, Newton's method and gmin stepping then failed and the operating point fell back to source stepping, which took 90 to 130 s a run against 4 s before (copies of the sign-off run's decks run alone in ngspice on 2026-12-23). Each deck now also sets a nodeset on the common source, and a sample of all six took about 20 s in ``signoff run signoff/primitives.toml`` on 2026-12-23. A loop that cannot settle rails at 300 mV, which fails the row. The split changed the order of the devices in each deck, so the mismatch draws of the five own rows differ from those before it; the op-amp's pair keeps its draws.
 
 A statistic over samples needs one value a sample under a name, so each deck prints ``offset_mv``. The specification's pair_offset row holds ``pair.offset_mv``, the offset of the op-amp's input pair, and the other pairs have rows of their own (``pair_offset_tvc_core`` on ``pair_tvc_core.offset_mv`` and so on) with the same limit, samples and statistic, which gate as the specification's row does.
 

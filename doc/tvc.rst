@@ -622,7 +622,7 @@ The converter's top cell extracts with ``parasitics = "rc"`` (``signoff/tvc.toml
 
 Vsen moves by 12 uV, well inside the 0.1 mV that would point at a routing fault. The core's branch currents are about 70 nA, so even the 411 ohm of wiring in series with R (``make check-ir``) drops only 30 uV, and that drop lies inside the loop that sets I_r. Every row holds at the five corners with wiring resistance, and no row moves by more than 0.5 %, except start-up leakage at tt and 0 C (+1.8 %), which reads the supply current at 2 ms on the slow tail of the start-up (Start-up).
 
-The transients paid for the larger matrix. At tt the ramp deck took 300 s at its old 0.2 us step against 40 s without wiring resistance, and the converter's benches took 1,343 s on four shared cores, against 234 s on two cores in the CI run without it. The transient decks (ramp, start-up, crossing and the model's crossings) therefore factor the matrix with KLU (``.option klu``) and step at 2 us. The ramp then takes 18 s at tt, its INL moves by 1.3 % of itself, its slope by less than 1e-5, and the worst start-up time by 0.06 us. Start-up leakage, which reads the supply current at 2 ms on the slow tail of the start-up, moves by up to 4 % (0.358 to 0.372 uA at sf and 0 C), far inside its 1 uA row. The clean-clone CI run at commit 38cb207 ran the converter's benches in 626 s on two cores.
+The transients paid for the larger matrix. At tt the ramp deck took 300 s at its old 0.2 us step against 40 s without wiring resistance (copies of the sign-off run's deck and netlists run alone in ngspice on one core each, 2026-12-23), and the converter's benches took 1,343 s on four shared cores, against 234 s on two cores in the CI run without it. The transient decks (ramp, start-up, crossing and the model's crossings) therefore factor the matrix with KLU (``.option klu``) and step at 2 us. The ramp then takes 18 s at tt in the same kind of run, its INL moves by 1.3 % of itself, its slope by less than 1e-5, and the worst start-up time by 0.06 us. Start-up leakage, which reads the supply current at 2 ms on the slow tail of the start-up, moves by up to 4 % (0.358 to 0.372 uA at sf and 0 C), far inside its 1 uA row. The clean-clone CI run at commit 38cb207 ran the converter's benches in 626 s on two cores.
 
 
 Accuracy after trim
