@@ -94,7 +94,7 @@ Second review
    * - 2
      - The op-amp has no bias source. Biased from an ideal current in its bench it passes every row but nothing in the library can drive it. Self-biased, it has a zero-current state and no start-up row.
      - The converter gets a bias output copied from I_r and the op-amp a matching input. The two are benched together from a 0 V supply ramp, and the bias current counts within the op-amp's 5 uA. The rule is in the op-amp's design note.
-     - The op-amp's own row ``startup`` in ``signoff/opamp.toml`` runs the converter and the op-amp together from a 0 V supply ramp at 0 and 100 C, and its schematic meets it at the five corners (at most 164.1 us, sf at 100 C). The row stays on the pending list until the op-amp is drawn.
+     - The op-amp's own row ``startup`` in ``signoff/opamp.toml`` runs the converter and the op-amp together from a 0 V supply ramp at 0 and 100 C, and its schematic meets it at the five corners (at most 37.3 us, sf at 0 C, with the converter's start-up of MS4; 164.1 us at sf and 100 C before it). The row stays on the pending list until the op-amp is drawn.
 
 Review of the layout, views and op-amp plan
 -------------------------------------------

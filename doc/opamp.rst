@@ -58,7 +58,7 @@ The op-amp takes its bias current from the converter's IBIAS output through its 
 
 The PMOS mirror's input is one unit, so its mismatch sets the spread of both outputs. With 4/2 um units the first run of the primitives gave -27.7 to 20.0 % (OUT1) and -25.4 to 19.4 % (OUT2), 3 sigma about the mean of 30 samples. The units were made 8/4 um, which keeps their current density and quarters their threshold variance, and the same rows then read -13.0 to 13.6 % and -11.0 to 12.3 % (``signoff run signoff/primitives.toml`` on 2026-12-23).
 
-An own row, ``startup``, runs the converter and the op-amp together from a 0 V supply ramp of 10 us, with no nodeset or initial condition, and holds the buffer's output within 10 % of its value at the started operating point within 500 us, at 0 and 100 C. The band is the one of the converter's start-up row. It judges whether the buffer starts and follows, not the slow tail of Vsen itself, which is a few millivolts at 0.5 ms.
+An own row, ``startup``, runs the converter and the op-amp together from a 0 V supply ramp of 10 us, with no nodeset or initial condition, and holds the buffer's output within 10 % of its value at the started operating point within 500 us, at 0 and 100 C. The band is the one of the converter's start-up row. It judges whether the buffer starts and follows; Vsen's own settling to within 1 mV is the converter's row vsen_settling (the converter's design note, Start-up).
 
 Sizing
 ------
@@ -188,14 +188,14 @@ Results
      - fs
    * - startup (own)
      - at most 500 us
-     - 164.1 us
-     - sf at 100 C
+     - 37.3 us
+     - sf at 0 C
    * - output_noise (goal)
      - none
      - 119.9 uVrms
      - ss
 
-The figures barely move between the process corners, because the currents follow IBIAS, which is set by R and kT/q and moves by 0.5 % over the five corners at 27 C. The passives' extremes and the temperature range move IBIAS and so the bandwidth, and are not yet run for the op-amp (Not yet covered).
+The start-up row is from ``signoff sim signoff/opamp.toml startup`` of 2026-12-23, after the converter's start-up was given MS4 (the converter's design note, Start-up); with the start-up before it the worst was 164.1 us at sf and 100 C. The figures barely move between the process corners, because the currents follow IBIAS, which is set by R and kT/q and moves by 0.5 % over the five corners at 27 C. The passives' extremes and the temperature range move IBIAS and so the bandwidth, and are not yet run for the op-amp (Not yet covered).
 
 Second calculations
 -------------------

@@ -57,11 +57,11 @@ The inner nets ``VR`` (between R and the sources of M1), ``PG``, ``NG``, ``VCASC
    * - MB1, MB2, MB3
      - two PMOS diodes of 4 x 20/4 um, and an NMOS of 4 x 10/8 um on NG
      - cascode bias VCASC, about two diode drops below VDD (1.28 V at tt)
-   * - MS1, MS2, MS3
-     - PMOS capacitor of 20/20 um from VDD to SU, NMOS diode of 0.42/20 um, NMOS of 1/1 um from PG to VSS
-     - start-up
+   * - MS1, MS2, MS3, MS4
+     - PMOS capacitor of 20/20 um from VDD to SU, NMOS diode of 0.42/20 um, NMOS of 1/1 um from PG to VSS, NMOS of 2/1 um from SU to VSS with its gate on NG
+     - start-up (Start-up)
 
-M6, M8, MB1 to MB3 and MS1 to MS3 are drawn each alone in a cell of the library's ring primitive (``tvc_m6`` to ``tvc_ms3``). Both the netlist writer and the layout writer read them from the one list ``OWN`` in ``petrel/tvc.py``, so a device that is changed or left out changes both views.
+M6, M8, MB1 to MB3 and MS1 to MS4 are drawn each alone in a cell of the library's ring primitive (``tvc_m6`` to ``tvc_ms4``). Both the netlist writer and the layout writer read them from the one list ``OWN`` in ``petrel/tvc.py``, so a device that is changed or left out changes both views.
 
 Sizing
 ------
@@ -319,11 +319,117 @@ With wiring resistance the units end on pieces of their nets (vr__label0xt0 and 
 Start-up
 --------
 
-The supply ramp lifts SU through MS1, a PMOS used as a capacitor, and MS3 pulls PG down while SU is high, so M1 and M2 conduct from the first microseconds. MS2, a long NMOS diode, drains SU in some hundred microseconds, after which MS3 is off and draws nothing. Injecting the same kick into NG was tried first and did not hold: PG follows VDD through the gate capacitance of M1 (about 7 pF) and stays within 0.15 V of it after the ramp, and M4, driven by the small injected current, could not pull it down before the kick ended, so at 0 and 27 C the core fell back to the off state within 20 us of the ramp's end. Three other start-ups were tried on scratch netlists before this one: a detector of the core current with a leakage pull-down (SU stayed charged after the power-up, so the start-up never fired at 0 C), a chain of PMOS diodes under VDD, and a chain of NMOS diodes from PG to NG. The chains had too little margin between their off and on states across 0 to 100 C and 3.0 to 3.6 V.
+The supply ramp lifts SU through MS1, a PMOS used as a capacitor, and MS3 pulls PG down while SU is high, so M1 and M2 conduct from the first microseconds. As soon as the core's current flows, NG rises and turns on MS4, an NMOS of 2/1 um from SU to VSS, which pulls SU down in a few tens of microseconds and then holds it at VSS. MS3 is then off with no gate voltage, and nothing but the core sets PG. MS2, a long NMOS diode, gives SU a path to VSS while the core is off; once MS4 holds SU at VSS it carries no current.
+
+Injecting the same kick into NG was tried first and did not hold: PG follows VDD through the gate capacitance of M1 (about 7 pF) and stays within 0.15 V of it after the ramp, and M4, driven by the small injected current, could not pull it down before the kick ended, so at 0 and 27 C the core fell back to the off state within 20 us of the ramp's end. Three other start-ups were tried on scratch netlists before this one: a detector of the core current with a leakage pull-down (SU stayed charged after the power-up, so the start-up never fired at 0 C), a chain of PMOS diodes under VDD, and a chain of NMOS diodes from PG to NG. The chains had too little margin between their off and on states across 0 to 100 C and 3.0 to 3.6 V.
 
 The start-up acts only at power-up. A core that stops later, after a brown-out that does not take VDD to 0 V, is not restarted.
 
 The bench of the start-up row runs the transient from the operating point at 0 V supply, not with ``uic``: ngspice takes ``.nodeset`` values as initial conditions under ``uic``, which would start the transient from the on state.
+
+Settling of Vsen
+~~~~~~~~~~~~~~~~
+
+Until MS4 was added, MS2 alone drained SU. Its current falls as SU falls, so SU dropped by about 0.1 V a decade of time (0.70 V at 0.1 ms, 0.56 V at 1 ms and 0.41 V at 19.9 ms at tt and 27 C), and MS3 stayed in weak inversion, feeding PG a current that decayed as 1/t. The start-up row, which asks for the bias within 10 % at 500 us, could not see that tail, but Vsen stood 1.9 to 5.5 mV above its operating point 1 ms after the ramp and reached 1 mV only after 1.8 to 5.3 ms, which at 1.94 mV/C reads 1 to 3 C high in a conversion made in the first millisecond. The own row vsen_settling holds the time from the start of the 10 us supply ramp until Vsen stays within 1 mV of its value at the started operating point to at most 1 ms, at the five corners and at 0, 27 and 100 C, and the stretch row vsen_settling_fine prints the time to within 0.2 mV. Both are read from the start-up run (``python3 -m petrel.measures startup settling``), which writes Vsen beside the bias and solves the started operating point after the transient, as for the start-up row. The measure returns the end of the run when Vsen ends outside the band, which then fails the row.
+
+.. list-table:: Start-up variants on the schematic, from the 10 us supply ramp of the start-up bench run for 3 ms (20 ms before MS4); scratch ngspice runs of 2026-12-23, not kept
+   :header-rows: 1
+
+   * - MS4
+     - MS2
+     - runs
+     - Vsen within 1 mV
+     - Vsen within 0.2 mV
+     - bias within 10 %
+     - outcome
+   * - none
+     - 0.42/20 um
+     - tt, 0 and 27 C
+     - 2,861 and 3,463 us
+     - 16,955 us and not within the 20 ms run
+     - 164 and 166 us
+     - the start-up before this change
+   * - 10/8 um, one unit of ``mirror_tvc_n``
+     - 0.42/20 um
+     - five corners, 0, 27 and 100 C
+     - 38 to 41 us
+     - 56 to 90 us
+     - 23 to 26 us
+     - left: slower to 0.2 mV, with a W/L of 1.25 against the 2 of 2/1 um
+   * - 10/8 um
+     - left out
+     - tt, 0 and 27 C
+     - 59 and 58 us
+     - 103 and 94 us
+     - not read
+     - left: slower, and SU has no path to VSS while the core is off
+   * - 2/1 um
+     - 0.42/20 um
+     - five corners, 0, 27 and 100 C
+     - 32 to 48 us
+     - 40 to 60 us
+     - 18 to 28 us
+     - built
+
+.. list-table:: vsen_settling after extraction, 1 mV and 0.2 mV in us, from ``signoff run signoff/tvc.toml`` of 2026-12-23 with MS4
+   :header-rows: 1
+
+   * - corner
+     - 0 C
+     - 27 C
+     - 100 C
+   * - tt
+     - 45.1 and 47.7
+     - 40.4 and 46.7
+     - 39.8 and 46.6
+   * - ss
+     - 47.3 and 53.3
+     - 45.1 and 53.3
+     - 44.6 and 52.4
+   * - ff
+     - 43.4 and 45.5
+     - 38.2 and 42.5
+     - 36.4 and 42.7
+   * - sf
+     - 49.2 and 51.1
+     - 42.4 and 44.8
+     - 34.2 and 41.4
+   * - fs
+     - 53.3 and 64.5
+     - 52.4 and 63.0
+     - 50.2 and 59.7
+
+The start-up row improved with it: the bias is within 10 % after 22.2 to 33.4 us (fs at 0 C) after extraction, against 248 us at sf and 0 C before MS4, because MS3 no longer holds the core above its operating point while SU drains. On the schematic (``signoff sim signoff/tvc.toml startup --schematic``, the same day) vsen_settling reads 33.4 to 49.1 us and the start-up 18.6 to 28.9 us.
+
+The settling figure was compared once with a second simulation: the same deck on the same extracted netlist at tt and 27 C, run for 20 ms and read by hand from ngspice measures of Vsen at fixed times (a scratch run of 2026-12-23, not kept). The started operating point gives 500.3011 mV. Vsen reads 501.4185 mV at 40 us and 500.6022 mV at 45 us, so it enters the 1 mV band at 40 + 5 x 0.117 / 0.816 = 40.7 us by a straight line between the two, against the measure's 40.38 us from the 2 us steps. It reads 500.3786 mV at 50 us, so the 0.2 mV band is entered at 47.3 us against 46.67 us. From 100 us to 19.9 ms Vsen stays at 500.3005 mV, 0.6 uV below the operating point, and SU reads 3.5 uV at 19.9 ms.
+
+Outside CI the start-up was run on the extracted netlist at sf and ss at 0 C with slower and faster supply ramps (copies of the sign-off run's deck with the ramp and the supply changed, 2026-12-23, not kept). It fires in every run. With ramps of 1 ms and longer the core starts during the ramp, and Vsen then follows the supply within its line regulation, so it is within 1 mV of its final value near or before the ramp's end.
+
+.. list-table:: Supply ramps at 0 C after extraction; times from the start of the ramp
+   :header-rows: 1
+
+   * - ramp
+     - supply
+     - bias within 10 %, sf and ss
+     - Vsen within 1 mV, sf and ss
+   * - 1 us
+     - 3.6 V
+     - 18.9 and 26.4 us
+     - 46.5 and 43.9 us
+   * - 100 us
+     - 3.0 V
+     - 100.5 and 111.6 us
+     - 118.2 and 127.6 us
+   * - 1 ms
+     - 3.0 V
+     - 372 and 407 us
+     - 1,005 and 1,006 us
+   * - 10 ms
+     - 3.0 V
+     - 3,677 and 3,557 us
+     - 8,411 and 8,448 us
+
+The start-up leakage row reads the supply current at the end of the 2 ms run. With the 2 us step the trapezoidal rule rings in that current from one step to the next: in the 20 ms run above it alternates between 375.4 and 391.4 nA at 0.1 ms and between 380.2 and 386.6 nA at 19.9 ms, and its mean from 5 to 20 ms, 383.39 nA, equals the operating point's 383.39 nA. In one more run of the same deck, written at every millisecond, every node lies within 1.4 uV of its operating point from 1 ms on, so the ringing is the integration's and not a current that still settles. The bench therefore takes the mean over the last 100 us of the run (``meas tran ... avg``). Read at one step, the row had shown up to 0.501 uA (sf, 100 C, the clean-clone CI run at 85e2cf6); averaged and with MS4 it reads 0.3491 to 0.4769 uA (ff, 100 C).
 
 Benches
 -------
@@ -347,13 +453,13 @@ Benches
      - ``inl_pct``, ``slope_mv_per_us``, ``inl_window_pct``
      - the reset is released at 20 us and the crossing times of 10 to 300 mV in 10 mV steps are fitted with a line; INL in % of 290 mV, and the line's slope; the window of 300 to 700 mV gives ``inl_window_pct``
    * - ``startup``
-     - ``settle_us``, ``idd_settled_ua``
-     - 10 us supply ramp from 0 V, 2 ms; the time after which V(VDD) - V(VR) stays within 10 % of the operating point found from a nodeset on the on state, or the end of the run; the supply current at 2 ms
+     - ``settle_us``, ``idd_settled_ua``, ``vsen_settle_us``, ``vsen_settle_fine_us``
+     - 10 us supply ramp from 0 V, 2 ms; the time after which V(VDD) - V(VR) stays within 10 % of the operating point found from a nodeset on the on state, or the end of the run; the supply current averaged over the last 100 us; the times after which Vsen stays within 1 mV and 0.2 mV of its value at that operating point, or the end of the run (Settling of Vsen)
    * - ``crossing``
      - ``decoded_worst_c``, ``worst_c``
      - a command (``benches/tvc/crossing.py``) that runs the ramp at each 10 C step from 0 to 100 C with R's coefficient, in one ngspice run, and reads the time at which VRAMP crosses Vsen
 
-``tests/test_measures.py`` runs each measure on synthetic traces in ``tests/cases/measures/``: a decaying and a rising bias, settling just before and just past 500 us, ramps with a known bow at two slopes, a curvature just inside and past 1.5 C, and missing and garbled files, which fail.
+``tests/test_measures.py`` runs each measure on synthetic traces in ``tests/cases/measures/``: a decaying and a rising bias, settling just before and just past 500 us, Vsen leaving the 1 mV band just before and just past 1 ms from above and from below, a 1/t tail, a Vsen that never settles, one that enters the band and leaves it again, and a missing or garbled trace or log (written by ``tests/cases/measures/make_settling_cases.py``), ramps with a known bow at two slopes, a curvature just inside and past 1.5 C, and missing and garbled files, which fail.
 
 R's temperature coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -487,24 +593,34 @@ Results
      - 8 times
    * - startup
      - 500 us
-     - 236.0 us, sf, 0 C
-     - 248.2 us, sf, 0 C
-     - +5.2 %
+     - 28.87 us, fs, 0 C
+     - 33.36 us, fs, 0 C
+     - +15.5 %
    * - startup_leakage
      - 1 uA
-     - 0.4928 uA, sf, 100 C
-     - 0.4954 uA, sf, 100 C
-     - +0.5 %
+     - 0.4770 uA, ff, 100 C
+     - 0.4769 uA, ff, 100 C
+     - 0.0 %
    * - vsen_sigma (stretch)
      - 3 mV
-     - 1.34 mV, tt, 40 samples
-     - 1.75 mV, tt, 40 samples
-     - +31 %
+     - 1.36 mV, tt, 40 samples
+     - 1.92 mV, tt, 40 samples
+     - +40 %
    * - area (stretch)
      - 40,000 um²
      - none
      - 31,055 um²
      - 
+   * - vsen_settling (own)
+     - 1,000 us
+     - 49.07 us, fs, 0 C
+     - 53.31 us, fs, 0 C
+     - +8.6 %
+   * - vsen_settling_fine (own stretch)
+     - none
+     - 59.92 us, fs, 0 C
+     - 64.48 us, fs, 0 C
+     - +7.6 %
    * - crossing_linearity (own)
      - 1.5 C
      - 0.093 C decoded, tt
@@ -557,36 +673,36 @@ Results
      - -3.1 %
    * - trim_one_point_mismatch (own stretch)
      - none
-     - 0.877 C, 40 samples
-     - 0.872 C, 40 samples
-     - -0.5 %
+     - 0.859 C, 40 samples
+     - 0.854 C, 40 samples
+     - -0.6 %
    * - trim_two_point_mismatch (own stretch)
      - none
-     - 0.965 C, 40 samples
-     - 0.965 C, 40 samples
-     - 0.0 %
+     - 0.964 C, 40 samples
+     - 0.963 C, 40 samples
+     - -0.1 %
    * - trim_one_point_decoded_mismatch (own stretch)
      - none
-     - 0.147 C, 40 samples
-     - 0.145 C, 40 samples
-     - -0.9 %
+     - 0.119 C, 40 samples
+     - 0.113 C, 40 samples
+     - -4.4 %
    * - trim_two_point_decoded_mismatch (own stretch)
      - none
-     - 0.020 C, 40 samples
-     - 0.018 C, 40 samples
-     - -8.7 %
+     - 0.019 C, 40 samples
+     - 0.016 C, 40 samples
+     - -12.8 %
 
 Every binding row is met after extraction at the five corners, and ``signoff/pending`` holds no row of the converter's specification. The corners leave the passives typical.
 
-The trim rows and ramp_slope come from ``signoff sim signoff/tvc.toml tempco --schematic`` and ``signoff sim signoff/tvc.toml ramp --schematic`` of the same day, against ``signoff run signoff/tvc.toml``. The ramp runs 4.8 % slower after extraction because of the 0.55 pF of wiring on VRAMP (Ramp slope and counter). On the schematic, which has no wiring, the slope at tt (1.6832 mV/us) lies 0.2 % above the 18.37 nA of M7 over the kit's 10.94 pF (1.6792 mV/us).
+The trim rows and ramp_slope come from ``signoff sim signoff/tvc.toml tempco --schematic`` and ``signoff sim signoff/tvc.toml ramp --schematic`` of the same day, against ``signoff run signoff/tvc.toml``. The start-up rows, vsen_settling, vsen_sigma and the trims' mismatch rows are from the runs made with MS4 (``signoff sim signoff/tvc.toml startup tempco --schematic`` and ``signoff run signoff/tvc.toml``, 2026-12-23). MS4 adds a device to both netlists, which changes the order in which mismatch is drawn, so the mismatch rows drew new samples. MS4 carries no current at the operating point: against the clean-clone CI run at 85e2cf6, the run with MS4 moves no other binding row by more than 0.8 % of itself at any corner (ramp_linearity, +0.7 % at tt); of the stretch rows, ramp_window, a curvature of a few microvolts, moves by 7.6 % at ff and model_vsen by 0.0019 mV at tt. The ramp runs 4.8 % slower after extraction because of the 0.55 pF of wiring on VRAMP (Ramp slope and counter). On the schematic, which has no wiring, the slope at tt (1.6832 mV/us) lies 0.2 % above the 18.37 nA of M7 over the kit's 10.94 pF (1.6792 mV/us).
 
-Extraction changes three figures by more than a few per cent. The ramp's INL grows eight times, from 0.0008 to 0.006 %, still 160 times inside its row. The extracted netlist gives every drain its area and perimeter, which the schematic leaves at zero, so the drain junctions of M8 and M7C and the wiring on VRAMP add a capacitance that changes with VRAMP; that the junctions cause the bow is read from the netlists and was not isolated by a run. The window of 300 to 700 mV, where the junctions are further reverse-biased, changes by 7 % only. The start-up takes 12 us longer at sf and 0 C, as the wiring adds 0.3 pF on PG and 1 pF on VR (Layout). vsen_sigma is the spread of 40 mismatch samples, whose draw follows the order of the devices in the netlist, so the schematic and the extracted netlist draw different samples; the same extracted converter gave 2.15 mV with 3 um gaps between its cells and 1.75 mV with 2.5 um gaps, one sample set against another. Over 500 samples the extracted converter gives 1.93 mV (Mismatch over 500 samples).
+Extraction changes three figures by more than a few per cent. The ramp's INL grows eight times, from 0.0008 to 0.006 %, still 160 times inside its row. The extracted netlist gives every drain its area and perimeter, which the schematic leaves at zero, so the drain junctions of M8 and M7C and the wiring on VRAMP add a capacitance that changes with VRAMP; that the junctions cause the bow is read from the netlists and was not isolated by a run. The window of 300 to 700 mV, where the junctions are further reverse-biased, changes by 7 % only. The start-up takes 4.5 us longer at fs and 0 C (12 us at sf and 0 C before MS4), as the wiring adds 0.3 pF on PG and 1 pF on VR (Layout). vsen_sigma is the spread of 40 mismatch samples, whose draw follows the order of the devices in the netlist, so the schematic and the extracted netlist draw different samples; the same extracted converter gave 2.15 mV with 3 um gaps between its cells and 1.75 mV with 2.5 um gaps, one sample set against another, and 1.92 mV once MS4 was added. Over 500 samples the extracted converter gives 1.93 mV (Mismatch over 500 samples).
 
 
 Wiring resistance
 ~~~~~~~~~~~~~~~~~
 
-The converter's top cell extracts with ``parasitics = "rc"`` (``signoff/tvc.toml``), so the netlist that every bench simulates carries the resistance of its wiring as well as its capacitance: 9,071 resistors and 483 capacitors beside the 132 devices, where the extraction without resistance gives 122 capacitors. Magic keeps every resistor of its extraction, including meshes of several megaohms a branch over the rings and wells of VDD and VSS, which carry no current of note but make the matrix about twice as large (1,435 equations against 640) and its factorisation about sixty times slower.
+The converter's top cell extracts with ``parasitics = "rc"`` (``signoff/tvc.toml``), so the netlist that every bench simulates carries the resistance of its wiring as well as its capacitance: 9,071 resistors and 483 capacitors beside the 132 devices, where the extraction without resistance gives 122 capacitors (before MS4, which brings 133 devices, 9,423 resistors and 495 capacitors). Magic keeps every resistor of its extraction, including meshes of several megaohms a branch over the rings and wells of VDD and VSS, which carry no current of note but make the matrix about twice as large (1,435 equations against 640) and its factorisation about sixty times slower.
 
 .. list-table:: Figures at tt and 27 C, the same benches on both netlists; capacitance only from the clean-clone CI run at 834d314, wiring resistance from ``signoff run signoff/tvc.toml`` at 834d314 with the top cell set to "rc", both on 2026-12-23
    :header-rows: 1
@@ -620,9 +736,9 @@ The converter's top cell extracts with ``parasitics = "rc"`` (``signoff/tvc.toml
      - 0.00608 %
      - -0.3 %
 
-Vsen moves by 12 uV, well inside the 0.1 mV that would point at a routing fault. The core's branch currents are about 70 nA, so even the 411 ohm of wiring in series with R (``make check-ir``) drops only 30 uV, and that drop lies inside the loop that sets I_r. Every row holds at the five corners with wiring resistance, and no row moves by more than 0.5 %, except start-up leakage at tt and 0 C (+1.8 %), which reads the supply current at 2 ms on the slow tail of the start-up (Start-up).
+Vsen moves by 12 uV, well inside the 0.1 mV that would point at a routing fault. The core's branch currents are about 70 nA, so even the 411 ohm of wiring in series with R (``make check-ir``) drops only 30 uV, and that drop lies inside the loop that sets I_r. Every row holds at the five corners with wiring resistance, and no row moves by more than 0.5 %, except start-up leakage at tt and 0 C (+1.8 %), which then read the supply current at one step at 2 ms, on the slow tail of the start-up before MS4 and on the integration's ringing (Settling of Vsen).
 
-The transients paid for the larger matrix. At tt the ramp deck took 300 s at its old 0.2 us step against 40 s without wiring resistance (copies of the sign-off run's deck and netlists run alone in ngspice on one core each, 2026-12-23), and the converter's benches took 1,343 s on four shared cores, against 234 s on two cores in the CI run without it. The transient decks (ramp, start-up, crossing and the model's crossings) therefore factor the matrix with KLU (``.option klu``) and step at 2 us. The ramp then takes 18 s at tt in the same kind of run, its INL moves by 1.3 % of itself, its slope by less than 1e-5, and the worst start-up time by 0.06 us. Start-up leakage, which reads the supply current at 2 ms on the slow tail of the start-up, moves by up to 4 % (0.358 to 0.372 uA at sf and 0 C), far inside its 1 uA row. The clean-clone CI run at commit 38cb207 ran the converter's benches in 626 s on two cores.
+The transients paid for the larger matrix. At tt the ramp deck took 300 s at its old 0.2 us step against 40 s without wiring resistance (copies of the sign-off run's deck and netlists run alone in ngspice on one core each, 2026-12-23), and the converter's benches took 1,343 s on four shared cores, against 234 s on two cores in the CI run without it. The transient decks (ramp, start-up, crossing and the model's crossings) therefore factor the matrix with KLU (``.option klu``) and step at 2 us. The ramp then takes 18 s at tt in the same kind of run, its INL moves by 1.3 % of itself, its slope by less than 1e-5, and the worst start-up time by 0.06 us. Start-up leakage, which then read the supply current at one step at 2 ms, on the slow tail of the start-up before MS4, moved by up to 4 % (0.358 to 0.372 uA at sf and 0 C), far inside its 1 uA row; the bench now averages it over the last 100 us (Settling of Vsen). The clean-clone CI run at commit 38cb207 ran the converter's benches in 626 s on two cores.
 
 
 Accuracy after trim
@@ -810,12 +926,16 @@ Crossing runs
      - tt, passives low
    * - startup
      - 500 us
-     - 248 us
-     - sf, 0 C
+     - 34.2 us
+     - ss, 0 C, passives high
    * - startup_leakage
      - 1 uA
-     - 0.569 uA
+     - 0.557 uA
      - ff, 100 C, 3.0 V, passives low
+   * - vsen_settling (own)
+     - 1,000 us
+     - 54.0 us
+     - ss, 0 C, passives high
    * - crossing_linearity, decoded
      - 1.5 C
      - 0.32 C
@@ -845,7 +965,7 @@ Crossing runs
      - 0.065 C
      - sf
 
-Every crossing run meets its row, and ramp_slope is met at the passives' extremes with the margins given in Ramp slope and counter. Against the same runs on the schematic, made before IBIAS and the layout existed, the supply current and leakage rise by IBIAS into its load (0.450 to 0.557 uA), the start-up at sf and 0 C takes 248 us against 236 us, and the decoded crossing reads 0.32 C at sf against 0.31 C at tt with the passives low. Vsen itself spans 287 mV (sf, 100 C) to 628 mV (fs, 0 C), so at sf and 100 C it lies 13 mV below the window that the counter's bounds assume.
+The start-up rows and vsen_settling are from ``signoff sim doc/studies/tvc_crossings.toml startup`` of the same day with MS4 and the averaged supply current (Start-up); before MS4 the worst start-up was 248 us at sf and 0 C and the leakage, read at one step, 0.569 uA. Every crossing run meets its row, and ramp_slope is met at the passives' extremes with the margins given in Ramp slope and counter. Against the same runs on the schematic, made before IBIAS and the layout existed, the supply current and leakage rise by IBIAS into its load (0.450 to 0.557 uA), the start-up at sf and 0 C took 248 us against 236 us (before MS4), and the decoded crossing reads 0.32 C at sf against 0.31 C at tt with the passives low. Vsen itself spans 287 mV (sf, 100 C) to 628 mV (fs, 0 C), so at sf and 100 C it lies 13 mV below the window that the counter's bounds assume.
 
 The sheet resistance of R moves the sensitivity by 1.3 % either way (1.910 and 1.966 mV/C), which a one-point trim cannot see. With R at its extremes a one-point trim is left with 1.87 C, and 1.17 C with the decoding, against 0.76 C and 0.008 C at tt; a two-point trim holds 0.99 C, and 0.065 C with the decoding, at every corner. A tag that must read within 1 C over the kit's passive spread therefore needs the two-point trim, or a one-point trim with a slope measured per wafer. The bench applies R's coefficient at the typical sheet resistance at every corner (R's temperature coefficient), so the extremes' figures carry that approximation as well.
 
@@ -860,7 +980,10 @@ Planted faults
      - outcome
    * - ``tests/faults/no_startup.patch``
      - MS3 is left out of ``OWN``, which both the netlist and the layout writer read
-     - caught by startup: 2000 us (the end of the run) at 0 C at every corner; at 100 C the core starts without MS3 in 153 to 453 us. The faulted copy passes drc and lvs (``signoff run signoff/tvc.toml --only drc,lvs`` in a copy with the patch applied, the same day)
+     - caught by startup: 2000 us (the end of the run) at 0 C at every corner; at 100 C the core starts without MS3 in 150 to 442 us (with MS4; 153 to 453 us before it). The faulted copy passes drc and lvs (``signoff run signoff/tvc.toml --only drc,lvs`` in a copy with the patch applied, the same day)
+   * - ``tests/faults/no_startup_release.patch``
+     - MS4 is left out of ``OWN``, so that MS2 alone drains SU, as before MS4
+     - caught by vsen_settling: 2000 us (the end of the run) at the five corners and 0, 27 and 100 C, with Vsen still 2.0 to 6.1 mV above its operating point at 1 ms and 1.0 to 3.4 mV at 2 ms. The faulted copy passes drc, lvs and pex (``signoff run signoff/tvc.toml --only drc,lvs,pex`` in a copy with the patch applied, the same day)
    * - ``tests/faults/ramp_min_l.patch``
      - the unit of ``mirror_tvc_out`` (M5, M7, M9 and their cascodes) at L = 0.5 um with W/L kept, in its parameter file, which both views read
      - against ramp_linearity (entry ramp_min_l), escapes: the ramp runs 19 times faster (30 mV/us at tt) and its INL stays at or below 0.69 % (fs) at the five corners after extraction, 0.45 % on the schematic, against the 1 % row, because the cascode holds M7's drain; on ``signoff/pending`` (Ramp faults against ramp_linearity). Against ramp_slope (entry ramp_min_l_slope), caught: 20.98 to 43.43 mV/us at the five corners against at most 2.23 mV/us. The faulted copy passes drc and lvs (the same run as above)
@@ -989,10 +1112,10 @@ Every net has a horizontal metal 3 track in a band over the core pair's transist
      - 16.40 to 73.28
      - Next to the MiM, which its output M7 charges through VRAMP.
    * - middle, lower
-     - M8, MS3, MS2
-     - 106.45 to 147.52
+     - M8, MS3, MS2, MS4
+     - 106.45 to 155.71
      - 0 to 10.95
-     - The reset switch M8 beside the MiM on VRAMP; the start-up's NMOS in the free space under the output mirror, on the VSS track.
+     - The reset switch M8 beside the MiM on VRAMP; the start-up's three NMOS in the free space under the output mirror, on the VSS track.
    * - right, upper
      - ``mirror_tvc_n`` (M3, M4)
      - 169.73 to 277.92
@@ -1021,17 +1144,17 @@ Every net has a horizontal metal 3 track in a band over the core pair's transist
      - 89.09
      - 155.2
      - 203.3
-     - 342
+     - 344
    * - NG
      - 87.69
-     - 156.0
-     - 108.1
-     - 215
+     - 157.9
+     - 187.6
+     - 227
    * - VR
      - 86.30
      - 261.7
      - 70.9
-     - 1,030
+     - 1,031
    * - VSEN
      - 94.69
      - 167.6
@@ -1046,12 +1169,12 @@ Every net has a horizontal metal 3 track in a band over the core pair's transist
      - 84.89
      - 162.3
      - 471.1
-     - 1,124
+     - 1,127
    * - VSS
      - 0.45
-     - 294.5
-     - 105.1
-     - 2,325
+     - 298.7
+     - 109.4
+     - 2,331
 
 The lengths are the block's own metal 3 and metal 4, each shape counted by its long side, without the wiring inside the cells. The capacitance is every coupling capacitor that Magic's extraction gives the net, to any other net, the wiring inside the cells included. VR carries the most of the signal nets because the sources and n-wells of M1 are spread over the core pair's 287 um. Its 1 pF and PG's 0.34 pF sit on nets that settle once at power-up. VRAMP's 0.55 pF adds about 5 % to the 11.4 pF that ``mim_ramp`` extracts as a cell, and slows the ramp by as much.
 
@@ -1076,9 +1199,9 @@ The lengths are the block's own metal 3 and metal 4, each shape counted by its l
    * - MB1, MB2, MB3
      - ``tvc_mb1``, ``tvc_mb2``, ``tvc_mb3``
      - 2,004
-   * - MS1, MS2, MS3
-     - ``tvc_ms1``, ``tvc_ms2``, ``tvc_ms3``
-     - 1,026
+   * - MS1, MS2, MS3, MS4
+     - ``tvc_ms1``, ``tvc_ms2``, ``tvc_ms3``, ``tvc_ms4``
+     - 1,088
    * - R
      - ``tvc_r``
      - 437
@@ -1090,7 +1213,7 @@ The lengths are the block's own metal 3 and metal 4, each shape counted by its l
      - 62
    * - cells in all
      -
-     - 26,137
+     - 26,199
    * - the block, 287.15 x 108.15 um
      - ``tvc``
      - 31,055
@@ -1100,7 +1223,7 @@ The block meets the stretch row of 40,000 um² and misses the aim of 30,000 um²
 Layout check
 ~~~~~~~~~~~~
 
-``python3 -m petrel.layoutcheck build/gds/tvc.gds`` (in ``make check-layout``) runs the library's own layout check on the top cell. The block is read as one: every gate, resistor body and MiM plate must lie inside a closed tap ring of its kind, every n-well holding PMOS must hold an n+ tap on a labelled net, and every ring must reach a label, where only the block's own labels count. Rows of units and their end dummies are sought inside each placed cell, because two rings of the block that stand at one height are no row. A placed cell is a cell that holds cells, or a cell drawn flat with a closed tap ring of its own. The top cell's own shapes and the kit device cells that it places directly are searched as one more placed cell, named ``tvc (top level)``, so a primitive flattened into the top cell, by one level or whole, is still held to its dummies. It is counted among the placed cells only when it holds devices. A placed cell that holds two or more transistor units, or two or more resistor bodies, and no row of them fails with its name. The converter's eight single-device cells (M6, M8, MB1 to MB3 and MS1 to MS3) hold one unit each and need no row. The check reads ``ring closed around 114 gates and 12 resistor bodies and 6 MiM top plates in 13 placed cells; 7 rows with dummies at both ends`` on the converter. ``tests/faults/no_sensor_ring.patch`` draws M6's ring without its tap, keeping its metal so that the floorplan stays the same, and the check fails with ``4 NMOS gates not inside a closed p+ tap ring`` (``tests/test_faults.py``).
+``python3 -m petrel.layoutcheck build/gds/tvc.gds`` (in ``make check-layout``) runs the library's own layout check on the top cell. The block is read as one: every gate, resistor body and MiM plate must lie inside a closed tap ring of its kind, every n-well holding PMOS must hold an n+ tap on a labelled net, and every ring must reach a label, where only the block's own labels count. Rows of units and their end dummies are sought inside each placed cell, because two rings of the block that stand at one height are no row. A placed cell is a cell that holds cells, or a cell drawn flat with a closed tap ring of its own. The top cell's own shapes and the kit device cells that it places directly are searched as one more placed cell, named ``tvc (top level)``, so a primitive flattened into the top cell, by one level or whole, is still held to its dummies. It is counted among the placed cells only when it holds devices. A placed cell that holds two or more transistor units, or two or more resistor bodies, and no row of them fails with its name. The converter's nine single-device cells (M6, M8, MB1 to MB3 and MS1 to MS4) hold one unit each and need no row. The check reads ``ring closed around 115 gates and 12 resistor bodies and 6 MiM top plates in 14 placed cells; 7 rows with dummies at both ends`` on the converter. ``tests/faults/no_sensor_ring.patch`` draws M6's ring without its tap, keeping its metal so that the floorplan stays the same, and the check fails with ``4 NMOS gates not inside a closed p+ tap ring`` (``tests/test_faults.py``).
 
 ``tests/cases/layoutcheck_flat/make_flat_cases.py`` writes the converter with ``mirror_tvc_n`` or ``mirror_tvc_out`` flattened into its top cell, by one level and whole, for ``tests/test_layoutcheck.py``. With ``mirror_tvc_n`` flattened as drawn the check reads exactly as on the converter. Without the left end dummy of ``mirror_tvc_n``, or without the two vias that tie the right end dummy of the upper row of ``mirror_tvc_out`` to VDD, it fails on ``tvc (top level)``. Because the top level is searched as one part, the devices of two cells flattened into it that stand at one height are read as one row split by their rings, so two single-device cells flattened side by side fail for want of dummies.
 

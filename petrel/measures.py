@@ -8,6 +8,8 @@ import numpy as np
 
 LOG = "run.log"
 BAND = 0.10                # settled within 10 % of the final value
+VSEN_BAND = 1e-3           # V: the vsen_settling row's band about Vsen at the started operating point
+VSEN_FINE_BAND = 2e-4      # V: the band of the own figure printed beside it
 FOLLOW_BAND = 1.0          # mV of follower error beyond its value at the reference input
 FOLLOW_REFERENCE = 0.5     # V, the middle of the Vsen window
 THD_FREQUENCY = 1e3
@@ -122,29 +124,41 @@ def line_fit(x, y):
 
 # figures by kind
 
+def settled(time, trace, final, band):
+    """Time after which trace stays within band of final, interpolated; the end of the run if it ends outside."""
+    outside = np.abs(trace - final) > band
+    if outside[-1]:
+        return time[-1]
+    if not outside.any():
+        return time[0]
+    k = np.flatnonzero(outside)[-1]
+    edge = final + math.copysign(band, trace[k] - final)
+    share = (edge - trace[k]) / (trace[k + 1] - trace[k])
+    return time[k] + share * (time[k + 1] - time[k])
+
+
 def settling(folder, final_name):
     """Time after which the traced voltage stays within BAND of its final value, and its last value."""
     time, bias = read_trace(folder, "startup.dat", 2, "time")
     final = value(read_log(folder), final_name)
     if not final > 0:
         raise MeasureError(f"{final_name} = {final:g} is not positive")
-
-    outside = np.abs(bias - final) > BAND * final
-    if outside[-1]:
-        settle = time[-1]
-    elif not outside.any():
-        settle = time[0]
-    else:
-        k = np.flatnonzero(outside)[-1]
-        edge = final + math.copysign(BAND * final, bias[k] - final)
-        share = (edge - bias[k]) / (bias[k + 1] - bias[k])
-        settle = time[k] + share * (time[k + 1] - time[k])
-    return settle * 1e6, bias[-1]
+    return settled(time, bias, final, BAND * final) * 1e6, bias[-1]
 
 
 def startup(folder):
     settle, end = settling(folder, "bias_final_v")
     return {"settle_us": settle, "bias_end_v": end}
+
+
+def vsen_settling(folder):
+    """Times after which Vsen stays within 1 mV and 0.2 mV of its value at the started operating point."""
+    time, vsen = read_trace(folder, "vsen.dat", 2, "time")
+    final = value(read_log(folder), "vsen_final_v")
+    if not final > 0:
+        raise MeasureError(f"vsen_final_v = {final:g} is not positive")
+    return {"vsen_settle_us": settled(time, vsen, final, VSEN_BAND) * 1e6,
+            "vsen_settle_fine_us": settled(time, vsen, final, VSEN_FINE_BAND) * 1e6}
 
 
 def buffer_startup(folder):
@@ -333,29 +347,34 @@ def follower_range(folder, band=FOLLOW_BAND, reference=FOLLOW_REFERENCE):
 
 
 KINDS = {"startup": startup, "ramp": ramp, "tempco": tempco, "crossing": crossing, "loop": loop, "thd": thd,
-         "range": follower_range, "buffer_startup": buffer_startup}
+         "range": follower_range, "buffer_startup": buffer_startup, "settling": vsen_settling}
 
 
 def main(argv=None):
+    """Prints the figures of one or more kinds read from one folder; any kind that fails fails the whole."""
     argv = list(sys.argv[1:] if argv is None else argv)
     folder = os.environ.get("SIGNOFF_DIR") or "."
     if "--dir" in argv:
         at = argv.index("--dir")
         folder = argv[at + 1] if at + 1 < len(argv) else None
         del argv[at:at + 2]
-    if len(argv) != 1 or argv[0] not in KINDS or folder is None:
-        print(f"usage: python -m petrel.measures {{{','.join(KINDS)}}} [--dir FOLDER]", file=sys.stderr)
+    if not argv or any(kind not in KINDS for kind in argv) or len(set(argv)) < len(argv) or folder is None:
+        print(f"usage: python -m petrel.measures {{{','.join(KINDS)}}} [KIND ...] [--dir FOLDER]", file=sys.stderr)
         return 2
 
-    kind = argv[0]
-    try:
-        figures = {name: float(figure) for name, figure in KINDS[kind](Path(folder)).items()}
-        for name, figure in figures.items():
-            if not math.isfinite(figure):
-                raise MeasureError(f"{name} comes out as {figure}")
-    except (MeasureError, OSError) as error:
-        print(f"measures: FAIL {kind}: {error}")
-        return 1
+    figures = {}
+    for kind in argv:
+        try:
+            found = {name: float(figure) for name, figure in KINDS[kind](Path(folder)).items()}
+            for name, figure in found.items():
+                if not math.isfinite(figure):
+                    raise MeasureError(f"{name} comes out as {figure}")
+                if name in figures:
+                    raise MeasureError(f"{name} is a figure of two kinds")
+        except (MeasureError, OSError) as error:
+            print(f"measures: FAIL {kind}: {error}")
+            return 1
+        figures.update(found)
 
     for name, figure in figures.items():
         print(f"{name} = {figure:.6g}")

@@ -34,6 +34,7 @@ DEVICES = {
     "startup_cap": (20.0, 20.0, 1),
     "startup_discharge": (0.42, 20.0, 1),
     "startup_inject": (1.0, 1.0, 1),
+    "startup_release": (2.0, 1.0, 1),
 }
 
 

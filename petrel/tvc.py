@@ -12,7 +12,8 @@ from .rings import DEFAULT_RING_WIDTH, DEVICE_CLEARANCE, Enclosed, Ring, RingSpe
 ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ("core_pair", "core_mirror", "outputs", "capacitor")
-DEVICES = ("sensor", "reset", "bias_diode", "bias_sink", "startup_cap", "startup_discharge", "startup_inject")
+DEVICES = ("sensor", "reset", "bias_diode", "bias_sink", "startup_cap", "startup_discharge", "startup_inject",
+           "startup_release")
 DEVICE_KEYS = ("w", "l", "fingers")
 
 
@@ -44,9 +45,11 @@ OWN = (
     Own("mb3", "bias_sink", "nmos", "VCASC", "NG", "VSS"),
     Own("ms1", "startup_cap", "pmos", "VDD", "SU", "VDD",
         "start-up: the supply ramp lifts SU through MS1, a PMOS used as a capacitor, and MS3\n"
-        "pulls PG down until MS2 has drained SU, which leaves no current once the core runs"),
+        "pulls PG down until the running core's NG turns MS4 on, which holds SU at VSS, so MS3\n"
+        "is off with no gate voltage; MS2, a long diode, drains SU while the core is off"),
     Own("ms2", "startup_discharge", "nmos", "SU", "SU", "VSS"),
     Own("ms3", "startup_inject", "nmos", "PG", "SU", "VSS"),
+    Own("ms4", "startup_release", "nmos", "SU", "NG", "VSS"),
 )
 
 
@@ -218,8 +221,8 @@ def _even(value, step):
 def place(cells):
     """Lower left corner of each cell's box, in nm: the floorplan of doc/tvc.rst.
 
-    Bottom row, left to right: the MiM; the output mirror above the reset switch and the start-up
-    NMOS; the core mirror above the bias and sensor rings. The core pair spans the top.
+    Bottom row, left to right: the MiM; the output mirror above the reset switch and the start-up's
+    three NMOS; the core mirror above the bias and sensor rings. The core pair spans the top.
     """
     size = {key: inst.box() for key, inst in cells.items()}
 
@@ -238,14 +241,14 @@ def place(cells):
 
     put("capacitor", 0, 0)
     x_mid = w["capacitor"] + GAP
-    x_right = x_mid + max(w["outputs"], across(("m8", "ms3", "ms2"))) + GAP
+    x_right = x_mid + max(w["outputs"], across(("m8", "ms3", "ms2", "ms4"))) + GAP
     row_b = tallest(("mb3",))
     row_a = tallest(("mb1", "mb2", "ms1", "r"))
-    low = tallest(("m8", "ms3", "ms2"))
+    low = tallest(("m8", "ms3", "ms2", "ms4"))
     height = max(h["capacitor"], h["outputs"] + GAP + low, row_b + GAP + row_a + GAP + h["core_mirror"])
     put("outputs", x_mid, height - h["outputs"])
     x = x_mid
-    for key in ("m8", "ms3", "ms2"):
+    for key in ("m8", "ms3", "ms2", "ms4"):
         if key in cells:
             put(key, x, 0)
             x += w[key] + GAP
@@ -265,4 +268,5 @@ def place(cells):
         raise FloorplanError(f"the floorplan has no place for {', '.join(unplaced)}")
 
 
-PLACED = {"capacitor", "outputs", "core_mirror", "core_pair", "r", "m6", "m8", "mb1", "mb2", "mb3", "ms1", "ms2", "ms3"}
+PLACED = {"capacitor", "outputs", "core_mirror", "core_pair", "r", "m6", "m8", "mb1", "mb2", "mb3", "ms1", "ms2", "ms3",
+          "ms4"}

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from petrel import measures
 from petrel.measures import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,6 +60,87 @@ def test_settling_time(capsys, case, settle, end):
 ])
 def test_startup_that_cannot_be_measured_fails(capsys, case, says):
     assert says in failure(capsys, "startup", case)
+
+
+# Vsen settling, vsen_final_v 0.5 V, so the bands are 0.499 to 0.501 V and 0.4998 to 0.5002 V
+
+SETTLING_CASES = CASES / "make_settling_cases.py"
+
+
+@pytest.mark.parametrize("case, coarse, fine", [
+    # 2 mV out to the final value over 1000 to 1002 us, and over 998 to 1000 us
+    ("settling_1001us", 1001, 1001.8),
+    ("settling_999us", 999, 999.8),
+    ("settling_below_1001us", 1001, 1001.8),
+    ("settling_below_999us", 999, 999.8),
+    # 0.499e-6 / t, sampled every 2 us: 1 mV at 499 us and 0.2 mV at 2495 us, read between samples
+    ("settling_tail", 499.002, 2495),
+    # still 1.5 mV out at the end of the run: the end is reported
+    ("settling_never", 2000, 2000),
+    # in from 100 us, out again from 625 to 775 us, 0.2 mV at 1520 us
+    ("settling_reentered", 775, 1520),
+    ("settling_inside", 0, 0),
+])
+def test_vsen_settling_time(capsys, case, coarse, fine):
+    assert figures(capsys, "settling", case) == pytest.approx(
+        {"vsen_settle_us": coarse, "vsen_settle_fine_us": fine}, abs=0.01)
+
+
+def test_vsen_settling_just_past_the_row_fails_it_and_just_inside_meets_it(capsys):
+    assert figures(capsys, "settling", "settling_1001us")["vsen_settle_us"] > 1000
+    assert figures(capsys, "settling", "settling_999us")["vsen_settle_us"] <= 1000
+    assert figures(capsys, "settling", "settling_never")["vsen_settle_us"] > 1000
+
+
+@pytest.mark.parametrize("case, says", [
+    ("settling_no_trace", "no such file"),
+    ("settling_no_log", "settling_no_log/run.log"),
+    ("settling_garbled", "vsen.dat:4: not a pair of numbers"),
+    ("settling_short_row", "vsen.dat:4: expected 2 columns, found 1"),
+    ("settling_no_final", "run.log has no vsen_final_v"),
+    ("settling_final_failed", "vsen_final_v failed"),
+    ("settling_final_twice", "prints vsen_final_v 2 times with different values"),
+    ("settling_final_garbled", "is not a number"),
+    ("settling_final_negative", "vsen_final_v = -0.5 is not positive"),
+])
+def test_vsen_settling_that_cannot_be_measured_fails(capsys, case, says):
+    assert says in failure(capsys, "settling", case)
+
+
+def test_startup_bench_prints_both_kinds(capsys):
+    status = main(["startup", "settling", "--dir", str(CASES / "settling_with_bias")])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    printed = {name: float(number) for name, number in (line.split(" = ") for line in out.splitlines())}
+    assert printed == pytest.approx({"settle_us": 135, "bias_end_v": 0.098, "vsen_settle_us": 999,
+                                     "vsen_settle_fine_us": 999.8}, abs=0.01)
+
+
+def test_one_kind_that_fails_fails_the_whole(capsys):
+    status = main(["settling", "startup", "--dir", str(CASES / "settling_999us")])
+    lines = capsys.readouterr().out.splitlines()
+    assert status == 1 and len(lines) == 1 and lines[0].startswith("measures: FAIL startup: no such file")
+
+
+def test_a_figure_of_two_kinds_fails(capsys, monkeypatch):
+    monkeypatch.setitem(measures.KINDS, "first", lambda folder: {"settle_us": 1.0})
+    monkeypatch.setitem(measures.KINDS, "second", lambda folder: {"settle_us": 2.0})
+    assert main(["first", "second", "--dir", str(CASES / "settling_999us")]) == 1
+    assert capsys.readouterr().out == "measures: FAIL second: settle_us is a figure of two kinds\n"
+
+
+@pytest.mark.parametrize("argv", [["settling", "settling"], ["settling", "nokind"], []])
+def test_kinds_twice_unknown_or_none_are_refused(capsys, argv):
+    assert main(argv + ["--dir", str(CASES / "settling_999us")]) == 2
+
+
+def test_settling_cases_are_as_their_generator_writes_them(tmp_path):
+    subprocess.run([sys.executable, str(SETTLING_CASES), str(tmp_path)], check=True)
+    written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
+    committed = sorted(path.relative_to(CASES) for path in CASES.glob("settling_*/*"))
+    assert written == committed
+    for path in written:
+        assert (tmp_path / path).read_bytes() == (CASES / path).read_bytes(), path
 
 
 # ramp

@@ -14,7 +14,7 @@ def test_report_of_the_converter(capsys):
     width, height, area = re.match(r"tvc: ([\d.]+) x ([\d.]+) um = ([\d,]+) um2", out).groups()
     assert abs(float(width) * float(height) - float(area.replace(",", ""))) < 1
     rows = re.findall(r"^x\w+ +\w+ +([\d.]+)\.\. *([\d.]+) +([\d.]+)\.\. *([\d.]+) +([\d,]+)$", out, re.MULTILINE)
-    assert len(rows) == 13
+    assert len(rows) == 14
     for x0, x1, y0, y1, part in rows:
         assert abs((float(x1) - float(x0)) * (float(y1) - float(y0)) - float(part.replace(",", ""))) < 1
     nets = re.findall(r"^([A-Z]+) +[\d.]+ ", out, re.MULTILINE)

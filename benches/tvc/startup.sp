@@ -17,11 +17,14 @@ set num_threads=1
 tran 2u 2m
 let bias = v(vdd) - v(xtvc.vr)
 wrdata startup.dat bias
-meas tran idd_end find i(vsupply) at=2m
+wrdata vsen.dat v(vsen)
+* averaged over the last 50 steps: the trapezoidal rule rings by about 8 nA from one step to the next
+meas tran idd_end avg i(vsupply) from=1.9m to=2m
 let idd_settled_ua = -1e6 * idd_end
 print idd_settled_ua
 op
 let bias_final_v = v(vdd) - v(xtvc.vr)
-print bias_final_v
+let vsen_final_v = v(vsen)
+print bias_final_v vsen_final_v
 .endc
 .end
