@@ -319,7 +319,7 @@ With wiring resistance the units end on pieces of their nets (vr__label0xt0 and 
 Start-up
 --------
 
-The supply ramp lifts SU through MS1, a PMOS used as a capacitor, and MS3 pulls PG down while SU is high, so M1 and M2 conduct from the first microseconds. As soon as the core's current flows, NG rises and turns on MS4, an NMOS of 2/1 um from SU to VSS, which pulls SU down in a few tens of microseconds and then holds it at VSS. MS3 is then off with no gate voltage, and nothing but the core sets PG. MS2, a long NMOS diode, gives SU a path to VSS while the core is off; once MS4 holds SU at VSS it carries no current.
+The supply ramp lifts SU through MS1, a PMOS used as a capacitor, and MS3 pulls PG down while SU is high, so M1 and M2 conduct from the first microseconds. As soon as the core's current flows, NG rises and turns on MS4, an NMOS of 2/1 um from SU to VSS, which pulls SU down and then holds it at VSS (3.5 uV at 19.9 ms in the second simulation below). MS3 is then off with no gate voltage, and nothing but the core sets PG. MS2, a long NMOS diode, gives SU a path to VSS while the core is off; once MS4 holds SU at VSS it carries no current.
 
 Injecting the same kick into NG was tried first and did not hold: PG follows VDD through the gate capacitance of M1 (about 7 pF) and stays within 0.15 V of it after the ramp, and M4, driven by the small injected current, could not pull it down before the kick ended, so at 0 and 27 C the core fell back to the off state within 20 us of the ramp's end. Three other start-ups were tried on scratch netlists before this one: a detector of the core current with a leakage pull-down (SU stayed charged after the power-up, so the start-up never fired at 0 C), a chain of PMOS diodes under VDD, and a chain of NMOS diodes from PG to NG. The chains had too little margin between their off and on states across 0 to 100 C and 3.0 to 3.6 V.
 
@@ -330,7 +330,7 @@ The bench of the start-up row runs the transient from the operating point at 0 V
 Settling of Vsen
 ~~~~~~~~~~~~~~~~
 
-Until MS4 was added, MS2 alone drained SU. Its current falls as SU falls, so SU dropped by about 0.1 V a decade of time (0.70 V at 0.1 ms, 0.56 V at 1 ms and 0.41 V at 19.9 ms at tt and 27 C), and MS3 stayed in weak inversion, feeding PG a current that decayed as 1/t. The start-up row, which asks for the bias within 10 % at 500 us, could not see that tail, but Vsen stood 1.9 to 5.5 mV above its operating point 1 ms after the ramp and reached 1 mV only after 1.8 to 5.3 ms, which at 1.94 mV/C reads 1 to 3 C high in a conversion made in the first millisecond. The own row vsen_settling holds the time from the start of the 10 us supply ramp until Vsen stays within 1 mV of its value at the started operating point to at most 1 ms, at the five corners and at 0, 27 and 100 C, and the stretch row vsen_settling_fine prints the time to within 0.2 mV. Both are read from the start-up run (``python3 -m petrel.measures startup settling``), which writes Vsen beside the bias and solves the started operating point after the transient, as for the start-up row. The measure returns the end of the run when Vsen ends outside the band, which then fails the row.
+Until MS4 was added, MS2 alone drained SU. Its current falls as SU falls, so SU dropped by about 0.1 V a decade of time (0.70 V at 0.1 ms, 0.56 V at 1 ms and 0.40 V at 20 ms on the schematic at tt and 27 C, first row of the table below), and MS3 stayed in weak inversion, feeding PG a current that decayed slowly. The start-up row, which asks for the bias within 10 % at 500 us, could not see that tail. In the run of the fault no_startup_release, which leaves MS4 out of the extracted converter (Planted faults), Vsen stands 2.0 to 6.1 mV above its operating point 1 ms after the start of the ramp and 1.0 to 3.4 mV at 2 ms, which at 1.94 mV/C reads 1 to 3 C high in a conversion made in the first millisecond. The own row vsen_settling holds the time from the start of the 10 us supply ramp until Vsen stays within 1 mV of its value at the started operating point to at most 1 ms, at the five corners and at 0, 27 and 100 C, and the stretch row vsen_settling_fine prints the time to within 0.2 mV. Both are read from the start-up run (``python3 -m petrel.measures startup settling``), which writes Vsen beside the bias and solves the started operating point after the transient, as for the start-up row. The measure returns the end of the run when Vsen ends outside the band, which then fails the row.
 
 .. list-table:: Start-up variants on the schematic, from the 10 us supply ramp of the start-up bench run for 3 ms (20 ms before MS4); scratch ngspice runs of 2026-12-23, not kept
    :header-rows: 1
@@ -347,7 +347,7 @@ Until MS4 was added, MS2 alone drained SU. Its current falls as SU falls, so SU 
      - tt, 0 and 27 C
      - 2,861 and 3,463 us
      - 16,955 us and not within the 20 ms run
-     - 164 and 166 us
+     - 164 us at 0 C, 167 us at 100 C (the start-up bench)
      - the start-up before this change
    * - 10/8 um, one unit of ``mirror_tvc_n``
      - 0.42/20 um
@@ -399,7 +399,7 @@ Until MS4 was added, MS2 alone drained SU. Its current falls as SU falls, so SU 
      - 52.4 and 63.0
      - 50.2 and 59.7
 
-The start-up row improved with it: the bias is within 10 % after 22.2 to 33.4 us (fs at 0 C) after extraction, against 248 us at sf and 0 C before MS4, because MS3 no longer holds the core above its operating point while SU drains. On the schematic (``signoff sim signoff/tvc.toml startup --schematic``, the same day) vsen_settling reads 33.4 to 49.1 us and the start-up 18.6 to 28.9 us.
+The start-up row improved with it: the bias is within 10 % after 22.2 to 33.4 us (fs at 0 C) after extraction, against 248 us at sf and 0 C before MS4. On the schematic (``signoff sim signoff/tvc.toml startup --schematic``, the same day) vsen_settling reads 33.4 to 49.1 us and the start-up 18.6 to 28.9 us.
 
 The settling figure was compared once with a second simulation: the same deck on the same extracted netlist at tt and 27 C, run for 20 ms and read by hand from ngspice measures of Vsen at fixed times (a scratch run of 2026-12-23, not kept). The started operating point gives 500.3011 mV. Vsen reads 501.4185 mV at 40 us and 500.6022 mV at 45 us, so it enters the 1 mV band at 40 + 5 x 0.117 / 0.816 = 40.7 us by a straight line between the two, against the measure's 40.38 us from the 2 us steps. It reads 500.3786 mV at 50 us, so the 0.2 mV band is entered at 47.3 us against 46.67 us. From 100 us to 19.9 ms Vsen stays at 500.3005 mV, 0.6 uV below the operating point, and SU reads 3.5 uV at 19.9 ms.
 
@@ -696,7 +696,7 @@ Every binding row is met after extraction at the five corners, and ``signoff/pen
 
 The trim rows and ramp_slope come from ``signoff sim signoff/tvc.toml tempco --schematic`` and ``signoff sim signoff/tvc.toml ramp --schematic`` of the same day, against ``signoff run signoff/tvc.toml``. The start-up rows, vsen_settling, vsen_sigma and the trims' mismatch rows are from the runs made with MS4 (``signoff sim signoff/tvc.toml startup tempco --schematic`` and ``signoff run signoff/tvc.toml``, 2026-12-23). MS4 adds a device to both netlists, which changes the order in which mismatch is drawn, so the mismatch rows drew new samples. MS4 carries no current at the operating point: against the clean-clone CI run at 85e2cf6, the run with MS4 moves no other binding row by more than 0.8 % of itself at any corner (ramp_linearity, +0.7 % at tt); of the stretch rows, ramp_window, a curvature of a few microvolts, moves by 7.6 % at ff and model_vsen by 0.0019 mV at tt. The ramp runs 4.8 % slower after extraction because of the 0.55 pF of wiring on VRAMP (Ramp slope and counter). On the schematic, which has no wiring, the slope at tt (1.6832 mV/us) lies 0.2 % above the 18.37 nA of M7 over the kit's 10.94 pF (1.6792 mV/us).
 
-Extraction changes three figures by more than a few per cent. The ramp's INL grows eight times, from 0.0008 to 0.006 %, still 160 times inside its row. The extracted netlist gives every drain its area and perimeter, which the schematic leaves at zero, so the drain junctions of M8 and M7C and the wiring on VRAMP add a capacitance that changes with VRAMP; that the junctions cause the bow is read from the netlists and was not isolated by a run. The window of 300 to 700 mV, where the junctions are further reverse-biased, changes by 7 % only. The start-up takes 4.5 us longer at fs and 0 C (12 us at sf and 0 C before MS4), as the wiring adds 0.3 pF on PG and 1 pF on VR (Layout). vsen_sigma is the spread of 40 mismatch samples, whose draw follows the order of the devices in the netlist, so the schematic and the extracted netlist draw different samples; the same extracted converter gave 2.15 mV with 3 um gaps between its cells and 1.75 mV with 2.5 um gaps, one sample set against another, and 1.92 mV once MS4 was added. Over 500 samples the extracted converter gives 1.93 mV (Mismatch over 500 samples).
+Extraction changes the ramp's INL, the start-up and Vsen's settling by more than a few per cent. The ramp's INL grows eight times, from 0.0008 to 0.006 %, still 160 times inside its row. The extracted netlist gives every drain its area and perimeter, which the schematic leaves at zero, so the drain junctions of M8 and M7C and the wiring on VRAMP add a capacitance that changes with VRAMP; that the junctions cause the bow is read from the netlists and was not isolated by a run. The window of 300 to 700 mV, where the junctions are further reverse-biased, changes by 7 % only. The start-up takes 4.5 us longer at fs and 0 C (12 us at sf and 0 C before MS4), as the wiring adds 0.3 pF on PG and 1 pF on VR (Layout). vsen_sigma is the spread of 40 mismatch samples, whose draw follows the order of the devices in the netlist, so the schematic and the extracted netlist draw different samples; the same extracted converter gave 2.15 mV with 3 um gaps between its cells and 1.75 mV with 2.5 um gaps, one sample set against another, and 1.92 mV once MS4 was added. Over 500 samples the extracted converter gives 1.93 mV (Mismatch over 500 samples).
 
 
 Wiring resistance
