@@ -37,4 +37,4 @@ The Python packages are listed in `requirements.txt`.
 
 `.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand`, `make check-wiring`, `make check-ir` and `make check-opamp`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, when the sides of a common-centroid pair are wired unlike, when the extracted converter's current leaves its model, or when an op-amp figure departs from its second calculation.
 
-A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 1949 s on 2026-12-23 at commit f56c197, of which pytest took 260 s. The rest is the layout build with the converter's LEF and compiled model, `signoff run signoff/primitives.toml` on 23 cells with its eighteen fault entries (224 s of benches, most of it the pairs' mismatch samples with wiring resistance), `signoff run signoff/tvc.toml` on the extracted converter with its seven fault entries (517 s of benches), 40 mismatch samples of Vsen, from which the same runs give the accuracy after trim, and the comparison of the Verilog-A model with the extracted converter (the tempco, crossing and model benches each sweep the temperature in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), `signoff run signoff/opamp.toml` on the op-amp's schematic with its fault entry (138 s of benches, most of it the start-up and range transients with the converter), and the hand calculation, wiring, I_r and op-amp checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l against ramp_linearity) escapes, and the op-amp's ends in `SIGNOFF OPEN`, because it has no layout yet, so its binding rows and the noise goal stand on `signoff/pending`, while its schematic is held to every row. `make mc500` is not part of CI.
+A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 2334 s on 2026-12-23 at commit b05d2bc, of which pytest took 293 s; the run before it, at f56c197 with the same circuits and benches, took 1949 s. The rest is the layout build with the converter's LEF and compiled model, `signoff run signoff/primitives.toml` on 23 cells with its eighteen fault entries (251 s of benches, most of it the pairs' mismatch samples with wiring resistance), `signoff run signoff/tvc.toml` on the extracted converter with its seven fault entries (577 s of benches), 40 mismatch samples of Vsen, from which the same runs give the accuracy after trim, and the comparison of the Verilog-A model with the extracted converter (the tempco, crossing and model benches each sweep the temperature in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), `signoff run signoff/opamp.toml` on the op-amp's schematic with its fault entry (265 s of benches, most of it the start-up and range transients with the converter), and the hand calculation, wiring, I_r and op-amp checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l against ramp_linearity) escapes, and the op-amp's ends in `SIGNOFF OPEN`, because it has no layout yet, so its binding rows and the noise goal stand on `signoff/pending`, while its schematic is held to every row. `make mc500` is not part of CI.
