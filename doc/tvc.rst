@@ -371,7 +371,7 @@ Until MS4 was added, MS2 alone drained SU. Its current falls as SU falls, so SU 
      - 18 to 28 us
      - built
 
-.. list-table:: vsen_settling after extraction, 1 mV and 0.2 mV in us, from ``signoff run signoff/tvc.toml`` of 2026-12-23 with MS4
+.. list-table:: vsen_settling after extraction, 1 mV and 0.2 mV in us, from ``signoff run signoff/tvc.toml`` of 2026-12-23 with MS4; the clean-clone CI run at b05d2bc gives the same figures to the digits shown (largest difference 0.005 us)
    :header-rows: 1
 
    * - corner
