@@ -1,15 +1,17 @@
 PYTHON ?= python3
-BLOCKS := tvc
+BLOCKS := tvc opamp
 # blocks with a schematic and no layout yet
-SCHEMATICS := opamp
+SCHEMATICS :=
 DESIGNS := $(filter-out $(BLOCKS:%=designs/%.toml) $(SCHEMATICS:%=designs/%.toml), $(wildcard designs/*.toml))
 CELLS := $(basename $(notdir $(DESIGNS)))
 NETLISTS := $(BLOCKS:%=build/spice/%.spice)
 SCHEMATIC_NETLISTS := $(SCHEMATICS:%=build/spice/%.spice)
-MODELS := $(BLOCKS:%=build/osdi/%.osdi)
+MODELS := build/osdi/tvc.osdi
 GDS := $(CELLS:%=build/gds/%.gds)
 BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 LEFS := $(BLOCKS:%=build/lef/%.lef)
+# the converter as extracted, under its own name, for the op-amp's start-up bench
+EXTRACTED := build/extracted/tvc_extracted.spice
 SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
 CONFIGS := primitives tvc opamp
 
@@ -57,10 +59,17 @@ check-layout: layouts
 check-primitives: primitives
 	$(PYTHON) -m petrel.layoutcheck $(GDS)
 
-test: layouts
+$(EXTRACTED): build/gds/tvc.gds build/spice/tvc.spice
+	rm -rf build/extracted/tvc
+	signoff extract signoff/tvc.toml tvc --to build/extracted/tvc
+	sed -e 's/^\.subckt tvc /.subckt tvc_extracted /' -e 's/^\.ends tvc$$/.ends tvc_extracted/' \
+		build/extracted/tvc/tvc.spice > $@
+	test "$$(grep -c -e '^\.subckt tvc_extracted ' -e '^\.ends tvc_extracted$$' $@)" = 2
+
+test: layouts $(EXTRACTED)
 	$(PYTHON) -m pytest tests -q
 
-signoff: layouts
+signoff: layouts $(EXTRACTED)
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 # the converter's sample rows over 500 mismatch samples on the extracted netlist, outside CI

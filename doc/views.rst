@@ -220,3 +220,56 @@ The model crosses early at every level and corner. The largest time difference i
 The planted fault ``tests/faults/model_flat_r.patch`` turns R's coefficient off by default in a copy of the model, which then reads Vsen with R flat. The hottest comparison point is 97.5 C, where R's factor is 0.835 and the hand figure nsen (kT/q) ln(s) is 12.6 mV. With the patch applied, ``signoff sim signoff/tvc.toml model --corner tt`` gave 12.61 mV on 2026-12-23, and the fault's entry in ``signoff/tvc.toml`` expects ``model_vsen`` to fail.
 
 ``tests/test_vamodel.py`` also regenerates the coefficients from the committed CSV and compares them byte for byte, and fails on a CSV without its generator line, with a garbled row, a value that is no number, an unknown corner, a missing corner or a missing point. It asserts that ``FIT`` and ``COMPARE`` share no temperature, supply, ramp level or point, and that every name carries its temperature to a tenth of a degree. The comparison is tested on the extracted converter's own printed figures at tt (``tests/cases/vamodel/compare_tt.out``), with one off-grid point of the model's side moved. A move just past a limit (2.01 mV, 2.01 %, 5.01 %) gives a figure above it and a move just inside one below it, in either direction. The worst point is found when the larger difference is the first of its kind in the order of points and when it is the last. The comparison fails on ngspice output that is garbled, missing a figure, printed twice with different values or crossing before the release, and on two runs that do not hold the same points. It runs the compiled model at tt against its own coefficients: Vsen at 27 C equals v0, with ``rtc = 0`` Vsen at 100 C moves by nsen kT/q ln(s), and the crossing of 300 mV at 27 C lies within 0.5 % of (0.3 V - start)(C + cfeed)/I_ramp.
+
+Views of the op-amp
+===================
+
+The op-amp is delivered with an xschem symbol and testbench and a LEF abstract besides its netlist and GDS, each held to the netlist or the layout as the converter's views are. Their ports come from the list ``PORTS`` in ``petrel/opamp.py``, which the netlist carries as a ``*.PININFO`` line after ``.subckt opamp``. IBIAS is an input of the op-amp and is fed by the converter's IBIAS output.
+
+.. list-table:: Ports of the op-amp's views
+   :header-rows: 1
+
+   * - pin
+     - number
+     - direction
+     - LEF use
+   * - ``VDD``
+     - 1
+     - inout
+     - POWER
+   * - ``VSS``
+     - 2
+     - inout
+     - GROUND
+   * - ``INP``
+     - 3
+     - input
+     - ANALOG
+   * - ``INN``
+     - 4
+     - input
+     - ANALOG
+   * - ``OUT``
+     - 5
+     - output
+     - ANALOG
+   * - ``IBIAS``
+     - 6
+     - input
+     - ANALOG
+
+Symbol and testbench
+--------------------
+
+``views/opamp.sym`` draws the op-amp as a triangle with INP (+) and INN (-) on the left, OUT on the right, VDD above, VSS below and IBIAS at the lower left. Its pins follow the subcircuit in name, order and direction, and it includes ``build/spice/opamp.spice`` when a schematic that uses it is netlisted, as the converter's symbol includes its own netlist.
+
+``views/opamp_tb.sch`` places the op-amp as the supply bench does, in unity gain with INN tied to OUT, INP at 0.5 V and OUT loaded by 2 pF, biased from the IBIAS output of the converter's symbol with RST held at VDD. One 3.3 V source feeds both at tt and 27 C, where the bench gives the op-amp a source of its own to measure its current. The testbench prints ``follower_error_mv``, OUT less INP at the operating point. It is netlisted with ``xschem -n -s -q -x --rcfile views/xschemrc -o build/views/opamp -N opamp_tb.spice views/opamp_tb.sch`` and run by ngspice in ``build/views/opamp/``.
+
+``tests/test_symbol.py`` compares the symbol's pins with ``PORTS`` and with the netlist's ``.subckt`` and ``*.PININFO`` lines, and fails on cases with INP and INN swapped, IBIAS drawn as an output, OUT missing and a PININFO line without IBIAS (``tests/cases/symbol/opamp_*``), and on the converter's symbol read against the op-amp's ports. It requires the testbench's netlist to place the op-amp and the converter as the supply bench does, with the 2 pF load and the 0.5 V input and without a current source. It then runs the testbench and ``signoff sim signoff/opamp.toml supply --corner tt --schematic``, and holds the testbench's figure to the bench's ``follower_error_mv`` within 0.01 mV. Both solve the same circuit at reltol=1e-5, which lets a node at 0.5 V move by 5 uV. In the run of ``python3 -m pytest tests/test_symbol.py`` on 2026-12-23 the testbench gave -0.142514 mV and the bench printed -0.14251 mV.
+
+LEF
+---
+
+``views/opamp.lef`` is the op-amp's abstract, CLASS BLOCK, 143.13 by 118.72 um, the floorplan's box, with the pins and obstructions drawn as in the converter's. It is written by ``python3 -m petrel.lef designs/opamp.toml build/lef/opamp.lef`` and copied from ``build/lef/`` whenever the layout changes. The writer takes each block's ports, in order and with their directions, from the ``PORTS`` of the block's own module, and fails when they are not the ports that the block's netlist is written with. VDD and VSS are POWER and GROUND, RST is the one SIGNAL pin of the blocks, and every other pin is ANALOG. The committed copy was written on 2026-12-23 from ``build/gds/opamp.gds`` as built that day in the work tree on top of commit 2ae39f4.
+
+``signoff run signoff/opamp.toml`` checks the LEF against the layout through the configuration's ``lef`` key, and its ``[[rebuilt]]`` entry requires the committed LEF to equal ``build/lef/opamp.lef``. ``tests/test_lef.py`` writes the LEF of both blocks and holds each one's pins to its ``PORTS`` in order with their directions and uses, and its size to the floorplan. It fails on a GDS of either block without one port label (RST of the converter, IBIAS of the op-amp), on pins read back short of a port, in another order or with a pin too many, on a macro of another name, on a block whose ``ports()`` and ``PORTS`` differ or whose ``PORTS`` is missing or has an unknown direction, and on a block without a layout.

@@ -252,6 +252,20 @@ class Floorplan:
                 raise FloorplanError(f"the metal 3 track of {net} at y = {y / 1000:g} um comes too near another shape")
             self.add(net, [("metal3", track)])
 
+    def drawing(self, ports, inner):
+        """The routed block as Magic draws it: its cells, its wiring, and a label on the track of each
+        port and of each inner net in inner that has one."""
+        drawing = BlockDrawing(self.name, self.instances)
+        for route in self.routes.values():
+            for layer, rect in route.shapes:
+                drawing.rect(layer, rect)
+        for net in list(ports) + list(inner):
+            if net not in self.tracks:
+                continue
+            track = self.track_rect(net)
+            drawing.label(net, "metal3", Rect(track.x0, track.y0, track.x0 + 400, track.y1), port=net in ports)
+        return drawing
+
     def track_rect(self, net):
         y = self.tracks[net]
         rects = [r for layer, r in self.routes[net].shapes if layer == "metal3" and r.y0 == y - TRACK // 2

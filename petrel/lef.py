@@ -1,4 +1,5 @@
 import argparse
+import inspect
 import shutil
 import subprocess
 import sys
@@ -10,11 +11,11 @@ from .build import magicrc, run_magic
 from .floorplan import FloorplanError
 from .geometry import Rect, um
 from .kit import ParameterError
-from .loader import load
+from .loader import BLOCKS, load
 from .render import TEMPLATES
-from .tvc import PORTS
 
-SUPPLIES = {"VDD": "power", "VSS": "ground"}
+# RST is the one logic pin of the blocks; every other pin carries an analog level or current
+USES = {"VDD": "power", "VSS": "ground", "RST": "signal"}
 
 # magic reads inout back as bidirectional, which it writes as DIRECTION INOUT
 CLASSES = {"input": "input", "output": "output", "inout": "bidirectional"}
@@ -35,13 +36,24 @@ class Port:
     use: str
 
 
-def ports():
-    """The block's pins in subcircuit order. RST is the one logic input; the outputs carry analog levels."""
-    rows = []
-    for number, (name, direction) in enumerate(PORTS, start=1):
-        use = SUPPLIES.get(name, "signal" if direction == "input" else "analog")
-        rows.append(Port(name, number, CLASSES[direction], use))
-    return rows
+def block_ports(block):
+    """(name, direction) of each port, in subcircuit order, from the PORTS of the block's module."""
+    table = getattr(inspect.getmodule(block), "PORTS", None)
+    if table is None:
+        raise LefError(f"{block.name} has no list of ports with their directions")
+    names = [name for name, _ in table]
+    if names != list(block.ports()):
+        raise LefError(f"{block.name} has ports {' '.join(block.ports())}, but PORTS lists {' '.join(names)}")
+    unknown = [f"{name} {direction}" for name, direction in table if direction not in CLASSES]
+    if unknown:
+        raise LefError(f"{block.name}: port direction not input, output or inout: {', '.join(unknown)}")
+    return list(table)
+
+
+def ports(block):
+    """The block's pins in subcircuit order."""
+    return [Port(name, number, CLASSES[direction], USES.get(name, "analog"))
+            for number, (name, direction) in enumerate(block_ports(block), start=1)]
 
 
 def floorplan_box(block, gds):
@@ -55,15 +67,15 @@ def header(source):
 
 def script(block, gds, box, lef):
     return TEMPLATES.get_template("lef.tcl.j2").render(
-        cell=block.name, gds=gds, box=box, ports=ports(), lef=lef, options=OPTIONS, um=um)
+        cell=block.name, gds=gds, box=box, ports=ports(block), lef=lef, options=OPTIONS, um=um)
 
 
-def check_pins(text, cell):
+def check_pins(text, cell, pins):
     """The written macro must hold the block's pins and no others, in port order."""
     if f"MACRO {cell}\n" not in text or f"END {cell}\n" not in text:
         raise LefError(f"the LEF has no macro {cell}")
     found = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
-    wanted = [port.name for port in ports()]
+    wanted = [port.name for port in pins]
     if found != wanted:
         raise LefError(f"the LEF has pins {' '.join(found) or 'none'}, not {' '.join(wanted)}")
 
@@ -73,8 +85,11 @@ def write(design, target, gds_folder="build/gds"):
     target = Path(target).resolve()
     target.unlink(missing_ok=True)
     block = load(design)
-    if not hasattr(block, "instances"):
+    if not isinstance(block, tuple(BLOCKS.values())):
         raise ParameterError(f"{design} is a primitive; only a block gets a LEF")
+    if not hasattr(block, "instances"):
+        raise LefError(f"{block.name} has no layout")
+    pins = ports(block)
     gds_folder = Path(gds_folder).resolve()
     gds = gds_folder / f"{block.name}.gds"
     if not gds.is_file():
@@ -93,9 +108,9 @@ def write(design, target, gds_folder="build/gds"):
         raise LefError(f"magic took longer than {error.timeout:g} s on {tcl}") from error
 
     text = written.read_text()
-    check_pins(text, block.name)
+    check_pins(text, block.name, pins)
     target.write_text(header(Path(design).as_posix()) + text)
-    return block, box
+    return block, box, pins
 
 
 def main(argv=None):
@@ -105,12 +120,12 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder of the block's GDS and its cells'")
     args = parser.parse_args(argv)
     try:
-        block, box = write(args.design, args.lef, args.gds)
+        block, box, pins = write(args.design, args.lef, args.gds)
     except (LefError, ParameterError, FloorplanError, RuntimeError, OSError) as error:
         print(f"lef: FAIL {error}", file=sys.stderr)
         return 1
     print(f"lef: {block.name} {box.width / 1000:.3f} x {box.height / 1000:.3f} um, "
-          f"{len(PORTS)} pins, in {args.lef}")
+          f"{len(pins)} pins, in {args.lef}")
     return 0
 
 

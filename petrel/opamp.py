@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from .floorplan import Floorplan, FloorplanError, Instance
 from .kit import ParameterError
 from .mim import Mim
 from .mirror import Mirror
@@ -8,10 +9,14 @@ from .pair import Pair
 from .params import check_keys, header, length_nm
 from .render import spice
 from .resistors import ResistorArray
+from .rings import device_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ("pair", "load", "bias_n", "bias_p", "capacitor", "resistor")
+# the cells that the netlist and the layout place, in the netlist's order around the second stage
+FIRST_STAGE = ("bias_n", "bias_p", "pair", "load")
+COMPENSATION = ("resistor", "capacitor")
 DEVICES = ("second_stage",)
 DEVICE_KEYS = ("w", "l", "fingers")
 
@@ -101,7 +106,7 @@ class OpAmp:
     def lines(self):
         out = [f".subckt {self.name} {' '.join(self.ports())}"]
         out.append("*.PININFO " + " ".join(f"{name}:{PININFO[direction]}" for name, direction in PORTS))
-        for key in ("bias_n", "bias_p", "pair", "load"):
+        for key in FIRST_STAGE:
             if key in COMMENTS:
                 out.append(f"* {COMMENTS[key]}")
             out.append(f"X{key} {' '.join(SHAPES[key][2])} {self.cells[key]}")
@@ -111,7 +116,7 @@ class OpAmp:
         for finger in range(stage.fingers):
             out.append(f"Xm6_{finger} OUT X VSS VSS {model} w={stage.w:g} l={stage.l:g}")
         out.append(f"* {COMMENTS['resistor']}")
-        for key in ("resistor", "capacitor"):
+        for key in COMPENSATION:
             out.append(f"X{key} {' '.join(SHAPES[key][2])} {self.cells[key]}")
         out.append(f".ends {self.name}")
         return out
@@ -119,4 +124,84 @@ class OpAmp:
     def netlist(self):
         header_line = f"* {self.name}, written by petrel from {self.source}"
         return "\n".join([header_line] + self.subcircuits() + self.lines()) + "\n"
+
+    # layout
+
+    def second_stage_ring(self):
+        stage = self.devices["second_stage"]
+        return device_ring(f"{self.name}_m6", self.kit, "nmos", stage.w, stage.l, stage.fingers)
+
+    def subcells(self):
+        """(cell, object) of every cell that the op-amp's layout builds beside the primitives."""
+        ring = self.second_stage_ring()
+        return [(ring.name, ring)]
+
+    def instances(self, gds):
+        """The op-amp's cells, placed; gds is the folder of their GDS files."""
+        found = {}
+        for key in FIRST_STAGE + COMPENSATION:
+            cell = self.cells[key]
+            ports = self.parts[key].ports()
+            found[key] = Instance(f"x{key}", cell, Path(gds) / f"{cell}.gds", 0, 0,
+                                  dict(zip(ports, SHAPES[key][2])))
+        ring = self.second_stage_ring()
+        found["m6"] = Instance("xm6", ring.name, Path(gds) / f"{ring.name}.gds", 0, 0,
+                               {"D": "OUT", "G": "X", "S": "VSS", "VSS": "VSS"})
+        place(found)
+        return list(found.values())
+
+    def floorplan(self, gds):
+        plan = Floorplan(self.name, self.instances(gds), {})
+        boxes = {inst.name: inst.box() for inst in plan.instances}
+        low = boxes["xbias_n"].y1
+        high = min(box.y0 for name, box in boxes.items() if name != "xbias_n")
+        nets = [net for net in TRACKS if any(pin.net == net for pin in plan.pins)]
+        first = (low + high) // 2 - (len(nets) - 1) * TRACK_PITCH // 2
+        plan.tracks = {net: first + k * TRACK_PITCH for k, net in enumerate(nets)}
+        # the Miller capacitor's top plate leaves upwards, since its bottom plate's bus lies under the array
+        plan.tracks["Z"] = (max(boxes[f"x{key}"].y1 for key in ROW if f"x{key}" in boxes) + boxes["xbias_p"].y0) // 2
+        plan.route()
+        return plan
+
+    def drawing(self, gds):
+        return self.floorplan(gds).drawing(self.ports(), INNER)
+
+
+# metal 3 tracks in the channel above the bias mirror, in this order upwards; Z runs above the row
+TRACKS = ("VSS", "IBIAS", "PB", "OUT", "X", "DA", "INN", "INP", "TAIL", "VDD")
+INNER = ["X", "DA", "TAIL", "PB", "Z"]
+TRACK_PITCH = 1400
+GAP = 2500
+CHANNEL = 17000
+UPPER = 4000
+
+
+def place(cells):
+    """Lower left corner of each cell's box, in nm.
+
+    The NMOS bias mirror spans the bottom, under the channel of the metal 3 tracks. Above the
+    channel stand, left to right, the input pair, the load, the second stage, the nulling resistor
+    and the Miller capacitor, and the PMOS mirror spans the top above them.
+    """
+    size = {key: inst.box() for key, inst in cells.items()}
+    row = [key for key in ROW if key in cells]
+    unplaced = sorted(set(cells) - set(ROW) - {"bias_n", "bias_p"})
+    if unplaced:
+        raise FloorplanError(f"the floorplan has no place for {', '.join(unplaced)}")
+
+    def put(key, x, y):
+        box = size[key]
+        cells[key].x, cells[key].y = x - box.x0, y - box.y0
+
+    put("bias_n", 0, 0)
+    bottom = size["bias_n"].height + CHANNEL
+    x = 0
+    for key in row:
+        put(key, x, bottom)
+        x += size[key].width + GAP
+    top = bottom + max(size[key].height for key in row) + UPPER
+    put("bias_p", 0, top)
+
+
+ROW = ("pair", "load", "m6", "resistor", "capacitor")
 

@@ -1,11 +1,17 @@
 import csv
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
+from .loader import load_primitive
+from .mirror import Mirror
+from .pair import Pair
 from .params import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
+MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"
 CHARGE = 1.602176634e-19
 TYPICAL = "tt"
 
@@ -17,6 +23,11 @@ PAIRS = (
 )
 NOISE_ROW = "noise_density"
 NOISE_TOLERANCE = 0.20
+
+# 40 samples estimate sigma to about 11 %, so 30 % passes them and fails a factor of 2
+OFFSET_ROWS = ("offset_low_sigma", "offset_high_sigma")
+OFFSET_TOLERANCE = 0.30
+SIGMA_WHERE = re.compile(rf"{TYPICAL}, sigma of (\d+) samples")
 
 
 class CheckError(Exception):
@@ -61,7 +72,61 @@ def hand_noise(sizing):
     return 1e9 * math.sqrt(8 * CHARGE * current) / gm
 
 
-def compare(values, sizing):
+def threshold_coefficient(models, device):
+    """The kit's sw_mm_vth0 of one device instance, in mV um."""
+    models = Path(os.path.expandvars(str(models)))
+    if not models.is_file():
+        raise CheckError(f"no such file {models}")
+    found = re.findall(rf"^\+?\s*sw_mm_vth0_{device}\s*=\s*([^\s;]+)", models.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise CheckError(f"{models} gives sw_mm_vth0_{device} {len(found)} times, not once")
+    try:
+        coefficient = 1000 * float(found[0])
+    except ValueError:
+        raise CheckError(f"{models}: sw_mm_vth0_{device} = {found[0]!r} is not a number") from None
+    if not coefficient > 0:
+        raise CheckError(f"{models}: sw_mm_vth0_{device} = {found[0]} is not positive")
+    return coefficient
+
+
+def cell(design, folder, key, kind):
+    try:
+        name = design["cells"][key]
+    except (KeyError, TypeError):
+        raise CheckError(f"the op-amp's design names no {key} cell") from None
+    part = load_primitive(Path(folder) / f"{name}.toml")
+    if not isinstance(part, kind):
+        raise CheckError(f"{key} cell {name} is not a {kind.__name__.lower()}")
+    return part
+
+
+def hand_offset(design, folder, models):
+    """Sigma in mV of the input offset from the threshold mismatch of the pair's sides and of the load's
+    diode and output, the load's referred to the input by g_m,load / g_m,pair. Each finger is a device
+    instance of its own, so a side varies as one device of the side's whole gate area."""
+    sizing = design.get("sizing", {})
+    try:
+        gm_pair, gm_load = float(sizing["gm_pair_us"]), float(sizing["gm_load_us"])
+    except (KeyError, TypeError, ValueError):
+        raise CheckError("the op-amp's sizing has no gm_pair_us and gm_load_us") from None
+    if not (gm_pair > 0 and gm_load > 0):
+        raise CheckError(f"gm_pair_us and gm_load_us must be positive, not {gm_pair:g} and {gm_load:g}")
+    pair = cell(design, folder, "pair", Pair)
+    load = cell(design, folder, "load", Mirror)
+    if load.input_units < 1 or len(load.output_units) != 1:
+        raise CheckError(f"load cell {load.name} must have a diode of its own and one output")
+
+    def variance(part, units):
+        coefficient = threshold_coefficient(models, part.kit.mos[part.polarity]["device"])
+        area = units * part.fingers * part.w * part.l / 1e6
+        return coefficient ** 2 / area
+
+    pair_variance = variance(pair, pair.units_a) + variance(pair, pair.units_b)
+    load_variance = variance(load, load.input_units) + variance(load, load.output_units[0])
+    return math.sqrt(pair_variance + (gm_load / gm_pair) ** 2 * load_variance)
+
+
+def compare(values, noise, offset):
     """One line per comparison, and the list of problems."""
     lines, problems = [], []
     names = {name for pair in PAIRS for name in pair[:2]}
@@ -90,32 +155,51 @@ def compare(values, sizing):
                 problems.append(f"{row} at {where}: {first:g} against {other:g} by {second}, {shown} "
                                 f"(at most {bound})")
 
-    expected = hand_noise(sizing)
     if (NOISE_ROW, TYPICAL) not in values:
         problems.append(f"{NOISE_ROW}: no figure at {TYPICAL}")
     else:
         measured = values[(NOISE_ROW, TYPICAL)]
-        departure = measured / expected - 1
+        departure = measured / noise - 1
         verdict = "agrees" if abs(departure) <= NOISE_TOLERANCE else "DIFFERS"
-        lines.append(f"{NOISE_ROW:<22} {TYPICAL:<8} {measured:>10.4g} {expected:>10.4g} "
+        lines.append(f"{NOISE_ROW:<22} {TYPICAL:<8} {measured:>10.4g} {noise:>10.4g} "
                      f"{100 * departure:>+8.2f} %  {verdict}")
         if verdict != "agrees":
-            problems.append(f"{NOISE_ROW} at {TYPICAL}: {measured:g} nV/rtHz against {expected:g} by hand, "
+            problems.append(f"{NOISE_ROW} at {TYPICAL}: {measured:g} nV/rtHz against {noise:g} by hand, "
                             f"{100 * departure:+.1f} % (at most {100 * NOISE_TOLERANCE:g} %)")
+
+    for row in OFFSET_ROWS:
+        found = [(value, int(match[1])) for (name, where), value in values.items()
+                 if name == row and (match := SIGMA_WHERE.fullmatch(where))]
+        if len(found) != 1:
+            problems.append(f"{row}: {'no' if not found else len(found)} sigma of samples at {TYPICAL}"
+                            + ("" if not found else ", not one"))
+            continue
+        measured, samples = found[0]
+        departure = measured / offset - 1
+        verdict = "agrees" if abs(departure) <= OFFSET_TOLERANCE else "DIFFERS"
+        lines.append(f"{row:<22} {TYPICAL:<8} {measured:>10.4g} {offset:>10.4g} "
+                     f"{100 * departure:>+8.2f} %  {verdict}")
+        if verdict != "agrees":
+            problems.append(f"{row} at {TYPICAL}: {measured:g} mV over {samples} samples against {offset:g} mV "
+                            f"by hand, {100 * departure:+.1f} % (at most {100 * OFFSET_TOLERANCE:g} %)")
     return lines, problems
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 2):
-        print("usage: python -m petrel.opampcheck VALUES.csv [OPAMP.toml]", file=sys.stderr)
+    if len(argv) not in (1, 2, 3):
+        print("usage: python -m petrel.opampcheck VALUES.csv [OPAMP.toml [MODELS]]", file=sys.stderr)
         return 2
-    design = Path(argv[1]) if len(argv) == 2 else ROOT / "designs" / "opamp.toml"
+    design_path = Path(argv[1]) if len(argv) >= 2 else ROOT / "designs" / "opamp.toml"
+    models = argv[2] if len(argv) == 3 else MODELS
     try:
-        sizing = read_toml(design).get("sizing")
+        design = read_toml(design_path)
+        sizing = design.get("sizing")
         if not isinstance(sizing, dict):
-            raise CheckError(f"{design} has no [sizing] table")
-        lines, problems = compare(read_values(argv[0]), sizing)
+            raise CheckError(f"{design_path} has no [sizing] table")
+        noise = hand_noise(sizing)
+        offset = hand_offset(design, design_path.parent, models)
+        lines, problems = compare(read_values(argv[0]), noise, offset)
     except (CheckError, ValueError) as error:
         lines, problems = [], [str(error)]
     print(f"{'row':<22} {'where':<8} {'figure':>10} {'second':>10} {'departure':>10}")

@@ -217,3 +217,14 @@ class Ring:
                         "model": model, "params": {"w": device.w / 1000, "l": device.l / 1000}}
                        for finger in range(device.fingers)]
         return {"cell": self.name, "ports": self.ports(), "devices": devices}
+
+
+def device_ring(name, kit, polarity, w, l, fingers):
+    """One transistor of a block that no primitive holds, alone in a ring on its rail; sizes in um."""
+    device = Enclosed(polarity, round(w * 1000), round(l * 1000), fingers)
+    extent = device.extent()
+    step = 2 * kit.grid_nm
+    inner = [-(-(side + 2 * DEVICE_CLEARANCE) // step) * step for side in (extent.width, extent.height)]
+    kind, net = ("ptap", "VSS") if polarity == "nmos" else ("ntap", "VDD")
+    return Ring(name, kit, RingSpec(kind, DEFAULT_RING_WIDTH, net), inner[0], inner[1], device)
+

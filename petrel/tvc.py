@@ -1,13 +1,12 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .floorplan import BlockDrawing, Floorplan, FloorplanError, Instance
-from .geometry import Rect
+from .floorplan import Floorplan, FloorplanError, Instance
 from .kit import ParameterError
 from .params import check_keys, header
 from .render import spice
 from .resistors import ResistorArray
-from .rings import DEFAULT_RING_WIDTH, DEVICE_CLEARANCE, Enclosed, Ring, RingSpec
+from .rings import device_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -148,12 +147,8 @@ class Converter:
         rings = []
         for own in OWN:
             size = self.devices[own.size]
-            device = Enclosed(own.polarity, round(size.w * 1000), round(size.l * 1000), size.fingers)
-            extent = device.extent()
-            inner = [_even(side + 2 * DEVICE_CLEARANCE, 2 * self.kit.grid_nm) for side in (extent.width, extent.height)]
-            kind = "ptap" if own.polarity == "nmos" else "ntap"
-            spec = RingSpec(kind, DEFAULT_RING_WIDTH, RAIL[own.polarity])
-            rings.append((own, Ring(f"{self.name}_{own.prefix}", self.kit, spec, inner[0], inner[1], device)))
+            rings.append((own, device_ring(f"{self.name}_{own.prefix}", self.kit, own.polarity, size.w, size.l,
+                                           size.fingers)))
         return rings
 
     def subcells(self):
@@ -193,17 +188,7 @@ class Converter:
         return plan
 
     def drawing(self, gds):
-        plan = self.floorplan(gds)
-        drawing = BlockDrawing(self.name, plan.instances)
-        for net, route in plan.routes.items():
-            for layer, rect in route.shapes:
-                drawing.rect(layer, rect)
-        for net in self.ports() + INNER:
-            if net not in plan.tracks:
-                continue
-            track = plan.track_rect(net)
-            drawing.label(net, "metal3", Rect(track.x0, track.y0, track.x0 + 400, track.y1), port=net in self.ports())
-        return drawing
+        return self.floorplan(gds).drawing(self.ports(), INNER)
 
 
 # band of the metal 3 tracks in the core pair's own coordinates, clear of its port buses
@@ -212,10 +197,6 @@ TRACK_PITCH = 1400
 TRACKS = ("VDD", "VR", "NG", "PG", "VCASC", "BIAS", "SU", "VSEN", "VRAMP", "IBIAS", "RST")
 INNER = ["VR", "PG", "NG", "VCASC", "SU", "BIAS"]
 GAP = 2500
-
-
-def _even(value, step):
-    return -(-value // step) * step
 
 
 def place(cells):

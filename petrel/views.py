@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .measures import LOG, MeasureError, read_log, value
 
-# xschem pin directions, and the netlist's PININFO letters, in the words of tvc.PORTS
+# xschem pin directions, and the netlist's PININFO letters, in the words of each block's PORTS
 DIRECTION = {"in": "input", "out": "output", "inout": "inout"}
 PININFO = {"I": "input", "O": "output", "B": "inout"}
 
@@ -18,7 +18,12 @@ FIGURES = re.compile(r"^(\S+) (\S+): (.*)$")
 # the kit's ngspice settings, as signoff runs its benches
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-LIMIT_MV = 1.0
+# how far each testbench figure may lie from its bench's
+LIMITS_MV = {
+    "vsen_mv": 1.0,
+    # the op-amp's testbench and bench run the same circuit at reltol=1e-5, which lets 0.5 V move by 5 uV
+    "follower_error_mv": 0.01,
+}
 
 
 def read(path):
@@ -142,7 +147,7 @@ def instance_nets(path, cell):
     return found[0][1:-1]
 
 
-def simulate(path, name="vsen_mv"):
+def simulate(path, name):
     """Run ngspice in batch on a netlist in its own folder; the figure that it prints as name."""
     if shutil.which("ngspice") is None:
         raise MeasureError("ngspice is not on PATH")
@@ -179,6 +184,8 @@ def bench_figure(printed, bench, corner, name):
     raise MeasureError(f"no figures of {bench} at {corner} in the output")
 
 
-def agrees(testbench_mv, bench_mv, limit=LIMIT_MV):
-    """The testbench's Vsen is within limit of the bench's; a figure that is not a number never agrees."""
-    return abs(testbench_mv - bench_mv) <= limit
+def agrees(name, testbench_mv, bench_mv):
+    """The testbench's figure is within its limit of the bench's; a figure that is not a number never agrees."""
+    if name not in LIMITS_MV:
+        raise MeasureError(f"no limit for the testbench figure {name}")
+    return abs(testbench_mv - bench_mv) <= LIMITS_MV[name]

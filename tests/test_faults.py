@@ -50,6 +50,9 @@ FAULTS = [
      "row at y=-0.025 um has no dummy at its right end; row at y=-0.025 um has no dummy at its left end; "
      "row at y=-0.025 um has no dummy at its right end; row at y=-0.025 um has no dummy at its left end"),
     ("no_sensor_ring.patch", "tvc", "4 NMOS gates not inside a closed p+ tap ring"),
+    ("no_pair_ring.patch", "opamp", "opamp: FAIL pair_opamp_p: row at y=-31.43 um has its left end dummy in no "
+     "closed tap ring"),
+    ("no_pair_ring.patch", "opamp", "48 PMOS gates not inside a closed n+ tap ring"),
 ]
 PATCHES = sorted(path.name for path in (ROOT / "tests" / "faults").glob("*.patch"))
 
@@ -97,10 +100,21 @@ def test_layout_check_passes_on_clean_copy(tmp_path):
     for folder in ("petrel", "designs"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     for cell in ("mirror_n_small", "ring_ptap_small", "ring_ntap_small", "res_small", "mim_small",
-                 "pair_cc_n_small", "pair_tvc_core", "tvc"):
+                 "pair_cc_n_small", "pair_tvc_core", "tvc", "opamp"):
         assert build(copy, cell).returncode == 0
         checked = run(copy, "petrel.layoutcheck", f"build/gds/{cell}.gds")
         assert checked.returncode == 0, checked.stdout
+
+
+def test_no_miller_cap_leaves_the_capacitor_out_of_both_views(tmp_path):
+    copy = planted_copy(tmp_path, "no_miller_cap.patch")
+    assert build(copy, "opamp").returncode == 0
+    assert "Xcapacitor" not in (copy / "build" / "spice" / "opamp.spice").read_text()
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(copy / "build" / "gds" / "opamp.gds"))
+    assert layout.cell("mim_opamp_miller") is None
+    assert layout.cell("res_opamp_null") is not None
 
 
 @pytest.mark.parametrize("patch", ["ramp_m7_min_l.patch", "ramp_m7_cascode_min_l.patch", "ramp_min_l_w_kept.patch"])

@@ -284,3 +284,66 @@ def test_phase_margin_of_one_pole_at_the_bandwidth():
 
 def test_phase_margin_with_the_zero_at_infinity():
     assert phase_margin(rz=1 / OUTPUT_POLE["gm6"], **OUTPUT_POLE) == pytest.approx(45, abs=1e-3)
+
+
+# layout
+
+GDS = ROOT / "build" / "gds"
+
+
+@pytest.fixture(scope="module")
+def placed():
+    assert (GDS / "opamp.gds").is_file(), "build the layout first (make layouts)"
+    opamp = load(DESIGN)
+    return opamp, {inst.name: inst for inst in opamp.instances(GDS)}
+
+
+def test_layout_places_every_cell_on_the_netlist_nets(netlist, placed):
+    _, instances = placed
+    for key in ("pair", "load", "bias_n", "bias_p", "capacitor", "resistor"):
+        assert instances[f"x{key}"].nets == connections(netlist, key), key
+    assert instances["xm6"].nets == {"D": "OUT", "G": "X", "S": "VSS", "VSS": "VSS"}
+
+
+def test_second_stage_ring_holds_the_netlist_fingers(placed):
+    opamp, instances = placed
+    ring = opamp.second_stage_ring()
+    assert instances["xm6"].cell == ring.name == "opamp_m6"
+    assert (ring.device.polarity, ring.device.w, ring.device.l, ring.device.fingers) == ("nmos", 10000, 1000, 6)
+    assert ring.spec.net == "VSS"
+
+
+def test_compensation_stands_beside_the_second_stage(placed):
+    _, instances = placed
+    boxes = {name: inst.box() for name, inst in instances.items()}
+    row = sorted(("xm6", "xresistor", "xcapacitor"), key=lambda name: boxes[name].x0)
+    assert row == ["xm6", "xresistor", "xcapacitor"]
+    for left, right in zip(row, row[1:]):
+        assert boxes[right].x0 - boxes[left].x1 == 2500
+        assert boxes[right].y0 == boxes[left].y0
+
+
+def test_pmos_cells_stand_above_the_nmos_bias_mirror(placed):
+    _, instances = placed
+    boxes = {name: inst.box() for name, inst in instances.items()}
+    assert boxes["xbias_p"].y0 > max(box.y1 for name, box in boxes.items() if name != "xbias_p")
+    assert boxes["xbias_n"].y1 < min(box.y0 for name, box in boxes.items() if name != "xbias_n")
+
+
+def test_floorplan_refuses_a_cell_it_has_no_place_for(placed):
+    from petrel.floorplan import FloorplanError
+    from petrel.opamp import place
+    opamp, instances = placed
+    extra = dict((name[1:], inst) for name, inst in instances.items())
+    extra["spare"] = extra["load"]
+    with pytest.raises(FloorplanError, match="no place for spare"):
+        place(extra)
+
+
+def test_every_net_has_a_labelled_track(placed):
+    opamp, _ = placed
+    drawing = opamp.drawing(GDS)
+    labels = {label.text: label for label in drawing.labels}
+    assert sorted(labels) == sorted(opamp.ports() + ["X", "DA", "TAIL", "PB", "Z"])
+    assert all(label.layer == "metal3" for label in labels.values())
+    assert sorted(label.port for label in labels.values() if label.port) == [1, 2, 3, 4, 5, 6]

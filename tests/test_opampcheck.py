@@ -1,4 +1,6 @@
 import math
+import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -9,11 +11,12 @@ from petrel.opampcheck import main
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "opampcheck"
 DESIGN = CASES / "opamp.toml"
+MODELS = CASES / "models_global.spice"
 CHARGE = 1.602176634e-19
 
 
-def run(capsys, case, design=DESIGN):
-    status = main([str(CASES / case), str(design)])
+def run(capsys, case, design=DESIGN, models=MODELS):
+    status = main([str(CASES / case), str(design), str(models)])
     return status, capsys.readouterr().out
 
 
@@ -30,10 +33,10 @@ def noise_by_hand(gm, current):
 
 @pytest.mark.parametrize("case", ["agree.csv", "agree_edges.csv"])
 def test_figures_that_agree_pass(capsys, case):
-    # agree_edges.csv stands 4.99 deg, 1.99 dB, 9.9 % and 19.9 % off, each side where it can
+    # agree_edges.csv stands 4.99 deg, 1.99 dB, 9.9 %, 19.9 % and 29.9 % off, each side where it can
     status, out = run(capsys, case)
     assert status == 0, out
-    assert out.splitlines()[-1] == "opampcheck: pass (10 figures agree with their second calculation)"
+    assert out.splitlines()[-1] == "opampcheck: pass (12 figures agree with their second calculation)"
 
 
 def test_noise_is_held_to_the_pair_by_hand(capsys):
@@ -55,6 +58,36 @@ def test_committed_design_gives_the_hand_figure(capsys):
     assert line.split()[3] == f"{hand:.4g}"
 
 
+def test_offset_is_held_to_the_pair_and_load_by_hand(capsys):
+    # 1 mV a side for the pair (10 mV um over 100 um2), 2 mV for the load (8 mV um over 16 um2), gm ratio 0.5
+    hand = math.sqrt(2 * 1.0 ** 2 + 0.5 ** 2 * 2 * 2.0 ** 2)
+    assert hand == pytest.approx(2.0)
+    status, out = run(capsys, "agree.csv")
+    assert status == 0
+    found = [line.split()[:4] for line in out.splitlines() if line.startswith("offset_")]
+    assert found == [["offset_low_sigma", "tt", "2.3", "2"], ["offset_high_sigma", "tt", "2.2", "2"]]
+
+
+def test_committed_design_gives_the_offset_by_hand(capsys):
+    models = Path(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"))
+    text = models.read_text()
+    coefficient = {kind: 1000 * float(re.search(rf"sw_mm_vth0_sky130_fd_pr__{kind}_g5v0d10v5\s*=\s*(\S+)", text)[1])
+                   for kind in ("nfet", "pfet")}
+    designs = {}
+    for name in ("opamp", "pair_opamp_p", "mirror_opamp_load"):
+        with (ROOT / "designs" / f"{name}.toml").open("rb") as stream:
+            designs[name] = tomllib.load(stream)
+    pair, load, sizing = designs["pair_opamp_p"], designs["mirror_opamp_load"], designs["opamp"]["sizing"]
+    pair_side = pair["units"] * pair["fingers"] * pair["unit_w"] * pair["unit_l"]
+    load_side = load["input_units"] * load["fingers"] * load["unit_w"] * load["unit_l"]
+    ratio = sizing["gm_load_us"] / sizing["gm_pair_us"]
+    hand = math.sqrt(2 * coefficient["pfet"] ** 2 / pair_side + ratio ** 2 * 2 * coefficient["nfet"] ** 2 / load_side)
+    assert hand == pytest.approx(2.48, abs=0.01)
+    assert main([str(CASES / "agree.csv")]) == 0
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("offset_low_sigma"))
+    assert line.split()[3] == f"{hand:.4g}"
+
+
 # one figure just past its tolerance
 
 @pytest.mark.parametrize("case, row, where", [
@@ -71,6 +104,11 @@ def test_committed_design_gives_the_hand_figure(capsys):
     ("noise_high.csv", "noise_density", "tt"),
     ("noise_low.csv", "noise_density", "tt"),
     ("noise_double.csv", "noise_density", "tt"),
+    # 1.301 and 0.699 times the hand figure, twice it and half of it, one level each
+    ("offset_sigma_high.csv", "offset_low_sigma", "tt"),
+    ("offset_sigma_low.csv", "offset_high_sigma", "tt"),
+    ("offset_sigma_double.csv", "offset_high_sigma", "tt"),
+    ("offset_sigma_half.csv", "offset_low_sigma", "tt"),
 ])
 def test_figure_past_its_tolerance_fails(capsys, case, row, where):
     status, out = run(capsys, case)
@@ -85,6 +123,9 @@ def test_figure_past_its_tolerance_fails(capsys, case, row, where):
 @pytest.mark.parametrize("case, says", [
     ("missing_second.csv", "loop_crossover: no figure at ff"),
     ("missing_noise.csv", "noise_density: no figure at tt"),
+    ("missing_offset.csv", "offset_high_sigma: no sigma of samples at tt"),
+    ("offset_garbled.csv", "offset_garbled.csv:21: value '2.3.1' is not a number"),
+    ("offset_garbled_where.csv", "offset_high_sigma: no sigma of samples at tt"),
     ("garbled.csv", "garbled.csv:6: garbled line"),
     ("not_a_number.csv", "not_a_number.csv:12: value 'n/a' is not a number"),
     ("infinite.csv", "value 'inf' is not finite"),
@@ -103,9 +144,24 @@ def test_table_that_cannot_be_compared_fails(capsys, case, says):
     ("no_sizing.toml", "no_sizing.toml has no [sizing] table"),
     ("no_pair_current.toml", "sizing has no gm_pair_us and id_pair_ua"),
     ("no_such_design.toml", "no such parameter file"),
+    ("no_load_gm.toml", "sizing has no gm_pair_us and gm_load_us"),
+    ("no_cells.toml", "design names no pair cell"),
+    ("load_is_pair.toml", "load cell pair_case_p is not a mirror"),
 ])
 def test_design_without_the_hand_figure_fails(capsys, design, says):
     status, out = run(capsys, "agree.csv", CASES / design)
+    assert status == 1
+    found = failures(out)
+    assert len(found) == 1 and says in found[0], out
+
+
+@pytest.mark.parametrize("models, says", [
+    ("models_no_pfet.spice", "gives sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 0 times, not once"),
+    ("models_garbled.spice", "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = '1.0e-02x' is not a number"),
+    ("no_such_models.spice", "no such file"),
+])
+def test_models_without_the_coefficient_fail(capsys, models, says):
+    status, out = run(capsys, "agree.csv", models=CASES / models)
     assert status == 1
     found = failures(out)
     assert len(found) == 1 and says in found[0], out

@@ -21,6 +21,21 @@ def test_report_of_the_converter(capsys):
     assert set(nets) == {"VDD", "VSS", "VR", "NG", "PG", "VCASC", "BIAS", "SU", "VSEN", "VRAMP", "IBIAS", "RST"}
 
 
+def test_report_of_the_op_amp(capsys):
+    assert (GDS / "opamp.gds").is_file(), "build the layout first (make layouts)"
+    assert main([str(ROOT / "designs" / "opamp.toml"), str(GDS)]) == 0
+    out = capsys.readouterr().out
+    width, height, area = re.match(r"opamp: ([\d.]+) x ([\d.]+) um = ([\d,]+) um2", out).groups()
+    assert abs(float(width) * float(height) - float(area.replace(",", ""))) < 1
+    cells = re.findall(r"^(x\w+) +(\w+) +[\d.]+\.\.", out, re.MULTILINE)
+    assert sorted(cells) == sorted([("xpair", "pair_opamp_p"), ("xload", "mirror_opamp_load"),
+                                    ("xbias_n", "mirror_opamp_bias"), ("xbias_p", "mirror_opamp_p"),
+                                    ("xcapacitor", "mim_opamp_miller"), ("xresistor", "res_opamp_null"),
+                                    ("xm6", "opamp_m6")])
+    nets = re.findall(r"^([A-Z]+) +[\d.]+ ", out, re.MULTILINE)
+    assert set(nets) == {"VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "X", "DA", "TAIL", "PB", "Z"}
+
+
 def test_a_primitive_has_no_floorplan(capsys):
     assert main([str(ROOT / "designs" / "res_tvc.toml")]) == 1
     assert "is a primitive, which has no floorplan" in capsys.readouterr().out

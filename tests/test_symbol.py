@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from petrel import opamp
 from petrel.measures import MeasureError
 from petrel.tvc import PORTS
 from petrel.views import (agrees, bench_figure, included, instance_nets, netlist, netlist_ports, pin_differences,
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VIEWS = ROOT / "views"
 CASES = Path(__file__).resolve().parent / "cases" / "symbol"
 SUBCIRCUIT = ROOT / "build" / "spice" / "tvc.spice"
+OPAMP_SUBCIRCUIT = ROOT / "build" / "spice" / "opamp.spice"
 RUN = ROOT / "build" / "views"
 
 
@@ -51,6 +53,38 @@ def test_netlist_without_directions_fails(case, says):
         netlist_ports(CASES / case, "tvc")
 
 
+# op-amp symbol pins
+
+def test_opamp_symbol_pins_are_the_ports():
+    assert pin_differences(symbol_pins(VIEWS / "opamp.sym"), opamp.PORTS) == []
+
+
+def test_opamp_netlist_ports_are_the_ports():
+    assert OPAMP_SUBCIRCUIT.is_file(), "build the netlist first (make layouts)"
+    assert netlist_ports(OPAMP_SUBCIRCUIT, "opamp") == list(opamp.PORTS)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("opamp_inputs_swapped.sym", ["pin 3 is INN, port 3 is INP", "pin 4 is INP, port 4 is INN"]),
+    ("opamp_ibias_out.sym", ["pin IBIAS is output, port IBIAS is input"]),
+    ("opamp_no_out.sym", ["pin 5 is IBIAS, port 5 is OUT", "pin IBIAS has pinnumber 6 in place 5",
+                          "port IBIAS has no pin"]),
+])
+def test_wrong_opamp_symbol_differs(case, says):
+    assert pin_differences(symbol_pins(CASES / case), opamp.PORTS) == says
+
+
+def test_converter_symbol_is_no_opamp():
+    assert pin_differences(symbol_pins(VIEWS / "tvc.sym"), opamp.PORTS) == [
+        "pin 3 is VSEN, port 3 is INP", "pin 4 is VRAMP, port 4 is INN", "pin 5 is RST, port 5 is OUT",
+        "pin IBIAS is output, port IBIAS is input"]
+
+
+def test_opamp_netlist_with_a_port_short_of_pininfo_fails():
+    with pytest.raises(MeasureError, match="PININFO names .* are not the ports"):
+        netlist_ports(CASES / "opamp_short_pininfo.spice", "opamp")
+
+
 # testbench
 
 @pytest.fixture(scope="module")
@@ -66,14 +100,14 @@ def test_testbench_places_the_converter_as_the_benches_do(testbench):
 
 
 def test_testbench_holds_to_the_tempco_bench(testbench):
-    vsen_mv = simulate(testbench)
+    vsen_mv = simulate(testbench, "vsen_mv")
     done = subprocess.run(["signoff", "sim", "signoff/tvc.toml", "tempco", "--corner", "tt", "--samples", "0",
                            "--schematic"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
     # the bench applies R's declared drift at 27 C, which plain ngspice leaves out, so it reads about 0.3 mV higher
     bench_mv = bench_figure(done.stdout, "tempco", "tt", "vsen_mv")
-    assert agrees(vsen_mv, bench_mv), f"testbench {vsen_mv:.4f} mV, tempco bench {bench_mv:.4f} mV"
+    assert agrees("vsen_mv", vsen_mv, bench_mv), f"testbench {vsen_mv:.4f} mV, tempco bench {bench_mv:.4f} mV"
 
 
 def test_missing_xschem_fails(monkeypatch, tmp_path):
@@ -88,11 +122,17 @@ def test_symbol_off_the_library_path_fails(tmp_path):
         netlist(VIEWS / "tvc_tb.sch", CASES / "no_views.xschemrc", tmp_path)
 
 
-@pytest.mark.parametrize("case, says", [("no_figure.spice", "has no vsen_mv"), ("no_model.spice", "ngspice exited")])
-def test_run_without_a_figure_fails(case, says, tmp_path):
-    shutil.copy(CASES / case, tmp_path)
-    with pytest.raises(MeasureError, match=says):
-        simulate(tmp_path / case)
+@pytest.mark.parametrize("name", ["vsen_mv", "follower_error_mv"])
+def test_run_without_the_figure_fails(name, tmp_path):
+    shutil.copy(CASES / "no_figure.spice", tmp_path)
+    with pytest.raises(MeasureError, match=f"has no {name}"):
+        simulate(tmp_path / "no_figure.spice", name)
+
+
+def test_run_without_a_model_fails(tmp_path):
+    shutil.copy(CASES / "no_model.spice", tmp_path)
+    with pytest.raises(MeasureError, match="ngspice exited"):
+        simulate(tmp_path / "no_model.spice", "vsen_mv")
 
 
 def test_figure_is_read_from_signoff_output():
@@ -107,10 +147,65 @@ def test_garbled_signoff_output_fails(corner, name, says):
         bench_figure((CASES / "sim_garbled.txt").read_text(), "tempco", corner, name)
 
 
-# just inside and just past 1 mV, the testbench above and below
-@pytest.mark.parametrize("testbench_mv, bench_mv, expected", [
-    (500.99, 500.0, True), (501.01, 500.0, False), (500.0, 500.99, True), (500.0, 501.01, False),
-    (float("nan"), 500.0, False),
+# op-amp testbench
+
+@pytest.fixture(scope="module")
+def opamp_testbench():
+    assert SUBCIRCUIT.is_file() and OPAMP_SUBCIRCUIT.is_file(), "build the netlists first (make layouts)"
+    return netlist(VIEWS / "opamp_tb.sch", VIEWS / "xschemrc", RUN / "opamp")
+
+
+def test_opamp_testbench_places_the_follower_as_the_supply_bench_does(opamp_testbench):
+    # xopamp vdda 0 inp out out ibias_in opamp, biased by xtvc vdd 0 vsen vramp vdd ibias tvc
+    assert instance_nets(opamp_testbench, "opamp") == ["vdd", "GND", "inp", "out", "out", "ibias"]
+    assert instance_nets(opamp_testbench, "tvc") == ["vdd", "GND", "vsen", "vramp", "vdd", "ibias"]
+    assert included(opamp_testbench, "opamp") == OPAMP_SUBCIRCUIT.resolve()
+    assert included(opamp_testbench, "tvc") == SUBCIRCUIT.resolve()
+
+
+def test_opamp_testbench_loads_and_drives_the_follower(opamp_testbench):
+    lines = [line.split() for line in opamp_testbench.read_text().splitlines()]
+    assert ["Cload", "out", "GND", "2p", "m=1"] in lines
+    assert ["Vin", "inp", "GND", "0.5"] in lines
+    assert ["Vsupply", "vdd", "GND", "3.3"] in lines
+    assert not [words for words in lines if words[:1] and words[0][:1] in "iI"]
+
+
+def test_opamp_testbench_holds_to_the_supply_bench(opamp_testbench):
+    error_mv = simulate(opamp_testbench, "follower_error_mv")
+    done = subprocess.run(["signoff", "sim", "signoff/opamp.toml", "supply", "--corner", "tt", "--schematic"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    bench_mv = bench_figure(done.stdout, "supply", "tt", "follower_error_mv")
+    assert agrees("follower_error_mv", error_mv, bench_mv), \
+        f"testbench {error_mv:.5f} mV, supply bench {bench_mv:.5f} mV"
+
+
+def test_follower_error_is_read_from_signoff_output():
+    assert bench_figure((CASES / "sim_supply_printed.txt").read_text(), "supply", "tt",
+                        "follower_error_mv") == -0.14251
+
+
+def test_garbled_follower_error_fails():
+    with pytest.raises(MeasureError, match="printed follower_error_mv='-0.14.251'"):
+        bench_figure((CASES / "sim_supply_garbled.txt").read_text(), "supply", "tt", "follower_error_mv")
+
+
+# agreement, just inside and just past each limit, the testbench above and below
+
+@pytest.mark.parametrize("name, testbench_mv, bench_mv, expected", [
+    ("vsen_mv", 500.99, 500.0, True), ("vsen_mv", 501.01, 500.0, False),
+    ("vsen_mv", 500.0, 500.99, True), ("vsen_mv", 500.0, 501.01, False),
+    ("vsen_mv", float("nan"), 500.0, False),
+    ("follower_error_mv", -0.1326, -0.1425, True), ("follower_error_mv", -0.1324, -0.1425, False),
+    ("follower_error_mv", -0.1425, -0.1326, True), ("follower_error_mv", -0.1425, -0.1324, False),
+    ("follower_error_mv", -0.1425, float("nan"), False),
 ])
-def test_agreement_limit(testbench_mv, bench_mv, expected):
-    assert agrees(testbench_mv, bench_mv) is expected
+def test_agreement_limit(name, testbench_mv, bench_mv, expected):
+    assert agrees(name, testbench_mv, bench_mv) is expected
+
+
+def test_figure_without_a_limit_fails():
+    with pytest.raises(MeasureError, match="no limit for the testbench figure idd_ua"):
+        agrees("idd_ua", 3.5, 3.5)

@@ -8,6 +8,8 @@ Vin inp 0 pwl(0 0.6 100u 0.6 6.1m 0)
 Cload out 0 2p
 .nodeset v(xtvc.pg)={vdd - 0.9} v(xtvc.ng)=0.65
 
+.option klu
+
 .control
 set num_threads=1
 * a slow ramp, not a DC sweep: at sf the sweep's continuation fell into the converter's zero-current state

@@ -8,6 +8,8 @@ Vin inp 0 dc 0.75 sin(0.75 0.5 1k)
 Cload out 0 2p
 .nodeset v(xtvc.pg)={vdd - 0.9} v(xtvc.ng)=0.65
 
+.option klu
+
 .control
 set num_threads=1
 tran 1u 3m 0 1u

@@ -1,0 +1,10 @@
+block = "opamp"
+name = "opamp"
+kit = "sky130"
+
+[sizing]
+bandwidth_mhz = 1.3
+load_pf = 2
+gm_pair_us = 10.0
+id_pair_ua = 0.5
+gm_load_us = 5.0
