@@ -169,7 +169,7 @@ The plan for extraction with wiring resistance, the Verilog-A model's comparison
      - IBIAS is PTAT and moves with R's sheet resistance, so the buffer draws about 4 uA with R high at 0 C, and its bandwidth falls to about 0.78 of its tt value with R and the MiM high.
      - medium
      - IBIAS is given as about 72 nA (73.5 nA measured), the op-amp is sized for about 1.3 MHz at tt, and its benches join the crossing run at the passives' extremes.
-     - Not run yet. The op-amp's run at the passives' extremes belongs to its layout work.
+     - The study ``doc/studies/opamp_crossings.toml`` on the extracted op-amp and converter, and the own rows ``unity_gain_bandwidth_crossing``, ``supply_current_crossing`` and ``phase_margin_crossing`` of ``signoff/opamp.toml`` at R and the MiM high at 0 C and low at 100 C. The bandwidth falls to 0.885 MHz, 0.78 of its tt value, and the supply rises to 5.13 uA, so both crossing rows are missed and stand on ``signoff/pending`` (the op-amp's design note, Crossings).
    * - 5
      - Magic's resistance extraction can fail on cells with no MOS, which would fail the primitives' pex check.
      - low

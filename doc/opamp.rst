@@ -1,7 +1,7 @@
 Two-stage Miller op-amp
 =======================
 
-The op-amp buffers Vsen in unity gain. A PMOS input pair drives an NMOS mirror load, an NMOS common-source stage follows, and a Miller capacitor in series with a nulling resistor compensates the two. The PMOS input lets the input reach down to a few millivolts, as the reference paper's comparator does (section V). The op-amp (``designs/opamp.toml``) is built from the signed-off primitives and has no layout yet: ``make layouts`` writes its netlist ``build/spice/opamp.spice``, and ``signoff run signoff/opamp.toml`` holds the schematic to every row at the five corners. Its layout follows.
+The op-amp buffers Vsen in unity gain. A PMOS input pair drives an NMOS mirror load, an NMOS common-source stage follows, and a Miller capacitor in series with a nulling resistor compensates the two. The PMOS input lets the input reach down to a few millivolts, as the reference paper's comparator does (section V). The op-amp (``designs/opamp.toml``) is built from the signed-off primitives and laid out whole from them. ``make layouts`` writes its netlist ``build/spice/opamp.spice`` and its layout ``build/gds/opamp.gds`` from the same parameter set, and ``signoff run signoff/opamp.toml`` holds the layout to DRC and LVS, extracts it with wiring resistance, and holds the extracted netlist to every row at the five corners.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -40,7 +40,7 @@ The op-amp buffers Vsen in unity gain. A PMOS input pair drives an NMOS mirror l
      - ``mirror_opamp_p``: PMOS 1:5:16, units of 8/4 um
      - diode on PB, tail current (OUT1 on TAIL) and the second stage's load (OUT2 on OUT)
    * - M6
-     - six nfet_g5v0d10v5 of 10/1 um
+     - six nfet_g5v0d10v5 of 10/1 um, drawn as one device of six fingers in its own p+ tap ring (``opamp_m6``)
      - second stage, gate on X, drain on OUT
    * - R_z
      - ``res_opamp_null``: four res_xhigh_po units of 0.69 x 4.97 um in series, 62.7 kOhm by hand
@@ -58,7 +58,7 @@ The op-amp takes its bias current from the converter's IBIAS output through its 
 
 The PMOS mirror's input is one unit, so its mismatch sets the spread of both outputs. With 4/2 um units the first run of the primitives gave -27.7 to 20.0 % (OUT1) and -25.4 to 19.4 % (OUT2), 3 sigma about the mean of 30 samples. The units were made 8/4 um, which keeps their current density and quarters their threshold variance, and the same rows then read -13.0 to 13.6 % and -11.0 to 12.3 % (``signoff run signoff/primitives.toml`` on 2026-12-23).
 
-An own row, ``startup``, runs the converter and the op-amp together from a 0 V supply ramp of 10 us, with no nodeset or initial condition, and holds the buffer's output within 10 % of its value at the started operating point within 500 us, at 0 and 100 C. The band is the one of the converter's start-up row. It judges whether the buffer starts and follows; Vsen's own settling to within 1 mV is the converter's row vsen_settling (the converter's design note, Start-up).
+An own row, ``startup``, runs the converter and the op-amp together from a 0 V supply ramp of 10 us, with no nodeset or initial condition, and holds the buffer's output within 10 % of its value at the started operating point within 500 us, at 0 and 100 C. The converter in this bench is its extracted netlist with wiring resistance, which ``make`` writes from ``signoff extract signoff/tvc.toml tvc`` into ``build/extracted/tvc_extracted.spice`` under the subcircuit name ``tvc_extracted``. The other benches take IBIAS from the converter's schematic, because the extracted converter made the 3 ms THD transient six times slower (46 s against 8 s at tt in a scratch run of 2026-12-23). The band is the one of the converter's start-up row. It judges whether the buffer starts and follows; Vsen's own settling to within 1 mV is the converter's row vsen_settling (the converter's design note, Start-up).
 
 Sizing
 ------
@@ -69,7 +69,7 @@ C_c = g_m1 / (2 pi f_u)
 
 R_z = (1 / g_m6) (1 + C_L / C_c)
 
-f_u is 1.3 MHz, above the 1 MHz row for the corners and the passives' extremes, and C_L is the 2 pF load. R_z puts the zero 1 / (C_c (R_z - 1/g_m6)) on the output pole g_m6 / C_L. The MiM unit's side and the resistor unit's length come from the kit's formulas of the hand calculation (``petrel/handcalc.py``), rounded to 10 nm. The script then states the phase margin by hand at each corner, from the output pole, the pole of R_z with M6's gate, the nulling zero, and the load mirror's pole with its zero at twice its frequency, and fails when the supply current passes 5 uA or the margin falls below 60 degrees.
+f_u is 1.3 MHz, above the 1 MHz row at the five corners, and C_L is the 2 pF load. It is not enough where R and the MiM are both high (Crossings). R_z puts the zero 1 / (C_c (R_z - 1/g_m6)) on the output pole g_m6 / C_L. The MiM unit's side and the resistor unit's length come from the kit's formulas of the hand calculation (``petrel/handcalc.py``), rounded to 10 nm. The script then states the phase margin by hand at each corner, from the output pole, the pole of R_z with M6's gate, the nulling zero, and the load mirror's pole with its zero at twice its frequency, and fails when the supply current passes 5 uA or the margin falls below 60 degrees.
 
 .. list-table:: Operating point of the sizing, ``python3 -m petrel.opamp_sizing`` on 2026-12-23
    :header-rows: 1
@@ -113,10 +113,61 @@ f_u is 1.3 MHz, above the 1 MHz row for the corners and the passives' extremes, 
 
 At tt the pair carries 0.380 uA a side at a g_m/I_D of 21.6 /V and M6 2.54 uA at 18.7 /V, against 38.7 /V for 1/V_T, so both are in weak inversion. C_c comes out at 1.007 pF and R_z at 62.8 kOhm. The margin by hand is about 6 degrees above the simulated one (Results). The hand sum leaves out the drain capacitance on X and DA, among others, and the difference was not traced further.
 
+Layout
+------
+
+The op-amp's top cell places the six primitives and the ring cell of M6 whole and adds only wiring (``petrel/opamp.py``, ``OpAmp.instances`` and ``place``). Every cell carries its own guard ring: the NMOS cells, M6 and the passives a p+ tap ring on VSS, and the PMOS input pair and PMOS mirror an n-well ring tied to VDD. The NMOS bias mirror spans the bottom. Above it lies a channel of 17 um that holds one metal 3 track per net, and above the channel the input pair, the load, M6, the nulling resistor and the Miller capacitor stand in one row, in that order, 2.5 um apart. The compensation loop from X through R_z and C_c to OUT therefore stays beside the second stage. The PMOS mirror spans the top. Each pin reaches its track through a metal 4 column. The Miller capacitor's top plate leaves upwards to a track of its own (Z) between the row and the PMOS mirror, because the capacitor's bottom-plate bus lies under the array and both buses are in metal 4. The six ports and the inner nets X, DA, TAIL, PB and Z are labelled on their tracks in metal 3.
+
+.. list-table:: Floorplan, ``python3 -m petrel.plan designs/opamp.toml`` on the layout of ``make layouts``, 2026-12-23
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - x (um)
+     - y (um)
+     - area (um²)
+   * - ``xpair``
+     - ``pair_opamp_p``
+     - 0.00 to 53.10
+     - 35.95 to 96.34
+     - 3,207
+   * - ``xbias_n``
+     - ``mirror_opamp_bias``
+     - 0.00 to 143.13
+     - 0.00 to 18.95
+     - 2,712
+   * - ``xbias_p``
+     - ``mirror_opamp_p``
+     - 0.00 to 128.12
+     - 100.34 to 118.72
+     - 2,355
+   * - ``xcapacitor``
+     - ``mim_opamp_miller``
+     - 109.12 to 142.07
+     - 35.95 to 69.98
+     - 1,121
+   * - ``xload``
+     - ``mirror_opamp_load``
+     - 55.60 to 78.05
+     - 35.95 to 49.90
+     - 313
+   * - ``xm6``
+     - ``opamp_m6``
+     - 80.55 to 92.69
+     - 35.95 to 54.90
+     - 230
+   * - ``xresistor``
+     - ``res_opamp_null``
+     - 95.19 to 106.62
+     - 35.95 to 50.99
+     - 172
+
+The block measures 143.13 x 118.72 um, 16,992 um², of which the placed cells take 10,110 um² (59 %). The channel and the row's right-hand side above the load are the room that the wide bias mirrors leave. The DRC, LVS and extraction of ``signoff run signoff/opamp.toml`` pass on it, with 110 devices matched, and the extraction with wiring resistance carries 1,178 fF of wiring capacitance and 8,440 resistors. ``make check-layout`` holds every placed cell to its closed ring and its rows to their dummies on the op-amp's top cell too. ``tests/test_opamp.py`` holds each placed cell to the nets of its instance in the netlist, M6's ring to the netlist's six fingers, and the order of M6, R_z and C_c in the row.
+
 Benches
 -------
 
-Every bench places the converter (``build/spice/tvc.spice`` through ``[spice] include``) for IBIAS, supplies the converter and the op-amp from separate sources at the corner's supply, and loads OUT with 2 pF. The input sits at 0.5 V, the middle of the Vsen window, unless said otherwise.
+Every bench places the converter for IBIAS, supplies the converter and the op-amp from separate sources at the corner's supply, and loads OUT with 2 pF. The converter is its schematic (``build/spice/tvc.spice`` through ``[spice] include``) in every bench but the start-up bench, which places the extracted converter (Bias and start-up). The input sits at 0.5 V, the middle of the Vsen window, unless said otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -144,98 +195,237 @@ Every bench places the converter (``build/spice/tvc.spice`` through ``[spice] in
      - ``.noise`` at the output from 1 Hz to 10 MHz; the integrated noise, and the density at 100 kHz
    * - startup
      - ``settle_us``
-     - converter and buffer together from a 10 us supply ramp, VSEN into INP, 1 ms, against the operating point solved with the converter's nodeset (``python3 -m petrel.measures buffer_startup``)
+     - extracted converter and buffer together from a 10 us supply ramp, VSEN into INP, 1 ms, against the operating point solved with the converter's nodeset (``python3 -m petrel.measures buffer_startup``)
+   * - offset
+     - ``offset_low_mv``, ``offset_high_mv``, ``offset_low_c``, ``offset_high_c``
+     - two operating points in unity gain, the input at 0.35 and at 0.58 V; V(OUT) - V(INP) in mV and in C at 1.94 mV/C (Offset)
 
-The range bench ramps the input instead of sweeping it. At sf a DC sweep run upwards from 0 V ended in overflow errors of the resistor model during gmin stepping, and a sweep run downwards with 1 Tohm from every node to ground fell into the converter's zero-current state at 0.57 V. The ramp's own tracking error, 100 V/s over 2 pi f_u, is about 15 uV where the loop gain is high. Near 0 V the loop gain collapses and the ramp's error grows: at tt the ramp reads 4.03 mV, where the downward DC sweep with 1 Tohm, run once and not kept, read 2.48 mV. The ramp's figure is the larger of the two.
+The range bench ramps the input instead of sweeping it. At sf a DC sweep run upwards from 0 V ended in overflow errors of the resistor model during gmin stepping, and a sweep run downwards with 1 Tohm from every node to ground fell into the converter's zero-current state at 0.57 V. The ramp's own tracking error, 100 V/s over 2 pi f_u, is about 15 uV where the loop gain is high. Near 0 V the loop gain collapses and the ramp's error grows: at tt the ramp reads 4.03 mV on the schematic, where the downward DC sweep with 1 Tohm, run once and not kept, read 2.48 mV. The ramp's figure is the larger of the two.
 
-The noise bench's goal ``noise.output_uvrms`` is also the own stretch row ``output_noise``. With no layout signoff names the run's figures ``spec.ROW.schematic`` and the goal finds no figure by its bench name, so the goal stays on ``signoff/pending``.
+The extracted op-amp carries 8,440 resistors of wiring, so the three transient decks (thd, range, startup) factor the matrix with KLU (``.option klu``), as the converter's transients do. At tt the THD run took 27 s with KLU against 65 s without, the range run 25 s against 66 s, and both gave the same figures to the printed digits (``signoff sim signoff/opamp.toml thd`` and ``range`` at tt, 2026-12-23). The start-up bench solves its started operating point with 300 Newton iterations (``option itl1=300``). With the default 100 the solution at ss and 0 C fell to gmin stepping, which overflowed in the model of a nulling-resistor unit and voided the run. In a copy of that run with 300 iterations the operating point came out 5 nV from the one that true gmin stepping reached.
+
+The noise bench's goal ``noise.output_uvrms`` is also the own stretch row ``output_noise``. signoff gives a run's figures only by row (``spec.ROW``), on the schematic as after extraction, so the goal finds no figure by its bench name. It stays on ``signoff/pending`` as a 'tool:' row, and the row ``output_noise`` prints the figure at every corner.
 
 Results
 -------
 
-``signoff run signoff/opamp.toml`` in the clean-clone run of ``.ci/run`` at f7d69fa on 2026-12-23 held the schematic to every row at the five corners, 3.3 V and 27 C, and ended in SIGNOFF OPEN with only the rows below on ``signoff/pending``. The locked rows are stretch rows, which gate nothing, so each is also held as a binding own row of the same figure and limit (``dc_gain_gate`` and the others). With no layout the binding rows fail as "no layout yet" and stand on ``signoff/pending``, while each row's schematic item gates the run.
+``signoff run signoff/opamp.toml`` in the clean-clone run of ``.ci/run`` at 3b769b3 on 2026-12-23 passed drc, lvs, pex, lef and rebuilt on the op-amp's layout and held the extracted netlist to every row at the five corners, 3.3 V and 27 C. The locked rows are stretch rows, which gate nothing, so each is also held as a binding own row of the same figure and limit (``dc_gain_gate`` and the others), at the specification's five corners. Two own rows at the passives' extremes are missed and stand on ``signoff/pending`` (Crossings).
 
-.. list-table::
+The schematic figures are from ``signoff sim signoff/opamp.toml BENCH --schematic`` for each bench on the same day and tree, with the same benches.
+
+.. list-table:: Worst of the five corners
    :header-rows: 1
 
    * - row
      - limit
-     - worst on the schematic
-     - corner
+     - schematic
+     - after extraction
+     - corner after extraction
+     - shift
    * - dc_gain
      - at least 70 dB
      - 87.51 dB
+     - 87.51 dB
      - ff
+     - 0.00 dB
    * - unity_gain_bandwidth
      - at least 1.0 MHz
      - 1.217 MHz
+     - 1.130 MHz
      - sf
+     - -7.1 %
    * - supply_current
      - at most 5.0 uA
      - 3.545 uA
+     - 3.545 uA
      - ff
+     - +0.01 %
    * - phase_margin
      - at least 60 deg
      - 75.01 deg
-     - sf
+     - 71.37 deg
+     - ss
+     - -3.6 deg
    * - thd
      - at most -60 dB
      - -99.08 dB
+     - -98.61 dB
      - ss
+     - +0.47 dB
    * - input_range_low
      - at most 80 mV
      - 4.20 mV
+     - 4.47 mV
      - fs
+     - +0.27 mV
    * - startup (own)
      - at most 500 us
-     - 37.3 us
+     - 42.99 us
+     - 43.11 us
      - sf at 0 C
+     - +0.12 us
    * - output_noise (goal)
      - none
      - 119.9 uVrms
+     - 118.2 uVrms
      - ss
+     - -1.4 %
 
-The start-up row is from ``signoff sim signoff/opamp.toml startup`` of 2026-12-23, after the converter's start-up was given MS4 (the converter's design note, Start-up); with the start-up before it the worst was 164.1 us at sf and 100 C. The figures barely move between the process corners, because the currents follow IBIAS, which is set by R and kT/q and moves by 0.5 % over the five corners at 27 C. The passives' extremes and the temperature range move IBIAS and so the bandwidth, and are not yet run for the op-amp (Not yet covered).
+The bandwidth loses 7 % and the margin 3.6 degrees to the extraction, at every corner alike. The extracted X, which carries M6's gate, the load's output and R_z, gains the capacitance of its column and track, and DA and OUT theirs, while the currents stay those of the schematic. Which node takes the most was not read from the netlist. The start-up figure of the schematic already places the extracted converter; with the converter's schematic it read 37.3 us at sf and 0 C (``signoff sim signoff/opamp.toml startup`` of 2026-12-23, before the extracted converter was placed).
+
+Crossings
+---------
+
+The op-amp's current follows IBIAS, which is PTAT and moves with R's sheet resistance (third review, finding 4). ``signoff/opamp.toml`` therefore adds two corners with typical transistors, R and the MiM high at 0 C, where IBIAS is lowest, and R and the MiM low at 100 C, where it is highest, and holds the rows that IBIAS sets there as own rows: ``unity_gain_bandwidth_crossing`` at the first, ``supply_current_crossing`` at the second, and ``phase_margin_crossing`` at both. Every other bench runs at both corners too, and the locked stretch rows print their figures there. The study ``doc/studies/opamp_crossings.toml`` runs the supply, ac and loop benches at all the crossings once, outside CI, on the extracted op-amp with the extracted converter (``build/extracted/tvc/tvc.spice``) in place of its schematic. Its figures are kept in ``doc/studies/opamp_crossings/values.csv``.
+
+.. list-table:: Extracted op-amp and converter, typical transistors, ``signoff run doc/studies/opamp_crossings.toml --only spec -j 2`` on 2026-12-23 at 2ae39f4 with the layout of 8fafc43 in the work tree
+   :header-rows: 1
+
+   * - corner
+     - IBIAS (nA)
+     - supply (uA)
+     - gain (dB)
+     - bandwidth (MHz)
+     - margin (deg)
+   * - 27 C
+     - 73.46
+     - 3.526
+     - 87.86
+     - 1.142
+     - 71.44
+   * - 0 C
+     - 67.07
+     - 3.225
+     - 88.45
+     - 1.119
+     - 71.89
+   * - 100 C
+     - 91.13
+     - 4.365
+     - 86.02
+     - 1.189
+     - 70.74
+   * - R and MiM high, 0 C
+     - 58.19
+     - 2.805
+     - 88.26
+     - 0.885
+     - 75.64
+   * - R and MiM high, 100 C
+     - 79.13
+     - 3.799
+     - 85.83
+     - 0.941
+     - 74.72
+   * - R and MiM low, 0 C
+     - 79.11
+     - 3.794
+     - 88.67
+     - 1.448
+     - 67.59
+   * - R and MiM low, 100 C
+     - 107.40
+     - 5.132
+     - 86.24
+     - 1.537
+     - 66.22
+
+Two rows are missed. With R and the MiM high the bandwidth reads 0.885 MHz at 0 C and 0.941 MHz at 100 C, 11.5 and 5.9 % below 1.0 MHz. With R and the MiM low at 100 C the supply current reads 5.132 uA, 0.132 uA above 5.0 uA. The bandwidth is g_m1 / C_c with the pair in weak inversion, so it falls with IBIAS and with the MiM's capacitance, while the supply current, about 45 times IBIAS, rises with IBIAS. IBIAS spans 58 to 107 nA over the crossings, a factor of 1.85, so a sizing that meets both rows needs about 1.29 MHz after extraction at tt (1.142 MHz now) and at most about 3.44 uA (3.526 uA now). The gain stays at least 15.8 dB and the margin at least 6.2 degrees above their rows. The sign-off run's own rows, with the converter's schematic, read 0.885 MHz and 5.134 uA at the same corners, and the margin 66.23 and 75.65 degrees. Both misses are on ``signoff/pending`` with these figures.
+
+ngspice applies no temperature coefficient to res_xhigh_po, so R is flat in these benches (the converter's design note). With R's declared coefficient of about -0.25 %/C, IBIAS would lie lower at 0 C and higher at 100 C than in the table, which would widen both misses. This was not simulated.
+
+Offset
+------
+
+The offset bench holds the buffer in unity gain and solves two operating points in one run, with the input at 0.35 V and, after the input source is altered, at 0.58 V, the ends of the Vsen window. The stretch rows ``offset_low`` and ``offset_high`` give the systematic offset at every corner. ``offset_low_sigma`` and ``offset_high_sigma``, with ``offset_low_sigma_c`` and ``offset_high_sigma_c`` in C, give its sigma over 40 fixed-seed mismatch samples at tt. The own goals ``offset_sigma_mv`` and ``offset_sigma_c`` record the larger sigma of the two levels.
+
+The kit varies only the threshold under mismatch, by sw_mm_vth0 / sqrt(W L) for each device instance, 12 mV um for pfet_g5v0d10v5 and 8.2 mV um for nfet_g5v0d10v5 (``models_global.spice`` of the kit). Every finger is an instance of its own, so a side of the pair (eight fingers of 10/3 um, 240 um²) spreads by 0.775 mV and a side of the load (two units of 5/2 um, 20 um²) by 1.834 mV. The load's spread is referred to the input by g_m,load / g_m,pair, 7.054 over 8.222 uS at the sizing's operating point:
+
+sigma² = 2 sigma_VT,pair² + (g_m,load / g_m,pair)² 2 sigma_VT,load²
+
+This gives 2.480 mV, or 1.278 C, of which the load carries 80 % of the variance.
+
+.. list-table:: Input offset, ``signoff run signoff/opamp.toml`` of Results (after extraction) and ``signoff sim signoff/opamp.toml offset --schematic`` of the same day
+   :header-rows: 1
+
+   * - input
+     - systematic, tt
+     - systematic, five corners
+     - sigma after extraction
+     - sigma on the schematic
+   * - 0.35 V
+     - -0.140 mV
+     - -0.219 to -0.061 mV
+     - 2.446 mV (1.261 C)
+     - 2.819 mV (1.453 C)
+   * - 0.58 V
+     - -0.144 mV
+     - -0.222 to -0.067 mV
+     - 2.457 mV (1.266 C)
+     - 2.832 mV (1.460 C)
+
+The offset follows the threshold mismatch and hardly the input level. The extracted netlist and the schematic draw different samples, because the draw follows the order of the devices in the netlist, so their sigmas differ by more than the extraction changes the circuit. Both lie within two standard errors of a 40-sample sigma (about 22 %) of the hand figure. ``make check-opamp`` holds both sigmas to the hand figure within 30 %, which passes that standard error and fails a factor of 2. After extraction they lie 1.4 and 0.9 % below it. A sigma of 2.46 mV is 1.27 C at the converter's slope, a constant shift of each part that the one-point trim removes with the converter's own offset.
 
 Second calculations
 -------------------
 
-``make check-opamp`` holds each figure that the project's own code computes to a second calculation, on the values of the last ``signoff run signoff/opamp.toml``: the loop's phase margin against the open-loop run's within 5 degrees, the FFT's THD against ngspice's fourier within 2 dB, the unity-gain bandwidth of the open-loop run against the loop's crossover within 10 %, and the noise density at 100 kHz at tt against the input pair's hand figure within 20 %. The hand figure counts the shot noise 2qI_D of the two pair devices and the two load devices, referred to the input by the pair's g_m, from the sizing's operating point:
+``make check-opamp`` holds each figure that the project's own code computes to a second calculation, on the values of the last ``signoff run signoff/opamp.toml``: the loop's phase margin against the open-loop run's within 5 degrees, the FFT's THD against ngspice's fourier within 2 dB, the unity-gain bandwidth of the open-loop run against the loop's crossover within 10 %, the noise density at 100 kHz at tt against the input pair's hand figure within 20 %, and the offset's sigma against its hand figure within 30 % (Offset). The hand figure counts the shot noise 2qI_D of the two pair devices and the two load devices, referred to the input by the pair's g_m, from the sizing's operating point:
 
 e_n = sqrt(8 q I_D) / g_m1 = 84.9 nV/rtHz
 
-.. list-table:: ``make check-opamp`` on the run of Results
+.. list-table:: ``make check-opamp`` on the run of Results, after extraction
    :header-rows: 1
 
    * - figure
      - second calculation
-     - departure, five corners
-   * - phase_margin, 75.0 to 75.2 deg
-     - phase_margin_open, 76.8 to 77.0 deg
-     - -1.76 to -1.78 deg
-   * - thd, -99.1 to -99.7 dB
+     - departure
+   * - phase_margin, 71.4 to 71.5 deg at the five corners
+     - phase_margin_open, 73.4 to 73.6 deg
+     - -2.05 to -2.07 deg
+   * - phase_margin at the crossings, 66.2 and 75.6 deg
+     - phase_margin_open, 68.5 and 77.5 deg
+     - -2.23 and -1.88 deg
+   * - thd, -98.6 to -99.3 dB at the five corners, -96.5 and -101.7 dB at the crossings
      - thd_fourier, the same
      - 0.000 dB
-   * - unity_gain_bandwidth, 1.217 to 1.244 MHz
-     - loop_crossover, 1.203 to 1.229 MHz
-     - +1.15 to +1.17 %
-   * - noise_density at tt, 76.47 nV/rtHz
+   * - unity_gain_bandwidth, 1.130 to 1.155 MHz at the five corners, 0.885 and 1.537 MHz at the crossings
+     - loop_crossover, 1.115 to 1.138 MHz, 0.875 and 1.509 MHz
+     - +1.12 to +1.86 %
+   * - noise_density at tt, 76.62 nV/rtHz
      - 84.87 nV/rtHz by hand
-     - -9.9 %
+     - -9.7 %
+   * - offset_low_sigma and offset_high_sigma, 2.446 and 2.457 mV
+     - 2.480 mV by hand
+     - -1.4 and -0.9 %
 
-The open-loop run reads the margin 1.8 degrees higher than the probe. Its inverting input is driven through 1 F rather than from OUT, so the two runs load the loop differently, but the difference was not traced to one element. The two THD figures agree to the printed digits. Both read harmonics 2 to 9 of the same trace, the FFT over the last two periods and fourier over the last one, each with its own interpolation. A scratch run at tt on an earlier sizing with an ideal C_c and R_z, not kept, read -94.696 dB by FFT against -94.697 dB by fourier. The simulated noise density lies 10 % below the hand figure. The difference was not split between the model's thermal noise in weak inversion and the flicker noise left at 100 kHz. ``tests/test_opampcheck.py`` holds each comparison to cases just inside and just past its tolerance on either side, a doubled noise density, and missing and garbled tables.
+The open-loop run reads the margin about 2 degrees higher than the probe, on the schematic (1.8 degrees) as after extraction. Its inverting input is driven through 1 F rather than from OUT, so the two runs load the loop differently, but the difference was not traced to one element. The two THD figures agree to the printed digits. Both read harmonics 2 to 9 of the same trace, the FFT over the last two periods and fourier over the last one, each with its own interpolation. A scratch run at tt on an earlier sizing with an ideal C_c and R_z, not kept, read -94.696 dB by FFT against -94.697 dB by fourier. The simulated noise density lies 10 % below the hand figure. The difference was not split between the model's thermal noise in weak inversion and the flicker noise left at 100 kHz. ``tests/test_opampcheck.py`` holds each comparison to cases just inside and just past its tolerance on either side, a doubled noise density, a doubled and a halved offset sigma, and missing and garbled tables.
 
 The loop measure was compared with synthetic probe readings built from a known loop gain (``tests/cases/measures/make_opamp_cases.py``). It recovers their margins within 0.01 degrees and picks the least of three crossings whether the worst comes first or last.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-``tests/faults/no_miller_cap.patch`` leaves the Miller capacitor out of the netlist writer. Its entry ``no_miller_cap`` in ``signoff/opamp.toml`` must fail ``phase_margin_gate``, and does: the probed margin falls to -24.3 to -24.8 degrees at the five corners (the run of Results), so the buffer oscillates. The patch changes ``petrel/opamp.py``, which the layout writer will read as well.
+.. list-table:: Fault entries of ``signoff/opamp.toml``, caught in ``signoff run signoff/opamp.toml`` of Results
+   :header-rows: 1
+
+   * - entry and patch
+     - what it plants
+     - caught by
+   * - ``no_miller_cap``, ``tests/faults/no_miller_cap.patch``
+     - the Miller capacitor left out of the list of cells that both the netlist and the layout place, so the faulted copy still passes LVS
+     - phase_margin_gate: -23.7 to -24.2 degrees at the five corners, so the buffer oscillates
+   * - ``opened_null_strap``, ``tests/faults/opened_strap.patch``
+     - the metal 1 strap between the second and third unit of every series resistor array left out of the layout, the netlist kept; in the op-amp it opens R_z
+     - lvs: two res_xhigh_po in the layout against one in the schematic, and two unmatched nets at the open strap
+   * - ``no_pair_ring``, ``tests/faults/no_pair_ring.patch``
+     - the input pair's n+ tap ring left out, its n-well and the ring's local interconnect and metal 1 loops kept
+     - ``make check-layout`` on the op-amp's top cell: the pair's end dummies stand in no closed tap ring and its 48 PMOS gates in no closed n+ tap ring
+
+``tests/test_faults.py`` applies the last patch to a copy, builds the op-amp and holds the layout check's failure on its top cell, and applies the first and holds that neither the netlist nor the GDS of the copy holds the capacitor.
 
 Not yet covered
 ---------------
 
-- The layout, with DRC, LVS, extraction and every row after extraction.
-- The rows run at 27 C only, as the specification's corners are, apart from the start-up row. The op-amp's current follows IBIAS, which is PTAT and moves with R's sheet resistance (third review, finding 4), so the bandwidth at 0 C with R and the MiM high is not yet known.
-- The input offset under mismatch. The load's units are 20 um² a side, which gives about 1.8 mV of threshold spread a side by the kit's coefficient, and the bias mirrors' mismatch moves the bandwidth and the supply current.
+- The two crossing rows of Crossings are missed. A sizing for about 1.3 MHz after extraction at tt within about 3.44 uA was not yet tried in this issue's runs.
+- R's declared temperature coefficient is not applied in any of the op-amp's benches. No bench sweeps temperature within one run, so the nulling resistor's units were not rewritten by ``petrel/drift.py``, and IBIAS follows a flat R.
 - The range bench reads the lowest input only. The highest input at which the buffer follows, set by the PMOS pair's headroom under VDD, has no row.

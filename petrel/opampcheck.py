@@ -159,13 +159,8 @@ def compare(values, noise, offset):
         problems.append(f"{NOISE_ROW}: no figure at {TYPICAL}")
     else:
         measured = values[(NOISE_ROW, TYPICAL)]
-        departure = measured / noise - 1
-        verdict = "agrees" if abs(departure) <= NOISE_TOLERANCE else "DIFFERS"
-        lines.append(f"{NOISE_ROW:<22} {TYPICAL:<8} {measured:>10.4g} {noise:>10.4g} "
-                     f"{100 * departure:>+8.2f} %  {verdict}")
-        if verdict != "agrees":
-            problems.append(f"{NOISE_ROW} at {TYPICAL}: {measured:g} nV/rtHz against {noise:g} by hand, "
-                            f"{100 * departure:+.1f} % (at most {100 * NOISE_TOLERANCE:g} %)")
+        against_hand(lines, problems, NOISE_ROW, measured, noise, NOISE_TOLERANCE,
+                     f"{measured:g} nV/rtHz against {noise:g}")
 
     for row in OFFSET_ROWS:
         found = [(value, int(match[1])) for (name, where), value in values.items()
@@ -175,14 +170,19 @@ def compare(values, noise, offset):
                             + ("" if not found else ", not one"))
             continue
         measured, samples = found[0]
-        departure = measured / offset - 1
-        verdict = "agrees" if abs(departure) <= OFFSET_TOLERANCE else "DIFFERS"
-        lines.append(f"{row:<22} {TYPICAL:<8} {measured:>10.4g} {offset:>10.4g} "
-                     f"{100 * departure:>+8.2f} %  {verdict}")
-        if verdict != "agrees":
-            problems.append(f"{row} at {TYPICAL}: {measured:g} mV over {samples} samples against {offset:g} mV "
-                            f"by hand, {100 * departure:+.1f} % (at most {100 * OFFSET_TOLERANCE:g} %)")
+        against_hand(lines, problems, row, measured, offset, OFFSET_TOLERANCE,
+                     f"{measured:g} mV over {samples} samples against {offset:g} mV")
     return lines, problems
+
+
+def against_hand(lines, problems, row, measured, hand, tolerance, words):
+    """One figure at tt against its hand calculation, as a relative departure."""
+    departure = measured / hand - 1
+    verdict = "agrees" if abs(departure) <= tolerance else "DIFFERS"
+    lines.append(f"{row:<22} {TYPICAL:<8} {measured:>10.4g} {hand:>10.4g} {100 * departure:>+8.2f} %  {verdict}")
+    if verdict != "agrees":
+        problems.append(f"{row} at {TYPICAL}: {words} by hand, {100 * departure:+.1f} % "
+                        f"(at most {100 * tolerance:g} %)")
 
 
 def main(argv=None):

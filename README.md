@@ -2,17 +2,17 @@
 
 petrel-cells is a library of thick-oxide analog layout primitives for SKY130, and of the blocks built from them, for battery-assisted UHF sensor tags that run from a 3.0 to 3.6 V lithium cell. Every device is a 5 V gate-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5) run at 3.3 V. Each primitive is described by one parameter set in `designs/`, from which the library writes a SPICE subcircuit and a Magic Tcl script that places the kit's own device generators, draws the primitive's guard ring and dummies, and wires it. Magic runs the script in batch and writes the layout.
 
-The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator and start-up is sized (`python3 -m petrel.sizing`), laid out whole from the primitives, and held to its specification after extraction in `signoff/tvc.toml`. It comes with an xschem symbol and testbench, a LEF and a Verilog-A model, each held to the laid-out converter (`doc/views.rst`). The two-stage Miller op-amp that buffers Vsen is sized (`python3 -m petrel.opamp_sizing`) and built from the primitives as a schematic, biased from the converter's IBIAS, and held to its specification on the schematic in `signoff/opamp.toml` (`doc/opamp.rst`); its layout follows. What is not built or not met yet is listed in `signoff/pending`.
+The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator and start-up is sized (`python3 -m petrel.sizing`), laid out whole from the primitives, and held to its specification after extraction in `signoff/tvc.toml`. It comes with an xschem symbol and testbench, a LEF and a Verilog-A model, each held to the laid-out converter (`doc/views.rst`). The two-stage Miller op-amp that buffers Vsen is sized (`python3 -m petrel.opamp_sizing`), laid out whole from the primitives, biased from the converter's IBIAS, and held to its specification after extraction in `signoff/opamp.toml`, with the same views as the converter (`doc/opamp.rst`, `doc/views.rst`). What is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Python packages, builds every layout and netlist from `designs/`, and runs `signoff run` on `signoff/primitives.toml`, `signoff/tvc.toml` and `signoff/opamp.toml` |
-| `make test` | installs the Python packages, builds the layouts, and runs the tests with pytest; the converter's tests extract its layout with `signoff extract` |
+| `make` | installs the Python packages, builds every layout and netlist from `designs/`, extracts the converter for the op-amp's start-up bench, and runs `signoff run` on `signoff/primitives.toml`, `signoff/tvc.toml` and `signoff/opamp.toml` |
+| `make test` | installs the Python packages, builds the layouts, extracts the converter, and runs the tests with pytest; the converter's tests extract its layout with `signoff extract` |
 | `make mc500` | runs the converter's mismatch rows (vsen_sigma and the accuracy after trim) over 500 samples on the extracted netlist, outside CI, and writes `doc/studies/mc500/` |
 
-`make layouts` builds only the layouts, netlists, the converter's LEF and its compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them, including the devices of any cell drawn flat in the converter's top cell; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` prints the converter's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners, and `make check-opamp` holds the op-amp's phase margin, THD, bandwidth and noise of the last `signoff run signoff/opamp.toml` to their second calculation. `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the Verilog-A model's coefficients `views/tvc_coefficients.vams` (26 minutes with `--jobs 3`, as the extracted netlist carries its wiring resistance), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone. `python3 -m petrel.trim points RUN CSV` copies the nominal Vsen of a tempco run into `views/tvc_decoding.csv`, and `python3 -m petrel.trim fit CSV TOML` writes the decoding's constants `views/tvc_decoding.toml`, which the tempco bench reads for its trim figures.
+`make layouts` builds only the layouts, netlists, the blocks' LEFs and the converter's compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them, including the devices of any cell drawn flat in a block's top cell; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` (or `designs/opamp.toml`) prints a block's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners, and `make check-opamp` holds the op-amp's phase margin, THD, bandwidth, noise and offset sigma of the last `signoff run signoff/opamp.toml` to their second calculation. `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the Verilog-A model's coefficients `views/tvc_coefficients.vams` (26 minutes with `--jobs 3`, as the extracted netlist carries its wiring resistance), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone. `python3 -m petrel.trim points RUN CSV` copies the nominal Vsen of a tempco run into `views/tvc_decoding.csv`, and `python3 -m petrel.trim fit CSV TOML` writes the decoding's constants `views/tvc_decoding.toml`, which the tempco bench reads for its trim figures.
 
 ## Tools
 
@@ -29,7 +29,7 @@ The Python packages are listed in `requirements.txt`.
 | `designs/` | parameter sets of the signed-off cells, of the converter (written by `python3 -m petrel.sizing`) and of the op-amp with its Miller capacitor and nulling resistor (written by `python3 -m petrel.opamp_sizing`) |
 | `benches/` | ngspice decks and bench commands that `signoff` runs |
 | `signoff/` | configurations, the locked limits files and the pending list |
-| `views/` | the converter's xschem symbol and testbench, LEF, Verilog-A model with its coefficients and characterisation runs, and the decoding of Vsen with its points |
+| `views/` | the xschem symbols, testbenches and LEFs of the converter and the op-amp, the converter's Verilog-A model with its coefficients and characterisation runs, and the decoding of Vsen with its points |
 | `doc/` | design notes and the design review table; `doc/studies/` holds the configurations and outputs of the runs made outside CI |
 | `tests/` | pytest, with `tests/cases/` for own inputs and `tests/faults/` for planted patches |
 
