@@ -20,7 +20,7 @@ CAPACITOR = ROOT / "designs" / "mim_opamp_miller.toml"
 RESISTOR = ROOT / "designs" / "res_opamp_null.toml"
 
 # targets at tt, 3.3 V and 27 C
-BANDWIDTH = 1.3e6          # Hz, above the 1 MHz row for the corners and the passives
+BANDWIDTH = 1.55e6         # Hz, above the 1 MHz row for the corners and the passives
 LOAD = 2e-12
 SUPPLY_LIMIT = 5e-6
 MARGIN_WANTED = 60.0       # degrees
@@ -30,7 +30,7 @@ GRID = 0.01
 
 CELLS = {"pair": "pair_opamp_p", "load": "mirror_opamp_load", "bias_n": "mirror_opamp_bias",
          "bias_p": "mirror_opamp_p", "capacitor": "mim_opamp_miller", "resistor": "res_opamp_null"}
-SECOND_STAGE = (10.0, 1.0, 6)
+SECOND_STAGE = (10.0, 1.0, 2)
 CAPACITOR_UNITS = (2, 2)
 RESISTOR_UNIT = (0.69, 4)
 
