@@ -37,16 +37,16 @@ The op-amp buffers Vsen in unity gain. A PMOS input pair drives an NMOS mirror l
      - ``mirror_opamp_bias``: NMOS 1:2, units of 10/8 um x 2 fingers
      - IBIAS into the input's four 10/8 um fingers, twice IBIAS out to PB
    * - PMOS mirror
-     - ``mirror_opamp_p``: PMOS 1:5:16, units of 8/4 um
+     - ``mirror_opamp_p``: PMOS 1:5:15, units of 8/4 um
      - diode on PB, tail current (OUT1 on TAIL) and the second stage's load (OUT2 on OUT)
    * - M6
-     - six nfet_g5v0d10v5 of 10/1 um, drawn as one device of six fingers in its own p+ tap ring (``opamp_m6``)
+     - two nfet_g5v0d10v5 of 10/1 um, drawn as one device of two fingers in its own p+ tap ring (``opamp_m6``)
      - second stage, gate on X, drain on OUT
    * - R_z
-     - ``res_opamp_null``: four res_xhigh_po units of 0.69 x 4.97 um in series, 62.7 kOhm by hand
+     - ``res_opamp_null``: four res_xhigh_po units of 0.69 x 5.99 um in series, 75.6 kOhm by hand
      - nulling resistor from X to Z
    * - C_c
-     - ``mim_opamp_miller``: four cap_mim_m3_1 units of 11.03 um, two by two, 1.007 pF by hand
+     - ``mim_opamp_miller``: four cap_mim_m3_1 units of 10.09 um, two by two, 0.845 pF by hand
      - Miller capacitor, top plate on Z, bottom plate on OUT, shield on VSS
 
 The bottom plate of the Miller capacitor is on OUT, so its 3 % of parasitic capacitance adds to the 2 pF load rather than to the high-impedance node X.
@@ -56,7 +56,7 @@ Bias and start-up
 
 The op-amp takes its bias current from the converter's IBIAS output through its own input IBIAS (second review, case 2). It has no reference of its own, and every bench drives IBIAS from the converter, never from an ideal source. IBIAS flows into the input of ``mirror_opamp_bias``, four nfet_g5v0d10v5 of 10/8 um in parallel, the units of the converter's core mirror. Every bench of the converter loads IBIAS with such a diode, so the converter's rows hold with the load that the op-amp is: IBIAS is 67 nA at 0 C, 73.5 nA at 27 C and 91 nA at 100 C (the converter's design note, Bias output). The mirror's output sinks twice IBIAS from the diode of ``mirror_opamp_p``, whose outputs give five and sixteen times that to the tail and to the second stage. The bias current counts within the supply current row.
 
-The PMOS mirror's input is one unit, so its mismatch sets the spread of both outputs. With 4/2 um units the first run of the primitives gave -27.7 to 20.0 % (OUT1) and -25.4 to 19.4 % (OUT2), 3 sigma about the mean of 30 samples. The units were made 8/4 um, which keeps their current density and quarters their threshold variance, and the same rows then read -13.0 to 13.6 % and -11.0 to 12.3 % (``signoff run signoff/primitives.toml`` on 2026-12-23).
+The PMOS mirror's input is one unit, so its mismatch sets the spread of both outputs. With 4/2 um units the first run of the primitives gave -27.7 to 20.0 % (OUT1) and -25.4 to 19.4 % (OUT2), 3 sigma about the mean of 30 samples. The units were made 8/4 um, which keeps their current density and quarters their threshold variance, and the same rows then read -13.0 to 13.6 % and -11.0 to 12.3 % (``signoff run signoff/primitives.toml`` on 2026-12-23). With the 1:5:15 mirror of the present sizing they read -11.3 to 11.8 % and -11.2 to 10.5 %, over other samples, because the mirror holds one unit fewer.
 
 An own row, ``startup``, runs the converter and the op-amp together from a 0 V supply ramp of 10 us, with no nodeset or initial condition, and holds the buffer's output within 10 % of its value at the started operating point within 500 us, at 0 and 100 C. The converter in this bench is its extracted netlist with wiring resistance, which ``make`` writes from ``signoff extract signoff/tvc.toml tvc`` into ``build/extracted/tvc_extracted.spice`` under the subcircuit name ``tvc_extracted``. The other benches take IBIAS from the converter's schematic, because the extracted converter made the 3 ms THD transient six times slower (46 s against 8 s at tt in a scratch run of 2026-12-23). The band is the one of the converter's start-up row. It judges whether the buffer starts and follows; Vsen's own settling to within 1 mV is the converter's row vsen_settling (the converter's design note, Start-up).
 
@@ -69,7 +69,7 @@ C_c = g_m1 / (2 pi f_u)
 
 R_z = (1 / g_m6) (1 + C_L / C_c)
 
-f_u is 1.3 MHz, above the 1 MHz row at the five corners, and C_L is the 2 pF load. It is not enough where R and the MiM are both high (Crossings). R_z puts the zero 1 / (C_c (R_z - 1/g_m6)) on the output pole g_m6 / C_L. The MiM unit's side and the resistor unit's length come from the kit's formulas of the hand calculation (``petrel/handcalc.py``), rounded to 10 nm. The script then states the phase margin by hand at each corner, from the output pole, the pole of R_z with M6's gate, the nulling zero, and the load mirror's pole with its zero at twice its frequency, and fails when the supply current passes 5 uA or the margin falls below 60 degrees.
+f_u is 1.55 MHz and C_L is the 2 pF load. The op-amp's currents follow IBIAS, which spans 58 to 107 nA from R and the MiM high at 0 C to both low at 100 C, so f_u is set for the low end of that span and the second stage's share of the current, 15 units of the PMOS mirror, for its high end (Crossings). R_z puts the zero 1 / (C_c (R_z - 1/g_m6)) on the output pole g_m6 / C_L. The MiM unit's side and the resistor unit's length come from the kit's formulas of the hand calculation (``petrel/handcalc.py``), rounded to 10 nm. The script then states the phase margin by hand at each corner, from the output pole, the pole of R_z with M6's gate, the nulling zero, and the load mirror's pole with its zero at twice its frequency, and fails when the supply current passes 5 uA or the margin falls below 60 degrees.
 
 .. list-table:: Operating point of the sizing, ``python3 -m petrel.opamp_sizing`` on 2026-12-23
    :header-rows: 1
@@ -81,37 +81,37 @@ f_u is 1.3 MHz, above the 1 MHz row at the five corners, and C_L is the 2 pF loa
      - f_u (MHz)
      - margin by hand (deg)
    * - tt
-     - 73.49
-     - 3.527
-     - 87.9
-     - 1.300
-     - 81.2
+     - 73.48
+     - 3.368
+     - 88.2
+     - 1.550
+     - 84.0
    * - ss
      - 73.33
-     - 3.510
-     - 88.3
-     - 1.290
-     - 81.1
+     - 3.351
+     - 88.6
+     - 1.538
+     - 83.8
    * - ff
      - 73.66
-     - 3.546
-     - 87.5
-     - 1.310
-     - 81.3
+     - 3.386
+     - 87.8
+     - 1.562
+     - 84.1
    * - sf
      - 73.44
-     - 3.512
-     - 87.8
-     - 1.287
-     - 81.5
+     - 3.354
+     - 88.2
+     - 1.534
+     - 83.9
    * - fs
      - 73.54
-     - 3.543
-     - 87.9
-     - 1.313
-     - 81.3
+     - 3.384
+     - 88.1
+     - 1.566
+     - 84.0
 
-At tt the pair carries 0.380 uA a side at a g_m/I_D of 21.6 /V and M6 2.54 uA at 18.7 /V, against 38.7 /V for 1/V_T, so both are in weak inversion. C_c comes out at 1.007 pF and R_z at 62.8 kOhm. The margin by hand is about 6 degrees above the simulated one (Results). The hand sum leaves out the drain capacitance on X and DA, among others, and the difference was not traced further.
+At tt the pair carries 0.380 uA a side at a g_m/I_D of 21.6 /V and M6 2.38 uA at 18.7 /V, against 38.7 /V for 1/V_T, so both are in weak inversion. C_c comes out at 0.845 pF and R_z at 75.5 kOhm. The margin by hand is about 9 degrees above the simulated one on the schematic (Results). The hand sum leaves out the drain capacitance on X and DA, among others, and the difference was not traced further.
 
 Layout
 ------
@@ -138,31 +138,31 @@ The op-amp's top cell places the six primitives and the ring cell of M6 whole an
      - 2,712
    * - ``xbias_p``
      - ``mirror_opamp_p``
-     - 0.00 to 128.12
+     - 0.00 to 122.94
      - 100.34 to 118.72
-     - 2,355
+     - 2,260
    * - ``xcapacitor``
      - ``mim_opamp_miller``
-     - 109.12 to 142.07
-     - 35.95 to 69.98
-     - 1,121
+     - 103.96 to 135.03
+     - 35.95 to 68.10
+     - 999
    * - ``xload``
      - ``mirror_opamp_load``
      - 55.60 to 78.05
      - 35.95 to 49.90
      - 313
-   * - ``xm6``
-     - ``opamp_m6``
-     - 80.55 to 92.69
-     - 35.95 to 54.90
-     - 230
    * - ``xresistor``
      - ``res_opamp_null``
-     - 95.19 to 106.62
-     - 35.95 to 50.99
-     - 172
+     - 90.03 to 101.46
+     - 35.95 to 52.01
+     - 184
+   * - ``xm6``
+     - ``opamp_m6``
+     - 80.55 to 87.53
+     - 35.95 to 54.90
+     - 132
 
-The block measures 143.13 x 118.72 um, 16,992 um², of which the placed cells take 10,110 um² (59 %). The channel and the row's right-hand side above the load are the room that the wide bias mirrors leave. The DRC, LVS and extraction of ``signoff run signoff/opamp.toml`` pass on it, with 110 devices matched, and the extraction with wiring resistance carries 1,178 fF of wiring capacitance and 8,440 resistors. ``make check-layout`` holds every placed cell to its closed ring and its rows to their dummies on the op-amp's top cell too. ``tests/test_opamp.py`` holds each placed cell to the nets of its instance in the netlist, M6's ring to the netlist's six fingers, and the order of M6, R_z and C_c in the row.
+The block measures 143.13 x 118.72 um, 16,992 um², of which the placed cells take 9,807 um² (58 %). The channel and the row's right-hand side above the load are the room that the wide bias mirrors leave. The DRC, LVS (105 devices and 6 ports matched) and extraction of ``signoff run signoff/opamp.toml`` pass on it, and the extraction with wiring resistance carries 1,138 fF of wiring capacitance and 6,781 resistors. ``make check-layout`` holds every placed cell to its closed ring and its rows to their dummies on the op-amp's top cell too. ``tests/test_opamp.py`` holds each placed cell to the nets of its instance in the netlist, M6's ring to the netlist's six fingers, and the order of M6, R_z and C_c in the row.
 
 Benches
 -------
@@ -202,7 +202,7 @@ Every bench places the converter for IBIAS, supplies the converter and the op-am
 
 The range bench ramps the input instead of sweeping it. At sf a DC sweep run upwards from 0 V ended in overflow errors of the resistor model during gmin stepping, and a sweep run downwards with 1 Tohm from every node to ground fell into the converter's zero-current state at 0.57 V. The ramp's own tracking error, 100 V/s over 2 pi f_u, is about 15 uV where the loop gain is high. Near 0 V the loop gain collapses and the ramp's error grows: at tt the ramp reads 4.03 mV on the schematic, where the downward DC sweep with 1 Tohm, run once and not kept, read 2.48 mV. The ramp's figure is the larger of the two.
 
-The extracted op-amp carries 8,440 resistors of wiring, so the three transient decks (thd, range, startup) factor the matrix with KLU (``.option klu``), as the converter's transients do. At tt the THD run took 27 s with KLU against 65 s without, the range run 25 s against 66 s, and both gave the same figures to the printed digits (``signoff sim signoff/opamp.toml thd`` and ``range`` at tt, 2026-12-23). The start-up bench solves its started operating point with 300 Newton iterations (``option itl1=300``). With the default 100 the solution at ss and 0 C fell to gmin stepping, which overflowed in the model of a nulling-resistor unit and voided the run. In a copy of that run with 300 iterations the operating point came out 5 nV from the one that true gmin stepping reached.
+The extracted op-amp carries thousands of resistors of wiring (6,781), so the three transient decks (thd, range, startup) factor the matrix with KLU (``.option klu``), as the converter's transients do. At tt the THD run took 27 s with KLU against 65 s without, the range run 25 s against 66 s, and both gave the same figures to the printed digits (``signoff sim signoff/opamp.toml thd`` and ``range`` at tt, 2026-12-23, on the first sizing of Crossings). The start-up and range benches solve their operating points with up to 300 Newton iterations (``itl1=300``). With the default 100 the start-up's final solution at ss and 0 C, on the first sizing, and the range bench's starting point at tt, on a trial sizing (Crossings), fell to gmin stepping, which overflowed in the model of a nulling-resistor unit and voided the run. In a copy of the start-up run with 300 iterations the operating point came out 5 nV from the one that true gmin stepping had reached.
 
 The noise bench's goal ``noise.output_uvrms`` is also the own stretch row ``output_noise``. signoff gives a run's figures only by row (``spec.ROW``), on the schematic as after extraction, so the goal finds no figure by its bench name. It stays on ``signoff/pending`` as a 'tool:' row, and the row ``output_noise`` prints the figure at every corner.
 
@@ -276,9 +276,9 @@ The bandwidth loses 7 % and the margin 3.6 degrees to the extraction, at every c
 Crossings
 ---------
 
-The op-amp's current follows IBIAS, which is PTAT and moves with R's sheet resistance (third review, finding 4). ``signoff/opamp.toml`` therefore adds two corners with typical transistors, R and the MiM high at 0 C, where IBIAS is lowest, and R and the MiM low at 100 C, where it is highest, and holds the rows that IBIAS sets there as own rows: ``unity_gain_bandwidth_crossing`` at the first, ``supply_current_crossing`` at the second, and ``phase_margin_crossing`` at both. Every other bench runs at both corners too, and the locked stretch rows print their figures there. The study ``doc/studies/opamp_crossings.toml`` runs the supply, ac and loop benches at all the crossings once, outside CI, on the extracted op-amp with the extracted converter (``build/extracted/tvc/tvc.spice``) in place of its schematic. Its figures are kept in ``doc/studies/opamp_crossings/values.csv``.
+The op-amp's current follows IBIAS, which is PTAT and moves with R's sheet resistance (third review, finding 4). ``signoff/opamp.toml`` therefore adds two corners with typical transistors, R and the MiM high at 0 C, where IBIAS is lowest, and R and the MiM low at 100 C, where it is highest, and holds the rows that IBIAS sets there as own rows: ``unity_gain_bandwidth_crossing`` at the first, ``supply_current_crossing`` at the second, and ``phase_margin_crossing`` at both. Every other bench runs at both corners too, and the locked stretch rows print their figures there. The study ``doc/studies/opamp_crossings.toml`` runs the supply, ac and loop benches at all the crossings outside CI, on the extracted op-amp with the extracted converter (``build/extracted/tvc/tvc.spice``) in place of its schematic. Its figures are kept in ``doc/studies/opamp_crossings/values.csv``.
 
-.. list-table:: Extracted op-amp and converter, typical transistors, ``signoff run doc/studies/opamp_crossings.toml --only spec -j 2`` on 2026-12-23 at 2ae39f4 with the layout of 8fafc43 in the work tree
+.. list-table:: Extracted op-amp and converter, typical transistors, ``signoff run doc/studies/opamp_crossings.toml --only spec -j 3`` on 2026-12-23 on the present sizing
    :header-rows: 1
 
    * - corner
@@ -289,50 +289,82 @@ The op-amp's current follows IBIAS, which is PTAT and moves with R's sheet resis
      - margin (deg)
    * - 27 C
      - 73.46
-     - 3.526
-     - 87.86
-     - 1.142
-     - 71.44
+     - 3.367
+     - 88.18
+     - 1.379
+     - 70.57
    * - 0 C
      - 67.07
-     - 3.225
-     - 88.45
-     - 1.119
-     - 71.89
+     - 3.080
+     - 88.80
+     - 1.353
+     - 71.14
    * - 100 C
      - 91.13
-     - 4.365
-     - 86.02
-     - 1.189
-     - 70.74
+     - 4.169
+     - 86.30
+     - 1.432
+     - 69.55
    * - R and MiM high, 0 C
      - 58.19
-     - 2.805
-     - 88.26
-     - 0.885
-     - 75.64
+     - 2.678
+     - 88.67
+     - 1.076
+     - 75.52
    * - R and MiM high, 100 C
      - 79.13
-     - 3.799
-     - 85.83
-     - 0.941
-     - 74.72
+     - 3.628
+     - 86.19
+     - 1.142
+     - 74.20
    * - R and MiM low, 0 C
      - 79.11
-     - 3.794
-     - 88.67
-     - 1.448
-     - 67.59
+     - 3.623
+     - 88.96
+     - 1.740
+     - 66.16
    * - R and MiM low, 100 C
      - 107.40
-     - 5.132
-     - 86.24
-     - 1.537
-     - 66.22
+     - 4.901
+     - 86.40
+     - 1.835
+     - 64.29
 
-Two rows are missed. With R and the MiM high the bandwidth reads 0.885 MHz at 0 C and 0.941 MHz at 100 C, 11.5 and 5.9 % below 1.0 MHz. With R and the MiM low at 100 C the supply current reads 5.132 uA, 0.132 uA above 5.0 uA. The bandwidth is g_m1 / C_c with the pair in weak inversion, so it falls with IBIAS and with the MiM's capacitance, while the supply current, about 45 times IBIAS, rises with IBIAS. IBIAS spans 58 to 107 nA over the crossings, a factor of 1.85, so a sizing that meets both rows needs about 1.29 MHz after extraction at tt (1.142 MHz now) and at most about 3.44 uA (3.526 uA now). The gain stays at least 15.8 dB and the margin at least 6.2 degrees above their rows. The sign-off run's own rows, with the converter's schematic, read 0.885 MHz and 5.134 uA at the same corners, and the margin 66.23 and 75.65 degrees. Both misses are on ``signoff/pending`` with these figures.
+IBIAS spans 58 to 107 nA over the crossings, a factor of 1.85. The bandwidth is g_m1 / C_c with the pair in weak inversion, so it falls with IBIAS and with the MiM's capacitance, while the supply current, about 43 times IBIAS, rises with IBIAS. A sizing that meets both rows therefore needs about 1.29 MHz after extraction at tt and at most about 3.44 uA there. The present sizing gives 1.379 MHz and 3.367 uA, so the bandwidth keeps 7.6 % at R and the MiM high at 0 C and the supply 2 % at R and the MiM low at 100 C. The margin is least at the latter, 64.3 degrees, where f_u rises as 1 / (R C_c) while the output pole rises only with IBIAS. The sign-off run's own rows, with the converter's schematic, read the same figures to the third digit.
 
-ngspice applies no temperature coefficient to res_xhigh_po, so R is flat in these benches (the converter's design note). With R's declared coefficient of about -0.25 %/C, IBIAS would lie lower at 0 C and higher at 100 C than in the table, which would widen both misses. This was not simulated.
+The first sizing (f_u of 1.3 MHz, the PMOS mirror at 1:5:16, M6 six fingers of 10/1 um) met every row at the five corners but missed both crossings: 0.885 MHz with R and the MiM high at 0 C and 0.941 MHz at 100 C, and 5.132 uA with both low at 100 C, in the same study on 2026-12-23. Two sizings were then run through the study and the five corners after extraction, each with ``python3 -m petrel.opamp_sizing``, ``make layouts`` and both sign-off runs, on the same day:
+
+.. list-table:: Sizings after extraction; worst of the crossings and of the five corners
+   :header-rows: 1
+
+   * - sizing
+     - bandwidth, R and MiM high at 0 C
+     - supply, R and MiM low at 100 C
+     - margin, crossings
+     - margin, five corners
+     - verdict
+   * - 1.3 MHz, 1:5:16, M6 six fingers
+     - 0.885 MHz
+     - 5.132 uA
+     - 66.2 deg
+     - 71.4 deg
+     - both crossings missed
+   * - 1.55 MHz, 1:5:15, M6 six fingers
+     - 1.050 MHz
+     - 4.901 uA
+     - 61.0 deg
+     - 66.9 deg
+     - margin 1 degree from its row; the range run at tt was voided by ngspice (Benches)
+   * - 1.55 MHz, 1:5:15, M6 two fingers (present)
+     - 1.076 MHz
+     - 4.903 uA
+     - 64.3 deg
+     - 70.4 deg
+     - every row met
+
+Between the second and the third, M6 was tried at 10/0.5 um, 10/0.75 um and four fingers of 10/1 um in scratch runs of the ac and loop benches at the two crossings. At 10/0.5 um the gain fell to 69.8 dB with R and the MiM low at 100 C. M6 stays in weak inversion at every width, so its g_m follows its current and the margin is set by its gate capacitance on X, which the two fingers cut to 37.7 fF. A mirror of 1:4:16 would need MiM units of 9.07 um, below the 10 um unit, so the tail current was kept.
+
+ngspice applies no temperature coefficient to res_xhigh_po, so R is flat in these benches (the converter's design note). With R's declared coefficient of about -0.25 %/C, IBIAS would lie lower at 0 C and higher at 100 C than in the table, which would eat into both margins. This was not simulated.
 
 Offset
 ------
@@ -426,6 +458,6 @@ Planted faults
 Not yet covered
 ---------------
 
-- The two crossing rows of Crossings are missed. A sizing for about 1.3 MHz after extraction at tt within about 3.44 uA was not yet tried in this issue's runs.
+- The crossings run with typical transistors only. The process corners at 0 and 100 C with the passives at their extremes, and the supply at 3.0 and 3.6 V, were not run for the op-amp.
 - R's declared temperature coefficient is not applied in any of the op-amp's benches. No bench sweeps temperature within one run, so the nulling resistor's units were not rewritten by ``petrel/drift.py``, and IBIAS follows a flat R.
 - The range bench reads the lowest input only. The highest input at which the buffer follows, set by the PMOS pair's headroom under VDD, has no row.

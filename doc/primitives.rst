@@ -250,8 +250,8 @@ Cells
      - 2,712
      - pass
    * - ``mirror_opamp_p``
-     - PMOS 1:5:16, the op-amp's tail current and second-stage load, unit 8/4 um
-     - 2,355
+     - PMOS 1:5:15, the op-amp's tail current and second-stage load, unit 8/4 um
+     - 2,260
      - pass
    * - ``mirror_opamp_load``
      - NMOS 1:1, the op-amp's input-pair load, 2 units of 5/2 um a side
@@ -278,8 +278,8 @@ Cells
      - 195
      - pass
    * - ``res_opamp_null``
-     - four units of 0.69 x 4.97 um in series, the op-amp's nulling resistor as sized
-     - 172
+     - four units of 0.69 x 5.99 um in series, the op-amp's nulling resistor as sized
+     - 184
      - pass
    * - ``mim_ramp``
      - six cap_mim_m3_1 units of 30 x 30 um, three columns by two rows, the converter's ramp capacitor
@@ -290,11 +290,11 @@ Cells
      - 988
      - pass
    * - ``mim_opamp_miller``
-     - four units of 11.03 x 11.03 um, two by two, the op-amp's Miller capacitor as sized
-     - 1,121
+     - four units of 10.09 x 10.09 um, two by two, the op-amp's Miller capacitor as sized
+     - 999
      - pass
 
-The five op-amp cells were added on 2026-12-23, and their areas and figures come from ``signoff run signoff/primitives.toml`` of that day, which ended in SIGNOFF PASS. Each output of the three mirrors meets the mirror_ratio row at its working current (73.5 nA into ``mirror_opamp_bias``, 147 nA into ``mirror_opamp_p``, 0.39 uA into ``mirror_opamp_load``) to within 1e-7 %, as the outputs are held at the input's gate voltage. ``res_opamp_null`` reads a ratio error of 0.0022 % at 1 uA and 62.88 kOhm, 0.28 % above its hand figure, and ``mim_opamp_miller`` a bottom-plate share of 3.05 % and 1.049 pF, 4.2 % above its hand figure. Under the kit's mismatch (stretch rows, 30 samples at tt, 3 sigma about the mean) ``mirror_opamp_bias`` spreads by -2.4 to 2.3 %, ``mirror_opamp_p`` by -13.0 to 13.6 % (OUT1) and -11.0 to 12.3 % (OUT2), ``mirror_opamp_load`` by -15.2 to 13.7 %, and the first unit of ``res_opamp_null`` by -5.5 to 5.2 %.
+The five op-amp cells were added on 2026-12-23. The op-amp was sized again the same day, for the passives' extremes (the op-amp's design note, Crossings), which changed ``mirror_opamp_p`` from 1:5:16 to 1:5:15, ``res_opamp_null`` and ``mim_opamp_miller``. Their areas and figures come from ``signoff run signoff/primitives.toml`` on the resized cells, on 2026-12-23, which ended in SIGNOFF PASS. Each output of the three mirrors meets the mirror_ratio row at its working current (73.5 nA into ``mirror_opamp_bias``, 147 nA into ``mirror_opamp_p``, 0.39 uA into ``mirror_opamp_load``). ``res_opamp_null`` reads a ratio error of 0.0024 % at 1 uA and 75.75 kOhm, 0.23 % above its hand figure, and ``mim_opamp_miller`` a bottom-plate share of 3.20 % and 0.881 pF, 4.2 % above its hand figure. Under the kit's mismatch (stretch rows, 30 samples at tt, 3 sigma about the mean) ``mirror_opamp_bias`` spreads by -2.4 to 2.3 %, ``mirror_opamp_p`` by -11.3 to 11.8 % (OUT1) and -11.2 to 10.5 % (OUT2), ``mirror_opamp_load`` by -15.2 to 13.7 %, and the first unit of ``res_opamp_null`` by -5.9 to 6.6 %.
 
 The pairs are listed under Matched pairs above. The converter's PMOS mirror alone is larger than the plan's 10,000 um² for the converter's core and sensor. Its units are the 80/4 um PMOS units of the plan's Vsen spread estimate, and the converter's sizing must weigh that area against the spread.
 
@@ -544,7 +544,7 @@ The resistance follows the kit's res_xhigh_po formula at tt, with no temperature
      - 0.830 pF
      - +4.22 %
 
-The resistors read high by their straps (two pieces of about 22 ohm for each unit of ``res_small``, and the two bars of ``res_parallel_small``) and the body's voltage coefficient. The capacitors read high by the wiring between the plates' metals, which the hand calculation leaves out. ``tests/test_handcalc.py`` holds the formulas to figures worked apart from them, and the comparison to cases just inside and just past 10 % on either side, a factor of 2, and missing and garbled tables in ``tests/cases/handcalc/``.
+The op-amp's passives, resized on 2026-12-23, read 75.75 kOhm against 75.57 kOhm by hand (``resistance_res_opamp_null``, +0.23 %) and 0.881 pF against 0.845 pF (``capacitance_mim_opamp_miller``, +4.21 %) in ``make check-hand`` after ``signoff run signoff/primitives.toml`` of that day. The resistors read high by their straps (two pieces of about 22 ohm for each unit of ``res_small``, and the two bars of ``res_parallel_small``) and the body's voltage coefficient. The capacitors read high by the wiring between the plates' metals, which the hand calculation leaves out. ``tests/test_handcalc.py`` holds the formulas to figures worked apart from them, and the comparison to cases just inside and just past 10 % on either side, a factor of 2, and missing and garbled tables in ``tests/cases/handcalc/``.
 
 Pair bench
 ----------

@@ -87,7 +87,7 @@ def test_miller_capacitor_and_nulling_resistor(netlist):
 def test_second_stage_fingers(netlist):
     _, _, found = netlist
     stage = [instance for instance in map(split, found["opamp"][1]) if instance[1] == NFET]
-    assert len(stage) == 6
+    assert len(stage) == 2
     for nets, _, parameters in stage:
         assert nets == ["OUT", "X", "VSS", "VSS"]
         assert sorted(parameters) == ["l=1", "w=10"]
@@ -309,7 +309,7 @@ def test_second_stage_ring_holds_the_netlist_fingers(placed):
     opamp, instances = placed
     ring = opamp.second_stage_ring()
     assert instances["xm6"].cell == ring.name == "opamp_m6"
-    assert (ring.device.polarity, ring.device.w, ring.device.l, ring.device.fingers) == ("nmos", 10000, 1000, 6)
+    assert (ring.device.polarity, ring.device.w, ring.device.l, ring.device.fingers) == ("nmos", 10000, 1000, 2)
     assert ring.spec.net == "VSS"
 
 

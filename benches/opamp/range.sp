@@ -9,6 +9,9 @@ Cload out 0 2p
 .nodeset v(xtvc.pg)={vdd - 0.9} v(xtvc.ng)=0.65
 
 .option klu
+* more Newton iterations for the starting point: with 100, a trial sizing's start at tt fell to gmin stepping,
+* which overflowed in a unit of the nulling resistor and voided the run
+.option itl1=300
 
 .control
 set num_threads=1

@@ -84,7 +84,7 @@ Ereplica_tvc_out replica_tvc_out 0 in_tvc_out 0 1
 xreplica_tvc_out casc_tvc_out casc_tvc_out replica_tvc_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
 Ireplica_tvc_out casc_tvc_out 0 17.5n
 
-* mirror_opamp_p, 1:5:16 at the op-amp's 147 nA
+* mirror_opamp_p, 1:5:15 at the op-amp's 147 nA
 Vin_opamp_p in_opamp_p in_opamp_p_sink 0
 Iin_opamp_p in_opamp_p_sink 0 147n
 xopamp_p in_opamp_p out1_opamp_p out2_opamp_p vdd mirror_opamp_p
@@ -184,8 +184,8 @@ let ratio_error_pct = 100 * abs(i_out1_opamp_p / (5 * i_in_opamp_p) - 1)
 let deviation_opamp_p_out1_pct = 100 * (i_out1_opamp_p / (5 * i_in_opamp_p) - 1)
 print ratio_error_pct deviation_opamp_p_out1_pct
 echo mirror_opamp_p OUT2
-let ratio_error_pct = 100 * abs(i_out2_opamp_p / (16 * i_in_opamp_p) - 1)
-let deviation_opamp_p_out2_pct = 100 * (i_out2_opamp_p / (16 * i_in_opamp_p) - 1)
+let ratio_error_pct = 100 * abs(i_out2_opamp_p / (15 * i_in_opamp_p) - 1)
+let deviation_opamp_p_out2_pct = 100 * (i_out2_opamp_p / (15 * i_in_opamp_p) - 1)
 print ratio_error_pct deviation_opamp_p_out2_pct
 .endc
 
