@@ -54,11 +54,11 @@ The bottom plate of the Miller capacitor is on OUT, so its 3 % of parasitic capa
 Bias and start-up
 -----------------
 
-The op-amp takes its bias current from the converter's IBIAS output through its own input IBIAS (second review, case 2). It has no reference of its own, and every bench drives IBIAS from the converter, never from an ideal source. IBIAS flows into the input of ``mirror_opamp_bias``, four nfet_g5v0d10v5 of 10/8 um in parallel, the units of the converter's core mirror. Every bench of the converter loads IBIAS with such a diode, so the converter's rows hold with the load that the op-amp is: IBIAS is 67 nA at 0 C, 73.5 nA at 27 C and 91 nA at 100 C (the converter's design note, Bias output). The mirror's output sinks twice IBIAS from the diode of ``mirror_opamp_p``, whose outputs give five and sixteen times that to the tail and to the second stage. The bias current counts within the supply current row.
+The op-amp takes its bias current from the converter's IBIAS output through its own input IBIAS (second review, case 2). It has no reference of its own, and every bench drives IBIAS from the converter, never from an ideal source. IBIAS flows into the input of ``mirror_opamp_bias``, four nfet_g5v0d10v5 of 10/8 um in parallel, the units of the converter's core mirror. Every bench of the converter loads IBIAS with such a diode, so the converter's rows hold with the load that the op-amp is: IBIAS is 67 nA at 0 C, 73.5 nA at 27 C and 91 nA at 100 C (the converter's design note, Bias output). The mirror's output sinks twice IBIAS from the diode of ``mirror_opamp_p``, whose outputs give five and fifteen times that to the tail and to the second stage. The bias current counts within the supply current row.
 
 The PMOS mirror's input is one unit, so its mismatch sets the spread of both outputs. With 4/2 um units the first run of the primitives gave -27.7 to 20.0 % (OUT1) and -25.4 to 19.4 % (OUT2), 3 sigma about the mean of 30 samples. The units were made 8/4 um, which keeps their current density and quarters their threshold variance, and the same rows then read -13.0 to 13.6 % and -11.0 to 12.3 % (``signoff run signoff/primitives.toml`` on 2026-12-23). With the 1:5:15 mirror of the present sizing they read -11.3 to 11.8 % and -11.2 to 10.5 %, over other samples, because the mirror holds one unit fewer.
 
-An own row, ``startup``, runs the converter and the op-amp together from a 0 V supply ramp of 10 us, with no nodeset or initial condition, and holds the buffer's output within 10 % of its value at the started operating point within 500 us, at 0 and 100 C. The converter in this bench is its extracted netlist with wiring resistance, which ``make`` writes from ``signoff extract signoff/tvc.toml tvc`` into ``build/extracted/tvc_extracted.spice`` under the subcircuit name ``tvc_extracted``. The other benches take IBIAS from the converter's schematic, because the extracted converter made the 3 ms THD transient six times slower (46 s against 8 s at tt in a scratch run of 2026-12-23). The band is the one of the converter's start-up row. It judges whether the buffer starts and follows; Vsen's own settling to within 1 mV is the converter's row vsen_settling (the converter's design note, Start-up).
+An own row, ``startup``, runs the converter and the op-amp together from a 0 V supply ramp of 10 us, with no nodeset or initial condition, and holds the buffer's output within 10 % of its value at the started operating point within 500 us, at 0 and 100 C. The converter in this bench is its extracted netlist with wiring resistance, which ``make`` writes from ``signoff extract signoff/tvc.toml tvc`` into ``build/extracted/tvc_extracted.spice`` under the subcircuit name ``tvc_extracted``. The other benches take IBIAS from the converter's schematic, because the extracted converter made the 3 ms THD transient six times slower (46 s against 8 s at tt in a scratch run of 2026-12-23, on the schematic of the first sizing). The band is the one of the converter's start-up row. It judges whether the buffer starts and follows; Vsen's own settling to within 1 mV is the converter's row vsen_settling (the converter's design note, Start-up).
 
 Sizing
 ------
@@ -209,9 +209,9 @@ The noise bench's goal ``noise.output_uvrms`` is also the own stretch row ``outp
 Results
 -------
 
-``signoff run signoff/opamp.toml`` in the clean-clone run of ``.ci/run`` at 3b769b3 on 2026-12-23 passed drc, lvs, pex, lef and rebuilt on the op-amp's layout and held the extracted netlist to every row at the five corners, 3.3 V and 27 C. The locked rows are stretch rows, which gate nothing, so each is also held as a binding own row of the same figure and limit (``dc_gain_gate`` and the others), at the specification's five corners. Two own rows at the passives' extremes are missed and stand on ``signoff/pending`` (Crossings).
+``signoff run signoff/opamp.toml`` in the clean-clone run of ``.ci/run`` at 7cc3df7 on 2026-12-23 passed drc, lvs, pex, lef and rebuilt on the op-amp's layout, held the extracted netlist to every row at the five corners, 3.3 V and 27 C, and to the own rows at the passives' extremes (Crossings), and caught its three faults. It ended in SIGNOFF OPEN with only the noise goal open (Benches). The locked rows are stretch rows, which gate nothing, so each is also held as a binding own row of the same figure and limit (``dc_gain_gate`` and the others), at the specification's five corners.
 
-The schematic figures are from ``signoff sim signoff/opamp.toml BENCH --schematic`` for each bench on the same day and tree, with the same benches.
+The schematic figures are from ``signoff sim signoff/opamp.toml BENCH --schematic`` for each bench on the same day and design, with the same benches.
 
 .. list-table:: Worst of the five corners
    :header-rows: 1
@@ -224,54 +224,54 @@ The schematic figures are from ``signoff sim signoff/opamp.toml BENCH --schemati
      - shift
    * - dc_gain
      - at least 70 dB
-     - 87.51 dB
-     - 87.51 dB
+     - 87.87 dB
+     - 87.87 dB
      - ff
      - 0.00 dB
    * - unity_gain_bandwidth
      - at least 1.0 MHz
-     - 1.217 MHz
-     - 1.130 MHz
+     - 1.471 MHz
+     - 1.366 MHz
      - sf
-     - -7.1 %
+     - -7.2 %
    * - supply_current
      - at most 5.0 uA
-     - 3.545 uA
-     - 3.545 uA
+     - 3.385 uA
+     - 3.385 uA
      - ff
      - +0.01 %
    * - phase_margin
      - at least 60 deg
-     - 75.01 deg
-     - 71.37 deg
+     - 75.08 deg
+     - 70.45 deg
      - ss
-     - -3.6 deg
+     - -4.6 deg
    * - thd
      - at most -60 dB
-     - -99.08 dB
-     - -98.61 dB
-     - ss
-     - +0.47 dB
+     - -98.08 dB
+     - -97.76 dB
+     - fs
+     - +0.32 dB
    * - input_range_low
      - at most 80 mV
-     - 4.20 mV
-     - 4.47 mV
+     - 7.19 mV
+     - 7.49 mV
      - fs
-     - +0.27 mV
+     - +0.30 mV
    * - startup (own)
      - at most 500 us
-     - 42.99 us
-     - 43.11 us
+     - 42.68 us
+     - 42.77 us
      - sf at 0 C
-     - +0.12 us
+     - +0.09 us
    * - output_noise (goal)
      - none
-     - 119.9 uVrms
-     - 118.2 uVrms
+     - 126.1 uVrms
+     - 125.8 uVrms
      - ss
-     - -1.4 %
+     - -0.2 %
 
-The bandwidth loses 7 % and the margin 3.6 degrees to the extraction, at every corner alike. The extracted X, which carries M6's gate, the load's output and R_z, gains the capacitance of its column and track, and DA and OUT theirs, while the currents stay those of the schematic. Which node takes the most was not read from the netlist. The start-up figure of the schematic already places the extracted converter; with the converter's schematic it read 37.3 us at sf and 0 C (``signoff sim signoff/opamp.toml startup`` of 2026-12-23, before the extracted converter was placed).
+The bandwidth loses 7 % and the margin 4.6 degrees to the extraction, at every corner alike. The extracted X, which carries M6's gate, the load's output and R_z, gains the capacitance of its column and track, and DA and OUT theirs, while the currents stay those of the schematic. Which node takes the most was not read from the netlist. The start-up figure of the schematic already places the extracted converter.
 
 Crossings
 ---------
@@ -330,7 +330,7 @@ The op-amp's current follows IBIAS, which is PTAT and moves with R's sheet resis
      - 1.835
      - 64.29
 
-IBIAS spans 58 to 107 nA over the crossings, a factor of 1.85. The bandwidth is g_m1 / C_c with the pair in weak inversion, so it falls with IBIAS and with the MiM's capacitance, while the supply current, about 43 times IBIAS, rises with IBIAS. A sizing that meets both rows therefore needs about 1.29 MHz after extraction at tt and at most about 3.44 uA there. The present sizing gives 1.379 MHz and 3.367 uA, so the bandwidth keeps 7.6 % at R and the MiM high at 0 C and the supply 2 % at R and the MiM low at 100 C. The margin is least at the latter, 64.3 degrees, where f_u rises as 1 / (R C_c) while the output pole rises only with IBIAS. The sign-off run's own rows, with the converter's schematic, read the same figures to the third digit.
+IBIAS spans 58 to 107 nA over the crossings, a factor of 1.85. The bandwidth is g_m1 / C_c with the pair in weak inversion, so it falls with IBIAS and with the MiM's capacitance, while the supply current, about 43 times IBIAS, rises with IBIAS. A sizing that meets both rows therefore needs about 1.29 MHz after extraction at tt and at most about 3.44 uA there. The present sizing gives 1.379 MHz and 3.367 uA, so the bandwidth keeps 7.6 % at R and the MiM high at 0 C and the supply 2 % at R and the MiM low at 100 C. The margin is least at the latter, 64.3 degrees, where f_u rises as 1 / (R C_c) while the output pole rises only with IBIAS. In the sign-off run of Results, with the converter's schematic, the own rows read 1.076 MHz (``unity_gain_bandwidth_crossing``), 4.903 uA (``supply_current_crossing``) and 64.30 and 75.53 degrees (``phase_margin_crossing``) after extraction, against 1.149 MHz, 4.903 uA and 69.22 and 79.84 degrees on the schematic (``signoff sim --schematic`` of the same day), so the extraction costs the crossings 6 % of bandwidth and about 5 degrees of margin, as at the five corners.
 
 The first sizing (f_u of 1.3 MHz, the PMOS mirror at 1:5:16, M6 six fingers of 10/1 um) met every row at the five corners but missed both crossings: 0.885 MHz with R and the MiM high at 0 C and 0.941 MHz at 100 C, and 5.132 uA with both low at 100 C, in the same study on 2026-12-23. Two sizings were then run through the study and the five corners after extraction, each with ``python3 -m petrel.opamp_sizing``, ``make layouts`` and both sign-off runs, on the same day:
 
@@ -371,11 +371,11 @@ Offset
 
 The offset bench holds the buffer in unity gain and solves two operating points in one run, with the input at 0.35 V and, after the input source is altered, at 0.58 V, the ends of the Vsen window. The stretch rows ``offset_low`` and ``offset_high`` give the systematic offset at every corner. ``offset_low_sigma`` and ``offset_high_sigma``, with ``offset_low_sigma_c`` and ``offset_high_sigma_c`` in C, give its sigma over 40 fixed-seed mismatch samples at tt. The own goals ``offset_sigma_mv`` and ``offset_sigma_c`` record the larger sigma of the two levels.
 
-The kit varies only the threshold under mismatch, by sw_mm_vth0 / sqrt(W L) for each device instance, 12 mV um for pfet_g5v0d10v5 and 8.2 mV um for nfet_g5v0d10v5 (``models_global.spice`` of the kit). Every finger is an instance of its own, so a side of the pair (eight fingers of 10/3 um, 240 um²) spreads by 0.775 mV and a side of the load (two units of 5/2 um, 20 um²) by 1.834 mV. The load's spread is referred to the input by g_m,load / g_m,pair, 7.054 over 8.222 uS at the sizing's operating point:
+The kit varies only the threshold under mismatch, by sw_mm_vth0 / sqrt(W L) for each device instance, 12 mV um for pfet_g5v0d10v5 and 8.2 mV um for nfet_g5v0d10v5 (``models_global.spice`` of the kit). Every finger is an instance of its own, so a side of the pair (eight fingers of 10/3 um, 240 um²) spreads by 0.775 mV and a side of the load (two units of 5/2 um, 20 um²) by 1.834 mV. The load's spread is referred to the input by g_m,load / g_m,pair, 7.058 over 8.229 uS at the sizing's operating point:
 
 sigma² = 2 sigma_VT,pair² + (g_m,load / g_m,pair)² 2 sigma_VT,load²
 
-This gives 2.480 mV, or 1.278 C, of which the load carries 80 % of the variance.
+This gives 2.479 mV, or 1.278 C, of which the load carries 80 % of the variance.
 
 .. list-table:: Input offset, ``signoff run signoff/opamp.toml`` of Results (after extraction) and ``signoff sim signoff/opamp.toml offset --schematic`` of the same day
    :header-rows: 1
@@ -386,24 +386,24 @@ This gives 2.480 mV, or 1.278 C, of which the load carries 80 % of the variance.
      - sigma after extraction
      - sigma on the schematic
    * - 0.35 V
-     - -0.140 mV
-     - -0.219 to -0.061 mV
-     - 2.446 mV (1.261 C)
-     - 2.819 mV (1.453 C)
+     - +0.135 mV
+     - +0.056 to +0.216 mV
+     - 2.275 mV (1.173 C)
+     - 2.527 mV (1.303 C)
    * - 0.58 V
-     - -0.144 mV
-     - -0.222 to -0.067 mV
-     - 2.457 mV (1.266 C)
-     - 2.832 mV (1.460 C)
+     - +0.123 mV
+     - +0.047 to +0.200 mV
+     - 2.286 mV (1.178 C)
+     - 2.540 mV (1.309 C)
 
-The offset follows the threshold mismatch and hardly the input level. The extracted netlist and the schematic draw different samples, because the draw follows the order of the devices in the netlist, so their sigmas differ by more than the extraction changes the circuit. Both lie within two standard errors of a 40-sample sigma (about 22 %) of the hand figure. ``make check-opamp`` holds both sigmas to the hand figure within 30 %, which passes that standard error and fails a factor of 2. After extraction they lie 1.4 and 0.9 % below it. A sigma of 2.46 mV is 1.27 C at the converter's slope, a constant shift of each part that the one-point trim removes with the converter's own offset.
+The offset follows the threshold mismatch and hardly the input level. The extracted netlist and the schematic draw different samples, because the draw follows the order of the devices in the netlist, so their sigmas differ by more than the extraction changes the circuit. Both lie within two standard errors of a 40-sample sigma (about 22 %) of the hand figure. ``make check-opamp`` holds both sigmas to the hand figure within 30 %, which passes that standard error and fails a factor of 2. After extraction they lie 8.2 and 7.8 % below it. A sigma of 2.29 mV is 1.18 C at the converter's slope, a constant shift of each part that the one-point trim removes with the converter's own offset.
 
 Second calculations
 -------------------
 
 ``make check-opamp`` holds each figure that the project's own code computes to a second calculation, on the values of the last ``signoff run signoff/opamp.toml``: the loop's phase margin against the open-loop run's within 5 degrees, the FFT's THD against ngspice's fourier within 2 dB, the unity-gain bandwidth of the open-loop run against the loop's crossover within 10 %, the noise density at 100 kHz at tt against the input pair's hand figure within 20 %, and the offset's sigma against its hand figure within 30 % (Offset). The hand figure counts the shot noise 2qI_D of the two pair devices and the two load devices, referred to the input by the pair's g_m, from the sizing's operating point:
 
-e_n = sqrt(8 q I_D) / g_m1 = 84.9 nV/rtHz
+e_n = sqrt(8 q I_D) / g_m1 = 84.8 nV/rtHz
 
 .. list-table:: ``make check-opamp`` on the run of Results, after extraction
    :header-rows: 1
@@ -411,26 +411,26 @@ e_n = sqrt(8 q I_D) / g_m1 = 84.9 nV/rtHz
    * - figure
      - second calculation
      - departure
-   * - phase_margin, 71.4 to 71.5 deg at the five corners
-     - phase_margin_open, 73.4 to 73.6 deg
-     - -2.05 to -2.07 deg
-   * - phase_margin at the crossings, 66.2 and 75.6 deg
-     - phase_margin_open, 68.5 and 77.5 deg
-     - -2.23 and -1.88 deg
-   * - thd, -98.6 to -99.3 dB at the five corners, -96.5 and -101.7 dB at the crossings
+   * - phase_margin, 70.5 to 70.7 deg at the five corners
+     - phase_margin_open, 72.7 to 73.0 deg
+     - -2.29 to -2.31 deg
+   * - phase_margin at the crossings, 75.5 and 64.3 deg
+     - phase_margin_open, 77.7 and 66.7 deg
+     - -2.16 and -2.40 deg
+   * - thd, -97.8 to -98.9 dB at the five corners, -96.9 and -98.5 dB at the crossings
      - thd_fourier, the same
      - 0.000 dB
-   * - unity_gain_bandwidth, 1.130 to 1.155 MHz at the five corners, 0.885 and 1.537 MHz at the crossings
-     - loop_crossover, 1.115 to 1.138 MHz, 0.875 and 1.509 MHz
-     - +1.12 to +1.86 %
-   * - noise_density at tt, 76.62 nV/rtHz
-     - 84.87 nV/rtHz by hand
-     - -9.7 %
-   * - offset_low_sigma and offset_high_sigma, 2.446 and 2.457 mV
-     - 2.480 mV by hand
-     - -1.4 and -0.9 %
+   * - unity_gain_bandwidth, 1.366 to 1.395 MHz at the five corners, 1.076 and 1.836 MHz at the crossings
+     - loop_crossover, 1.338 to 1.367 MHz, 1.058 and 1.790 MHz
+     - +1.67 to +2.60 %
+   * - noise_density at tt, 76.33 nV/rtHz
+     - 84.82 nV/rtHz by hand
+     - -10.0 %
+   * - offset_low_sigma and offset_high_sigma, 2.275 and 2.286 mV
+     - 2.479 mV by hand
+     - -8.2 and -7.8 %
 
-The open-loop run reads the margin about 2 degrees higher than the probe, on the schematic (1.8 degrees) as after extraction. Its inverting input is driven through 1 F rather than from OUT, so the two runs load the loop differently, but the difference was not traced to one element. The two THD figures agree to the printed digits. Both read harmonics 2 to 9 of the same trace, the FFT over the last two periods and fourier over the last one, each with its own interpolation. A scratch run at tt on an earlier sizing with an ideal C_c and R_z, not kept, read -94.696 dB by FFT against -94.697 dB by fourier. The simulated noise density lies 10 % below the hand figure. The difference was not split between the model's thermal noise in weak inversion and the flicker noise left at 100 kHz. ``tests/test_opampcheck.py`` holds each comparison to cases just inside and just past its tolerance on either side, a doubled noise density, a doubled and a halved offset sigma, and missing and garbled tables.
+The open-loop run reads the margin about 2 degrees higher than the probe, on the schematic (2.0 degrees at tt) as after extraction. Its inverting input is driven through 1 F rather than from OUT, so the two runs load the loop differently, but the difference was not traced to one element. The two THD figures agree to the printed digits. Both read harmonics 2 to 9 of the same trace, the FFT over the last two periods and fourier over the last one, each with its own interpolation. A scratch run at tt on an earlier sizing with an ideal C_c and R_z, not kept, read -94.696 dB by FFT against -94.697 dB by fourier. The simulated noise density lies 10 % below the hand figure, as it did on the schematic of the first sizing. The difference was not split between the model's thermal noise in weak inversion and the flicker noise left at 100 kHz. ``tests/test_opampcheck.py`` holds each comparison to cases just inside and just past its tolerance on either side, a doubled noise density, a doubled and a halved offset sigma, and missing and garbled tables.
 
 The loop measure was compared with synthetic probe readings built from a known loop gain (``tests/cases/measures/make_opamp_cases.py``). It recovers their margins within 0.01 degrees and picks the least of three crossings whether the worst comes first or last.
 
@@ -445,7 +445,7 @@ Planted faults
      - caught by
    * - ``no_miller_cap``, ``tests/faults/no_miller_cap.patch``
      - the Miller capacitor left out of the list of cells that both the netlist and the layout place, so the faulted copy still passes LVS
-     - phase_margin_gate: -23.7 to -24.2 degrees at the five corners, so the buffer oscillates
+     - phase_margin_gate: -31.1 to -31.5 degrees at the five corners, so the buffer oscillates
    * - ``opened_null_strap``, ``tests/faults/opened_strap.patch``
      - the metal 1 strap between the second and third unit of every series resistor array left out of the layout, the netlist kept; in the op-amp it opens R_z
      - lvs: two res_xhigh_po in the layout against one in the schematic, and two unmatched nets at the open strap

@@ -265,11 +265,11 @@ Symbol and testbench
 
 ``views/opamp_tb.sch`` places the op-amp as the supply bench does, in unity gain with INN tied to OUT, INP at 0.5 V and OUT loaded by 2 pF, biased from the IBIAS output of the converter's symbol with RST held at VDD. One 3.3 V source feeds both at tt and 27 C, where the bench gives the op-amp a source of its own to measure its current. The testbench prints ``follower_error_mv``, OUT less INP at the operating point. It is netlisted with ``xschem -n -s -q -x --rcfile views/xschemrc -o build/views/opamp -N opamp_tb.spice views/opamp_tb.sch`` and run by ngspice in ``build/views/opamp/``.
 
-``tests/test_symbol.py`` compares the symbol's pins with ``PORTS`` and with the netlist's ``.subckt`` and ``*.PININFO`` lines, and fails on cases with INP and INN swapped, IBIAS drawn as an output, OUT missing and a PININFO line without IBIAS (``tests/cases/symbol/opamp_*``), and on the converter's symbol read against the op-amp's ports. It requires the testbench's netlist to place the op-amp and the converter as the supply bench does, with the 2 pF load and the 0.5 V input and without a current source. It then runs the testbench and ``signoff sim signoff/opamp.toml supply --corner tt --schematic``, and holds the testbench's figure to the bench's ``follower_error_mv`` within 0.01 mV. Both solve the same circuit at reltol=1e-5, which lets a node at 0.5 V move by 5 uV. In the run of ``python3 -m pytest tests/test_symbol.py`` on 2026-12-23 the testbench gave -0.142514 mV and the bench printed -0.14251 mV.
+``tests/test_symbol.py`` compares the symbol's pins with ``PORTS`` and with the netlist's ``.subckt`` and ``*.PININFO`` lines, and fails on cases with INP and INN swapped, IBIAS drawn as an output, OUT missing and a PININFO line without IBIAS (``tests/cases/symbol/opamp_*``), and on the converter's symbol read against the op-amp's ports. It requires the testbench's netlist to place the op-amp and the converter as the supply bench does, with the 2 pF load and the 0.5 V input and without a current source. It then runs the testbench and ``signoff sim signoff/opamp.toml supply --corner tt --schematic``, and holds the testbench's figure to the bench's ``follower_error_mv`` within 0.01 mV. Both solve the same circuit at reltol=1e-5, which lets a node at 0.5 V move by 5 uV. In the run of ``python3 -m pytest tests/test_symbol.py`` on 2026-12-23, on the op-amp's first sizing, the testbench gave -0.142514 mV and the bench printed -0.14251 mV.
 
 LEF
 ---
 
-``views/opamp.lef`` is the op-amp's abstract, CLASS BLOCK, 143.13 by 118.72 um, the floorplan's box, with the pins and obstructions drawn as in the converter's. It is written by ``python3 -m petrel.lef designs/opamp.toml build/lef/opamp.lef`` and copied from ``build/lef/`` whenever the layout changes. The writer takes each block's ports, in order and with their directions, from the ``PORTS`` of the block's own module, and fails when they are not the ports that the block's netlist is written with. VDD and VSS are POWER and GROUND, RST is the one SIGNAL pin of the blocks, and every other pin is ANALOG. The committed copy was written on 2026-12-23 from ``build/gds/opamp.gds`` as built that day in the work tree on top of commit 2ae39f4.
+``views/opamp.lef`` is the op-amp's abstract, CLASS BLOCK, 143.13 by 118.72 um, the floorplan's box, with the pins and obstructions drawn as in the converter's. It is written by ``python3 -m petrel.lef designs/opamp.toml build/lef/opamp.lef`` and copied from ``build/lef/`` whenever the layout changes. The writer takes each block's ports, in order and with their directions, from the ``PORTS`` of the block's own module, and fails when they are not the ports that the block's netlist is written with. VDD and VSS are POWER and GROUND, RST is the one SIGNAL pin of the blocks, and every other pin is ANALOG. The committed copy was written on 2026-12-23 from ``build/gds/opamp.gds`` of the present sizing, committed with it in 7cc3df7.
 
 ``signoff run signoff/opamp.toml`` checks the LEF against the layout through the configuration's ``lef`` key, and its ``[[rebuilt]]`` entry requires the committed LEF to equal ``build/lef/opamp.lef``. ``tests/test_lef.py`` writes the LEF of both blocks and holds each one's pins to its ``PORTS`` in order with their directions and uses, and its size to the floorplan. It fails on a GDS of either block without one port label (RST of the converter, IBIAS of the op-amp), on pins read back short of a port, in another order or with a pin too many, on a macro of another name, on a block whose ``ports()`` and ``PORTS`` differ or whose ``PORTS`` is missing or has an unknown direction, and on a block without a layout.
