@@ -200,7 +200,7 @@ Every bench places the converter for IBIAS, supplies the converter and the op-am
      - ``offset_low_mv``, ``offset_high_mv``, ``offset_low_c``, ``offset_high_c``
      - two operating points in unity gain, the input at 0.35 and at 0.58 V; V(OUT) - V(INP) in mV and in C at 1.94 mV/C (Offset)
 
-The range bench ramps the input instead of sweeping it. At sf a DC sweep run upwards from 0 V ended in overflow errors of the resistor model during gmin stepping, and a sweep run downwards with 1 Tohm from every node to ground fell into the converter's zero-current state at 0.57 V. The ramp's own tracking error, 100 V/s over 2 pi f_u, is about 15 uV where the loop gain is high. Near 0 V the loop gain collapses and the ramp's error grows: at tt the ramp reads 4.03 mV on the schematic, where the downward DC sweep with 1 Tohm, run once and not kept, read 2.48 mV. The ramp's figure is the larger of the two.
+The range bench ramps the input instead of sweeping it. At sf a DC sweep run upwards from 0 V ended in overflow errors of the resistor model during gmin stepping, and a sweep run downwards with 1 Tohm from every node to ground fell into the converter's zero-current state at 0.57 V. The ramp's own tracking error, 100 V/s over 2 pi f_u, is about 15 uV where the loop gain is high. Near 0 V the loop gain collapses and the ramp's error grows: at tt the ramp read 4.03 mV on the schematic of the first sizing (Crossings), where the downward DC sweep with 1 Tohm, run once and not kept, read 2.48 mV. The ramp's figure is the larger of the two.
 
 The extracted op-amp carries thousands of resistors of wiring (6,781), so the three transient decks (thd, range, startup) factor the matrix with KLU (``.option klu``), as the converter's transients do. At tt the THD run took 27 s with KLU against 65 s without, the range run 25 s against 66 s, and both gave the same figures to the printed digits (``signoff sim signoff/opamp.toml thd`` and ``range`` at tt, 2026-12-23, on the first sizing of Crossings). The start-up and range benches solve their operating points with up to 300 Newton iterations (``itl1=300``). With the default 100 the start-up's final solution at ss and 0 C, on the first sizing, and the range bench's starting point at tt, on a trial sizing (Crossings), fell to gmin stepping, which overflowed in the model of a nulling-resistor unit and voided the run. In a copy of the start-up run with 300 iterations the operating point came out 5 nV from the one that true gmin stepping had reached.
 
