@@ -276,7 +276,7 @@ The bandwidth loses 7 % and the margin 4.6 degrees to the extraction, at every c
 Crossings
 ---------
 
-The op-amp's current follows IBIAS, which is PTAT and moves with R's sheet resistance (third review, finding 4). ``signoff/opamp.toml`` therefore adds two corners with typical transistors, R and the MiM high at 0 C, where IBIAS is lowest, and R and the MiM low at 100 C, where it is highest, and holds the rows that IBIAS sets there as own rows: ``unity_gain_bandwidth_crossing`` at the first, ``supply_current_crossing`` at the second, and ``phase_margin_crossing`` at both. Every other bench runs at both corners too, and the locked stretch rows print their figures there. The study ``doc/studies/opamp_crossings.toml`` runs the supply, ac and loop benches at all the crossings outside CI, on the extracted op-amp with the extracted converter (``build/extracted/tvc/tvc.spice``) in place of its schematic. Its figures are kept in ``doc/studies/opamp_crossings/values.csv``.
+The op-amp's current follows IBIAS, which is PTAT and moves with R's sheet resistance (third review, finding 4). ``signoff/opamp.toml`` therefore adds two corners with typical transistors, R and the MiM high at 0 C, where IBIAS is lowest, and R and the MiM low at 100 C, where it is highest, and holds the rows that IBIAS sets there as own rows: ``unity_gain_bandwidth_crossing`` at the first, ``supply_current_crossing`` at the second, and ``phase_margin_crossing`` at both. Every other bench runs at both corners too, and the locked stretch rows print their figures there. The study ``doc/studies/opamp_crossings.toml`` runs the supply, ac and loop benches at all the crossings outside CI, on the extracted op-amp with the extracted converter (``build/extracted/tvc/tvc.spice``) in place of its schematic. Its figures are kept in ``doc/studies/opamp_crossings/values.csv``, with the run's command, date and commit in ``run.toml`` beside it.
 
 .. list-table:: Extracted op-amp and converter, typical transistors, ``signoff run doc/studies/opamp_crossings.toml --only spec -j 3`` on 2026-12-23 on the present sizing
    :header-rows: 1
