@@ -209,7 +209,7 @@ The noise bench's goal ``noise.output_uvrms`` is also the own stretch row ``outp
 Results
 -------
 
-``signoff run signoff/opamp.toml`` in the clean-clone run of ``.ci/run`` at 7cc3df7 on 2026-12-23 passed drc, lvs, pex, lef and rebuilt on the op-amp's layout, held the extracted netlist to every row at the five corners, 3.3 V and 27 C, and to the own rows at the passives' extremes (Crossings), and caught its three faults. It ended in SIGNOFF OPEN with only the noise goal open (Benches). The locked rows are stretch rows, which gate nothing, so each is also held as a binding own row of the same figure and limit (``dc_gain_gate`` and the others), at the specification's five corners.
+``signoff run signoff/opamp.toml`` in the clean-clone run of ``.ci/run`` at 7cc3df7 on 2026-12-23 passed drc, lvs, pex, lef and rebuilt on the op-amp's layout, held the extracted netlist to every row at the five corners, 3.3 V and 27 C, and to the own rows at the passives' extremes (Crossings), and caught its three faults. It ended in SIGNOFF OPEN with only the noise goal open (Benches). The locked rows are stretch rows, which gate nothing, so each is also held as a binding own row of the same figure and limit (``dc_gain_gate`` and the others). The gates of the gain, THD and input range hold at all seven corners, and those of the bandwidth, supply current and margin at the five, beside the crossing rows that hold them at the passives' extremes.
 
 The schematic figures are from ``signoff sim signoff/opamp.toml BENCH --schematic`` for each bench on the same day and design, with the same benches.
 
