@@ -227,4 +227,3 @@ def device_ring(name, kit, polarity, w, l, fingers):
     inner = [-(-(side + 2 * DEVICE_CLEARANCE) // step) * step for side in (extent.width, extent.height)]
     kind, net = ("ptap", "VSS") if polarity == "nmos" else ("ntap", "VDD")
     return Ring(name, kit, RingSpec(kind, DEFAULT_RING_WIDTH, net), inner[0], inner[1], device)
-
