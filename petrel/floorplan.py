@@ -205,6 +205,12 @@ class Floorplan:
     def _starts(self, pin, px, py):
         """Where the pin's metal 3 begins: the via2 of a metal 2 pin, the jogged via2 of a metal 1 pin."""
         polygon = db.Region(pin.polygon)
+        if pin.layer == "metal3":
+            # a placed block's port is its metal 3 track, which the column's via3 lands on
+            for x in _along(px):
+                if (db.Region(_box(centred(x, py, WIRE, WIRE))) - polygon).is_empty():
+                    yield x, []
+            return
         if pin.layer == "metal4":
             for x in _along(px):
                 if (db.Region(_box(centred(x, py, WIRE, WIRE))) - polygon).is_empty():
@@ -291,9 +297,10 @@ def _along(x, reach=3000):
 
 
 def _lanes(x, layer):
-    """Candidate x of a column: a metal 4 pin's own start; otherwise clear of the via2 below."""
-    if layer == "metal4":
+    """Candidate x of a column: a metal 3 or metal 4 pin's own start first; otherwise clear of the via2 below."""
+    if layer in ("metal3", "metal4"):
         yield x
+    if layer == "metal4":
         return
     for step in range(JOG, LANE_REACH + 1, LANE_STEP):
         yield x + step

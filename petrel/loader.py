@@ -1,3 +1,4 @@
+from .buffered import BufferedConverter
 from .kit import ParameterError
 from .mim import Mim
 from .mirror import Mirror
@@ -9,7 +10,7 @@ from .rings import Ring
 from .tvc import Converter
 
 PRIMITIVES = {"mirror": Mirror, "ring": Ring, "resistor": ResistorArray, "mim": Mim, "pair": Pair}
-BLOCKS = {"tvc": Converter, "opamp": OpAmp}
+BLOCKS = {"tvc": Converter, "opamp": OpAmp, "tvc_buffered": BufferedConverter}
 
 
 def primitive_from_table(table, where):
@@ -25,7 +26,7 @@ def block_from_table(table, where):
     kind = table.get("block")
     if not isinstance(kind, str) or kind not in BLOCKS:
         raise ParameterError(f"{where}: 'block' must be one of {', '.join(BLOCKS)}, not {kind!r}")
-    return BLOCKS[kind].from_table(table, where, load_primitive)
+    return BLOCKS[kind].from_table(table, where, load_primitive if kind != "tvc_buffered" else load)
 
 
 def load_primitive(path):
