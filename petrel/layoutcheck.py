@@ -306,6 +306,23 @@ def placed_cells(top):
     return [child for child in children if child.child_cells() or holes(region(child, TAP))]
 
 
+def blocks_and_cells(top):
+    """The blocks down from top, top first, and the cells that they place.
+
+    A block may place blocks, whose own cells and top levels are then checked as the block's are.
+    """
+    blocks, cells, stack = [top], [], placed_cells(top)
+    while stack:
+        cell = stack.pop(0)
+        inner = placed_cells(cell)
+        if inner:
+            blocks.append(cell)
+            stack += inner
+        else:
+            cells.append(cell)
+    return blocks, cells
+
+
 def top_level(top, placed):
     """The top's own shapes and the kit device cells that it places directly, as one more cell.
 
@@ -348,8 +365,9 @@ def check(path):
     count = 0
     parts = []
     if placed:
-        own = top_level(top, placed)
-        parts = placed + ([own] if devices_of(own, gates_of(own)) else [])
+        blocks, cells = blocks_and_cells(top)
+        owns = [top_level(block, placed_cells(block)) for block in blocks]
+        parts = cells + [own for own in owns if devices_of(own, gates_of(own))]
         for cell in parts:
             cell.flatten(True)
             part_gates = gates_of(cell)
@@ -358,10 +376,12 @@ def check(path):
             found += rowless(layout, cell, part_gates)
             problems += [f"{cell.name}: {problem}" for problem in found]
             count += rows_found
-        layout.delete_cell(own.cell_index())
-        # only the block's own labels name its nets
+        for own in owns:
+            layout.delete_cell(own.cell_index())
+        # only the labels of the block and of the blocks that it places name its nets
+        kept = {block.cell_index() for block in blocks}
         for cell in layout.each_cell():
-            if cell.cell_index() != top.cell_index():
+            if cell.cell_index() not in kept:
                 for layer in LABELS.values():
                     cell.shapes(layout.layer(*layer)).clear()
     top.flatten(True)
