@@ -1,5 +1,5 @@
 PYTHON ?= python3
-BLOCKS := tvc opamp
+BLOCKS := tvc opamp tvc_buffered
 # blocks with a schematic and no layout yet
 SCHEMATICS :=
 DESIGNS := $(filter-out $(BLOCKS:%=designs/%.toml) $(SCHEMATICS:%=designs/%.toml), $(wildcard designs/*.toml))
@@ -13,7 +13,7 @@ LEFS := $(BLOCKS:%=build/lef/%.lef)
 # the converter as extracted, under its own name, for the op-amp's start-up bench
 EXTRACTED := build/extracted/tvc_extracted.spice
 SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
-CONFIGS := primitives tvc opamp
+CONFIGS := primitives tvc opamp tvc_buffered
 
 .PHONY: all setup layouts primitives check-primitives check-layout check-hand check-wiring check-ir check-opamp test signoff mc500 clean
 .DELETE_ON_ERROR:
@@ -37,6 +37,9 @@ build/gds/%.gds: designs/%.toml $(SOURCES) | build/.setup
 
 $(BLOCK_GDS): build/gds/%.gds: designs/%.toml $(DESIGNS) $(GDS) $(SOURCES) | build/.setup
 	$(PYTHON) -m petrel.build $<
+
+# the buffered converter places the two blocks as they are built
+build/gds/tvc_buffered.gds: build/gds/tvc.gds build/gds/opamp.gds
 
 # the block's build writes its netlist after its GDS; a netlist lost on its own is written again
 $(NETLISTS): build/spice/%.spice: build/gds/%.gds

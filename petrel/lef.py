@@ -15,7 +15,7 @@ from .loader import BLOCKS, load
 from .render import TEMPLATES
 
 # RST is the one logic pin of the blocks; every other pin carries an analog level or current
-USES = {"VDD": "power", "VSS": "ground", "RST": "signal"}
+USES = {"VDD": "power", "VDDA": "power", "VSS": "ground", "RST": "signal"}
 
 # magic reads inout back as bidirectional, which it writes as DIRECTION INOUT
 CLASSES = {"input": "input", "output": "output", "inout": "bidirectional"}

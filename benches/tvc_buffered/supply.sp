@@ -4,7 +4,8 @@ Vsupply vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 xblock vdd vdda 0 vbuf vramp vdd vsen tvc_buffered
 Cload vbuf 0 2p
-.nodeset v(xblock.xconverter_pg)={vdd - 0.9} v(xblock.xconverter_ng)=0.65
+* the converter's own nets are named apart in the schematic and the extracted netlist, so the nodeset holds to ports
+.nodeset v(vsen)=0.5 v(vbuf)=0.5
 
 .control
 set num_threads=1
