@@ -10,6 +10,8 @@ LOG = "run.log"
 BAND = 0.10                # settled within 10 % of the final value
 VSEN_BAND = 1e-3           # V: the vsen_settling row's band about Vsen at the started operating point
 VSEN_FINE_BAND = 2e-4      # V: the band of the own figure printed beside it
+RECOVERY_SEGMENT = 500e-6  # s: each hold of benches/tvc_buffered/step.sp, which steps down at 0 and up one hold later
+RECOVERY_BAND = 1e-3       # V about VBUF at the end of its hold
 FOLLOW_BAND = 1.0          # mV of follower error beyond its value at the reference input
 FOLLOW_REFERENCE = 0.5     # V, the middle of the Vsen window
 THD_FREQUENCY = 1e3
@@ -151,19 +153,57 @@ def startup(folder):
     return {"settle_us": settle, "bias_end_v": end}
 
 
+def settle_times(folder, net, bands):
+    """Times in us after which net's trace stays within each band of its value at the started operating point."""
+    time, trace = read_trace(folder, f"{net}.dat", 2, "time")
+    final = value(read_log(folder), f"{net}_final_v")
+    if not final > 0:
+        raise MeasureError(f"{net}_final_v = {final:g} is not positive")
+    return [settled(time, trace, final, band) * 1e6 for band in bands]
+
+
 def vsen_settling(folder):
     """Times after which Vsen stays within 1 mV and 0.2 mV of its value at the started operating point."""
-    time, vsen = read_trace(folder, "vsen.dat", 2, "time")
-    final = value(read_log(folder), "vsen_final_v")
-    if not final > 0:
-        raise MeasureError(f"vsen_final_v = {final:g} is not positive")
-    return {"vsen_settle_us": settled(time, vsen, final, VSEN_BAND) * 1e6,
-            "vsen_settle_fine_us": settled(time, vsen, final, VSEN_FINE_BAND) * 1e6}
+    coarse, fine = settle_times(folder, "vsen", (VSEN_BAND, VSEN_FINE_BAND))
+    return {"vsen_settle_us": coarse, "vsen_settle_fine_us": fine}
+
+
+def vbuf_settling(folder):
+    """Time after which the buffer's output stays within 1 mV of its value at the started operating point."""
+    (settle,) = settle_times(folder, "vbuf", (VSEN_BAND,))
+    return {"vbuf_settle_us": settle}
 
 
 def buffer_startup(folder):
     settle, end = settling(folder, "out_final_v")
     return {"settle_us": settle, "out_end_v": end}
+
+
+def recovery_time(time, trace, start, stop, band=RECOVERY_BAND):
+    """Time from start until trace stays within band of its value at stop."""
+    inner = (time > start) & (time < stop)
+    when = np.concatenate(([start], time[inner], [stop]))
+    level = np.interp(when, time, trace)
+    recover = settled(when, level, level[-1], band) - start
+    # a trace still moving in the second half of its hold may not have reached the value taken as its end
+    if recover > (stop - start) / 2:
+        raise MeasureError(f"VBUF has not settled after the step at {start * 1e6:g} us: it last leaves the "
+                           f"{band * 1e3:g} mV band {recover * 1e6:.1f} us later, in the second half of the "
+                           f"{(stop - start) * 1e6:g} us hold")
+    return recover
+
+
+def recovery(folder, segment=RECOVERY_SEGMENT):
+    """Times from the supplies' step down and their step back up until VBUF stays within 1 mV of its value at the
+    end of that hold."""
+    time, vbuf = read_trace(folder, "step.dat", 3, "time")
+    if time[0] > 0:
+        raise MeasureError(f"the run starts at {time[0]:g} s, after the step down at 0")
+    if time[-1] < 2 * segment * (1 - 1e-9):
+        raise MeasureError(f"the run lasts {time[-1] * 1e6:g} us, less than two holds of {segment * 1e6:g} us")
+    down = recovery_time(time, vbuf, 0, segment)
+    up = recovery_time(time, vbuf, segment, time[-1])
+    return {"recover_down_us": down * 1e6, "recover_up_us": up * 1e6, "recover_us": max(down, up) * 1e6}
 
 
 def crossings(printed, prefix):
@@ -347,7 +387,8 @@ def follower_range(folder, band=FOLLOW_BAND, reference=FOLLOW_REFERENCE):
 
 
 KINDS = {"startup": startup, "ramp": ramp, "tempco": tempco, "crossing": crossing, "loop": loop, "thd": thd,
-         "range": follower_range, "buffer_startup": buffer_startup, "settling": vsen_settling}
+         "range": follower_range, "buffer_startup": buffer_startup, "settling": vsen_settling,
+         "recovery": recovery, "vbuf_settling": vbuf_settling}
 
 
 def main(argv=None):

@@ -12,6 +12,9 @@ set num_threads=1
 tran 2u 2m
 wrdata vbuf.dat v(vbuf)
 wrdata vsen.dat v(vsen)
+* the started point is solved afresh from the nodeset: from the transient's last state the first Newton step
+* overflowed a resistor's body source at R and the MiM high and 0 C, and the logged error voided the run
+reset
 option itl1=300
 op
 let vbuf_final_v = v(vbuf)

@@ -12,6 +12,7 @@ from petrel.measures import MeasureError, tempco, value  # noqa: E402
 from petrel.trim import TRIM, errors, read_decoding  # noqa: E402
 
 TEMPERATURES = range(0, 101, 10)
+LATCHED_MV = 100
 
 DECK = """tempco: VBUF and VSEN from 0 to 100 C with R's declared temperature coefficient, ramp held in reset
 .include {header}
@@ -20,8 +21,9 @@ Vsupply vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 xblock vdd vdda 0 vbuf vramp vdd vsen {cell}
 Cload vbuf 0 2p
-.nodeset v(vsen)=0.5 v(vbuf)=0.5
-.option klu
+* the buffer's nets guessed too: from the converter's alone, gmin stepping found the buffer at a rail in some samples
+.nodeset v(vsen)=0.5 v(vbuf)=0.5 v(xblock.ibias)=0.66 v(xblock.{converter}pg)={pg} v(xblock.{converter}ng)=0.65
++ v(xblock.{buffer}x)=0.78 v(xblock.{buffer}da)=0.76 v(xblock.{buffer}tail)=1.84 v(xblock.{buffer}pb)={pb}
 .control
 set num_threads=1
 {body}
@@ -35,7 +37,7 @@ def probe(name):
             f"print {name}_vbuf {name}_vsen"]
 
 
-def deck(environment, netlist):
+def deck(environment, netlist, extracted):
     body = []
     for temperature, lines in steps(TEMPERATURES):
         body += lines + probe(f"drift_{temperature:03d}")
@@ -44,8 +46,13 @@ def deck(environment, netlist):
     corner = float(environment["SIGNOFF_TEMP"])
     for _, lines in steps([corner] if corner != TRIM else []):
         body += lines + probe("corner")
-    return DECK.format(header=environment["SIGNOFF_HEADER"], netlist=netlist, vdd=environment["SIGNOFF_VDD"],
-                       cell=environment.get("SIGNOFF_CELL", "tvc_buffered"), body="\n".join(body))
+    vdd = float(environment["SIGNOFF_VDD"])
+    # the extracted netlist is flat, so the cells' inner nets carry the instance's name
+    separator = "_" if extracted else "."
+    return DECK.format(header=environment["SIGNOFF_HEADER"], netlist=netlist, vdd=f"{vdd:g}",
+                       converter=f"xconverter{separator}", buffer=f"xbuffer{separator}", pg=f"{vdd - 0.9:g}",
+                       pb=f"{vdd - 1.04:g}", cell=environment.get("SIGNOFF_CELL", "tvc_buffered"),
+                       body="\n".join(body))
 
 
 def line(folder, name, temperature, trace_mv):
@@ -65,6 +72,12 @@ def figures(folder, printed, constants, corner):
     # at 27 C the trim's point is the corner's own
     at = "trim" if corner == TRIM else "corner"
     corner_vbuf, corner_vsen = value(printed, f"{at}_vbuf"), value(printed, f"{at}_vsen")
+
+    # a buffer at a rail is the op's other solution, never the follower's
+    apart = [t for t, buffered, sensed in zip(temperature, vbuf, vsen) if abs(buffered - sensed) > LATCHED_MV]
+    if apart:
+        raise MeasureError(f"VBUF lies more than {LATCHED_MV:g} mV from VSEN at {apart[0]:g} C: the operating point "
+                           "holds the buffer at a rail")
 
     found = {}
     found["slope_mv_per_c"], found["fit_error_c"] = line(folder, "tempco.dat", temperature, vbuf)
@@ -90,8 +103,9 @@ def main():
     folder = Path(environment.get("SIGNOFF_DIR", "."))
     try:
         constants = read_decoding(ROOT / "views" / "tvc_decoding.toml")
+        extracted = "xconverter_pg" in Path(environment["SIGNOFF_NETLIST"]).read_text().lower()
         netlist = drifting_netlist(environment, folder)
-        printed = run_deck(folder, "tempco", deck(environment, netlist))
+        printed = run_deck(folder, "tempco", deck(environment, netlist, extracted))
         found = figures(folder, printed, constants, float(environment["SIGNOFF_TEMP"]))
     except (MeasureError, KeyError, OSError, ValueError) as error:
         print(f"tempco: FAIL {error}")
