@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from petrel import opamp
-from petrel.measures import MeasureError
+from petrel import buffered, opamp
+from petrel.measures import MeasureError, read_log, value
 from petrel.tvc import PORTS
 from petrel.views import (agrees, bench_figure, included, instance_nets, netlist, netlist_ports, pin_differences,
                           simulate, symbol_pins)
@@ -15,6 +15,7 @@ VIEWS = ROOT / "views"
 CASES = Path(__file__).resolve().parent / "cases" / "symbol"
 SUBCIRCUIT = ROOT / "build" / "spice" / "tvc.spice"
 OPAMP_SUBCIRCUIT = ROOT / "build" / "spice" / "opamp.spice"
+BUFFERED_SUBCIRCUIT = ROOT / "build" / "spice" / "tvc_buffered.spice"
 RUN = ROOT / "build" / "views"
 
 
@@ -83,6 +84,25 @@ def test_converter_symbol_is_no_opamp():
 def test_opamp_netlist_with_a_port_short_of_pininfo_fails():
     with pytest.raises(MeasureError, match="PININFO names .* are not the ports"):
         netlist_ports(CASES / "opamp_short_pininfo.spice", "opamp")
+
+
+# buffered converter symbol pins
+
+def test_buffered_symbol_pins_are_the_ports():
+    assert pin_differences(symbol_pins(VIEWS / "tvc_buffered.sym"), buffered.PORTS) == []
+
+
+def test_buffered_netlist_ports_are_the_ports():
+    assert BUFFERED_SUBCIRCUIT.is_file(), "build the netlist first (python3 -m petrel.build designs/tvc_buffered.toml)"
+    assert netlist_ports(BUFFERED_SUBCIRCUIT, "tvc_buffered") == list(buffered.PORTS)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("tvc_buffered_supplies_swapped.sym", ["pin 1 is VDDA, port 1 is VDD", "pin 2 is VDD, port 2 is VDDA"]),
+    ("tvc_buffered_no_vsen.sym", ["port VSEN has no pin"]),
+])
+def test_wrong_buffered_symbol_differs(case, says):
+    assert pin_differences(symbol_pins(CASES / case), buffered.PORTS) == says
 
 
 # testbench
@@ -190,6 +210,52 @@ def test_follower_error_is_read_from_signoff_output():
 def test_garbled_follower_error_fails():
     with pytest.raises(MeasureError, match="printed follower_error_mv='-0.14.251'"):
         bench_figure((CASES / "sim_supply_garbled.txt").read_text(), "supply", "tt", "follower_error_mv")
+
+
+# buffered converter testbench
+
+# signoff prints five significant digits, so each limit covers half the last one and the runs' reltol of 1e-5
+SUPPLY_LIMITS = {"idd_ua": 1e-4, "idda_ua": 1e-4, "vbuf_mv": 0.01}
+
+
+@pytest.fixture(scope="module")
+def buffered_testbench():
+    assert BUFFERED_SUBCIRCUIT.is_file(), "build the netlist first (python3 -m petrel.build designs/tvc_buffered.toml)"
+    return netlist(VIEWS / "tvc_buffered_tb.sch", VIEWS / "xschemrc", RUN / "tvc_buffered")
+
+
+def test_buffered_testbench_places_the_block_as_the_supply_bench_does(buffered_testbench):
+    # xblock vdd vdda 0 vbuf vramp vdd vsen tvc_buffered, with RST held at VDD
+    assert instance_nets(buffered_testbench, "tvc_buffered") == ["vdd", "vdda", "GND", "vbuf", "vramp", "vdd",
+                                                                 "vsen"]
+    assert included(buffered_testbench, "tvc_buffered") == BUFFERED_SUBCIRCUIT.resolve()
+
+
+def test_buffered_testbench_supplies_and_loads_the_block(buffered_testbench):
+    lines = [line.split() for line in buffered_testbench.read_text().splitlines()]
+    assert ["Vsupply", "vdd", "GND", "3.3"] in lines
+    assert ["Vdda", "vdda", "GND", "3.3"] in lines
+    assert ["Cload", "vbuf", "GND", "2p", "m=1"] in lines
+
+
+def test_buffered_testbench_holds_to_the_supply_bench(buffered_testbench):
+    simulate(buffered_testbench, "vbuf_mv")
+    printed = read_log(buffered_testbench.parent)
+    done = subprocess.run(["signoff", "sim", "signoff/tvc_buffered.toml", "supply", "--corner", "tt", "--schematic"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    apart = []
+    for name, limit in SUPPLY_LIMITS.items():
+        testbench, bench = value(printed, name), bench_figure(done.stdout, "supply", "tt", name)
+        if not abs(testbench - bench) <= limit:
+            apart.append(f"{name}: testbench {testbench:.5g}, supply bench {bench:.5g}")
+    assert not apart, "; ".join(apart)
+
+
+@pytest.mark.parametrize("name, figure", [("idd_ua", 0.3835), ("idda_ua", 3.2946), ("vbuf_mv", 500.44)])
+def test_buffered_supply_figure_is_read_from_signoff_output(name, figure):
+    assert bench_figure((CASES / "sim_buffered_supply_printed.txt").read_text(), "supply", "tt", name) == figure
 
 
 # agreement, just inside and just past each limit, the testbench above and below
