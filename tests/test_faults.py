@@ -53,6 +53,10 @@ FAULTS = [
     ("no_pair_ring.patch", "opamp", "opamp: FAIL pair_opamp_p: row at y=-31.43 um has its left end dummy in no "
      "closed tap ring"),
     ("no_pair_ring.patch", "opamp", "48 PMOS gates not inside a closed n+ tap ring"),
+    # the same faults one level down, in the blocks that the buffered converter places
+    ("no_pair_ring.patch", "tvc_buffered", "tvc_buffered: FAIL pair_opamp_p: row at y=-31.43 um has its left end "
+     "dummy in no closed tap ring"),
+    ("no_sensor_ring.patch", "tvc_buffered", "4 NMOS gates not inside a closed p+ tap ring"),
 ]
 PATCHES = sorted(path.name for path in (ROOT / "tests" / "faults").glob("*.patch"))
 
@@ -71,11 +75,15 @@ def run(copy, *args):
 
 
 def build(copy, cell):
-    """Builds a cell in the copy; a block's primitives first, as make does."""
+    """Builds a cell in the copy; a block's primitives and placed blocks first, as make does."""
     table = tomllib.loads((copy / "designs" / f"{cell}.toml").read_text())
     for part in table.get("cells", {}).values():
         built = run(copy, "petrel.build", f"designs/{part}.toml", "--out", "build")
         assert built.returncode == 0, built.stderr
+    for entry in table.values():
+        if isinstance(entry, dict) and "cell" in entry:
+            built = build(copy, entry["cell"])
+            assert built.returncode == 0, built.stderr
     return run(copy, "petrel.build", f"designs/{cell}.toml", "--out", "build")
 
 
@@ -100,7 +108,7 @@ def test_layout_check_passes_on_clean_copy(tmp_path):
     for folder in ("petrel", "designs"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     for cell in ("mirror_n_small", "ring_ptap_small", "ring_ntap_small", "res_small", "mim_small",
-                 "pair_cc_n_small", "pair_tvc_core", "tvc", "opamp"):
+                 "pair_cc_n_small", "pair_tvc_core", "tvc", "opamp", "tvc_buffered"):
         assert build(copy, cell).returncode == 0
         checked = run(copy, "petrel.layoutcheck", f"build/gds/{cell}.gds")
         assert checked.returncode == 0, checked.stdout
