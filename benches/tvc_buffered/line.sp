@@ -3,7 +3,8 @@ line: change of VBUF for VDD and VDDA moved together from 3.0 to 3.6 V, ramp hel
 Vsupply vdd 0 {vdd}
 xblock vdd vdd 0 vbuf vramp vdd vsen tvc_buffered
 Cload vbuf 0 2p
-.nodeset v(vsen)=0.5 v(vbuf)=0.5
+* without IBIAS in the nodeset the starting point at ss fell to gmin stepping, which overflowed in a resistor's body
+.nodeset v(vsen)=0.5 v(vbuf)=0.5 v(xblock.ibias)=0.66
 .option klu
 
 .control

@@ -4,8 +4,7 @@ Vsupply vdd 0 dc {vdd} ac 1
 Vdda vdda 0 dc {vdd} ac 0
 xblock vdd vdda 0 vbuf vramp vdd vsen tvc_buffered
 Cload vbuf 0 2p
-* VSEN and VBUF guessed, as in step.sp, whose starting point overflowed without them
-.nodeset v(vsen)=0.5 v(vbuf)=0.5
+.nodeset v(vsen)=0.5 v(vbuf)=0.5 v(xblock.ibias)=0.66
 
 .control
 set num_threads=1

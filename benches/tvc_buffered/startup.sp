@@ -4,7 +4,7 @@ Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 xblock vdd vdd 0 vbuf vramp vdd vsen tvc_buffered
 Cload vbuf 0 2p
 * the nodeset guides only the operating point; the transient's own starts at 0 V, where it has no effect
-.nodeset v(vsen)=0.5 v(vbuf)=0.5
+.nodeset v(vsen)=0.5 v(vbuf)=0.5 v(xblock.ibias)=0.66
 .option klu
 
 .control

@@ -4,8 +4,8 @@ Vsupply vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 xblock vdd vdda 0 vbuf vramp vdd vsen tvc_buffered
 Cload vbuf 0 2p
-* the converter's own nets are named apart in the schematic and the extracted netlist, so the nodeset holds to ports
-.nodeset v(vsen)=0.5 v(vbuf)=0.5
+* the cells' own nets are named apart in the schematic and the extracted netlist, so the nodeset holds to the top's
+.nodeset v(vsen)=0.5 v(vbuf)=0.5 v(xblock.ibias)=0.66
 
 .control
 set num_threads=1
