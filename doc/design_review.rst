@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any block was built, and once more before the converter's layout was drawn. The first review, in three passes that each looked for one kind of failure, left twelve findings, and the plan was changed for each. The second review listed two cases read from the plan and the specification without simulation. Every finding is kept here with the test or run that covers it. A row whose part is not built yet says so, and the part is on ``signoff/pending``.
+The plan was reviewed twice before any block was built, and once more before the converter's layout was drawn. The first review, in three passes that each looked for one kind of failure, left twelve findings, and the plan was changed for each. The second review listed two cases read from the plan and the specification without simulation. Three later reviews, of the plan for the converter's layout and the op-amp, for wiring resistance and the buffered converter, and for the buffered converter's benches, the folded-cascode variant and the comparator, left five findings each. Every finding is kept here with the test or run that covers it. A row whose part is not built yet says so, and the part is on ``signoff/pending``.
 
 First review
 ------------
@@ -154,7 +154,7 @@ The plan for extraction with wiring resistance, the Verilog-A model's comparison
      - The buffered converter, judged by the converter's rows on one supply, would draw the converter's 0.31 uA and the buffer's 5 uA, about 5.3 uA at 27 C against the 1 uA supply row and about 6.2 uA at 100 C against the start-up leakage row, which no design can meet.
      - high
      - The buffered cell has separate supply ports (VDD for the converter, VDDA for the buffer), the 1 uA row is measured on VDD, and its configuration judges only the rows that the buffer can move.
-     - Not built yet. The buffered converter is later work, and its configuration will carry the split supply.
+     - ``signoff/tvc_buffered.toml`` measures supply_current on VDD (0.383 to 0.384 uA at the five corners after extraction) and buffer_supply_current on VDDA beside it, and judges sensitivity, linearity, line regulation, settling and mismatch at VBUF (the buffered converter's design note, Results).
    * - 2
      - An extracted netlist writes each res_xhigh_po unit with a literal l=, so a bench stepping R's length parameter would find none and run with R flat.
      - high
@@ -169,9 +169,50 @@ The plan for extraction with wiring resistance, the Verilog-A model's comparison
      - IBIAS is PTAT and moves with R's sheet resistance, so the buffer draws about 4 uA with R high at 0 C, and its bandwidth falls to about 0.78 of its tt value with R and the MiM high.
      - medium
      - IBIAS is given as about 72 nA (73.5 nA measured), the op-amp is sized for about 1.3 MHz at tt, and its benches join the crossing run at the passives' extremes.
-     - The study ``doc/studies/opamp_crossings.toml`` on the extracted op-amp and converter, and the own rows ``unity_gain_bandwidth_crossing``, ``supply_current_crossing`` and ``phase_margin_crossing`` of ``signoff/opamp.toml`` at R and the MiM high at 0 C and low at 100 C. The bandwidth falls to 0.885 MHz, 0.78 of its tt value, and the supply rises to 5.13 uA, so both crossing rows are missed and stand on ``signoff/pending`` (the op-amp's design note, Crossings).
+     - The study ``doc/studies/opamp_crossings.toml`` on the extracted op-amp and converter, and the own rows ``unity_gain_bandwidth_crossing``, ``supply_current_crossing`` and ``phase_margin_crossing`` of ``signoff/opamp.toml`` at R and the MiM high at 0 C and low at 100 C. On the first sizing the bandwidth fell to 0.885 MHz, 0.78 of its tt value, and the supply rose to 5.13 uA, so both crossing rows were missed. The op-amp was resized, and the crossing rows are met after extraction in CI (the op-amp's design note, Crossings).
    * - 5
      - Magic's resistance extraction can fail on cells with no MOS, which would fail the primitives' pex check.
      - low
      - Every cell that holds MOS devices extracts with ``parasitics = "rc"``, set per cell. The MiM arrays keep "c", with the reason beside them in ``signoff/primitives.toml``. The resistor arrays had extracted with "rc" since they were signed off, and they still do.
      - The pex checks of ``signoff run signoff/primitives.toml`` (23 cells) and ``signoff run signoff/tvc.toml``, both passing with the parasitics set per cell.
+
+Review of the buffered converter's benches, the folded-cascode variant, the comparator and the budgets
+------------------------------------------------------------------------------------------------------
+
+The plan's sections on the buffered converter's benches, the folded-cascode variant, the PMOS-input comparator, the counter and 5 V operation, and the budgets were read once more for the same three kinds of failure, with one small model of a clamped single-pole stage worked by hand. Five findings were left. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The comparator's delay estimate started every stage from its balance point. Before the crossing VRAMP lies hundreds of millivolts below Vsen for over 100 us, so a high-gain first stage sits at its limit and needs about 5.8 us to swing back, against the 3 us delay row.
+     - high
+     - A low-gain preamplifier first stage (gain about 10 to 20), an estimate that starts from each stage's state before the crossing, and the delay timed from VRAMP crossing the comparator's static trip point.
+     - Not built yet. The comparator is later work (``later:comparator`` on the pending list); its delay and trip-error rows at the five corners and 0, 27 and 100 C, with the hand estimate against them, come with it.
+   * - 2
+     - Under a PTAT bias g_m stays flat in weak inversion while the ramp's slope rises with temperature, so the slope-times-delay term of the trip point grows about 16 % from 27 to 100 C rather than cancelling.
+     - high
+     - A budget instead of the cancellation: the term is at most about 2 mV at 27 C at 2.2 mV/us, so its change stays below 0.5 C, the drift row, with 0.25 C as its stretch row.
+     - Not built yet (``later:comparator``). The trip-drift rows at the five corners and the design note's figure of the term at the passives' fastest ramp come with the comparator.
+   * - 3
+     - The folded-cascode follower's floor at 100 C, about 0.26 V before margin, lies where Vsen is lowest (0.29 V at sf), so the variant would bend the hot end of Vsen's line at the buffer's output.
+     - high
+     - The floor is stated at 100 C, and the variant may buffer Vsen only after it passes the buffered converter's sensitivity and linearity rows at the hot corners; until then the block that a tag uses keeps the Miller op-amp.
+     - ``designs/tvc_buffered.toml`` places the Miller op-amp (``opamp``), and the loader refuses any other kind of cell there. The variant's range row at 100 C and its run in the buffered converter's place are later work (``opamp_folded:*`` and ``later:folded_cascode`` on the pending list).
+   * - 4
+     - With the buffered Vsen on the comparator's input, the buffer's offset and drift would enter the comparator's trip rows and be counted twice, and the input-range row would ask for 80 mV on an input that never goes below 0.29 V.
+     - high
+     - Every trip figure is taken against the voltage on the comparator's own non-inverting input, and the input-range row drives that input from a bench source stepped from 0.45 V down to 0 V.
+     - Not built yet (``later:comparator``). The buffer's own offset, its drift and its share of the one-point trim are reported apart, at VBUF against VSEN, in ``signoff/tvc_buffered.toml`` (rows ``buffer_offset_sigma``, ``buffer_offset_drift_mismatch``, ``trim_one_point_decoded_mismatch``).
+   * - 5
+     - The budget rows added up to 61 minutes against the whole run's 60, and the measured 31 to 39 minutes before the new blocks plus their rows gave 60 to 68 minutes on an idle 2-core machine.
+     - medium
+     - The rows are re-balanced to 54 minutes, and a block is added only when the measured whole still fits; the costliest runs are moved into one pass first when it does not.
+     - The CI time on two cores in the README, measured on a clean clone with the buffered converter's sign-off added (CI_TIME).
+

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from petrel import opamp, tvc
+from petrel import buffered, opamp, tvc
 from petrel.lef import LefError, Port, block_ports, check_pins, main, ports
 from petrel.loader import load
 
@@ -12,7 +12,7 @@ DESIGN = ROOT / "designs" / "tvc.toml"
 OPAMP_DESIGN = ROOT / "designs" / "opamp.toml"
 GDS = ROOT / "build" / "gds"
 CASES = ROOT / "tests" / "cases" / "lef"
-BLOCKS = {"tvc": tvc.PORTS, "opamp": opamp.PORTS}
+BLOCKS = {"tvc": tvc.PORTS, "opamp": opamp.PORTS, "tvc_buffered": buffered.PORTS}
 
 
 def macro(text):
@@ -96,10 +96,11 @@ def test_first_line_names_the_writer(written):
 def test_supplies_are_power_and_ground(written):
     cell, text = written
     uses = {name: use for name, _, use in macro(text)[1]}
-    assert (uses["VDD"], uses["VSS"]) == ("POWER", "GROUND")
-    signals = {"RST"} if cell == "tvc" else set()
+    supplies = {"VDD", "VDDA"} & set(uses)
+    assert {uses[name] for name in supplies} == {"POWER"} and uses["VSS"] == "GROUND"
+    signals = {"RST"} & set(uses)
     assert {name for name, use in uses.items() if use == "SIGNAL"} == signals
-    assert {name for name, use in uses.items() if use == "ANALOG"} == set(uses) - signals - {"VDD", "VSS"}
+    assert {name for name, use in uses.items() if use == "ANALOG"} == set(uses) - signals - supplies - {"VSS"}
 
 
 # ports of each block
