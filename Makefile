@@ -15,7 +15,7 @@ EXTRACTED := build/extracted/tvc_extracted.spice
 SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
 CONFIGS := primitives tvc opamp tvc_buffered
 
-.PHONY: all setup layouts primitives check-primitives check-layout check-hand check-wiring check-ir check-opamp test signoff mc500 clean
+.PHONY: all setup layouts primitives check-primitives check-layout check-hand check-wiring check-ir check-opamp check-buffered test signoff mc500 clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -93,6 +93,9 @@ check-ir:
 
 check-opamp:
 	$(PYTHON) -m petrel.opampcheck build/signoff/opamp/spec/values.csv
+
+check-buffered:
+	$(PYTHON) -m petrel.bufferedcheck build/signoff/tvc_buffered/spec/values.csv build/signoff/tvc/spec/values.csv
 
 clean:
 	rm -rf build

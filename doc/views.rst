@@ -273,3 +273,48 @@ LEF
 ``views/opamp.lef`` is the op-amp's abstract, CLASS BLOCK, 143.13 by 118.72 um, the floorplan's box, with the pins and obstructions drawn as in the converter's. It is written by ``python3 -m petrel.lef designs/opamp.toml build/lef/opamp.lef`` and copied from ``build/lef/`` whenever the layout changes. The writer takes each block's ports, in order and with their directions, from the ``PORTS`` of the block's own module, and fails when they are not the ports that the block's netlist is written with. VDD and VSS are POWER and GROUND, RST is the one SIGNAL pin of the blocks, and every other pin is ANALOG. The committed copy was written on 2026-12-23 from ``build/gds/opamp.gds`` of the present sizing, committed with it in 7cc3df7.
 
 ``signoff run signoff/opamp.toml`` checks the LEF against the layout through the configuration's ``lef`` key, and its ``[[rebuilt]]`` entry requires the committed LEF to equal ``build/lef/opamp.lef``. ``tests/test_lef.py`` writes the LEF of both blocks and holds each one's pins to its ``PORTS`` in order with their directions and uses, and its size to the floorplan. It fails on a GDS of either block without one port label (RST of the converter, IBIAS of the op-amp), on pins read back short of a port, in another order or with a pin too many, on a macro of another name, on a block whose ``ports()`` and ``PORTS`` differ or whose ``PORTS`` is missing or has an unknown direction, and on a block without a layout.
+
+Views of the buffered converter
+===============================
+
+The buffered converter has an xschem symbol and testbench and a LEF abstract, held to its netlist and layout as the other blocks' views are. Their ports come from ``PORTS`` in ``petrel/buffered.py``.
+
+.. list-table:: Ports of the buffered converter's views
+   :header-rows: 1
+
+   * - pin
+     - number
+     - direction
+     - LEF use
+   * - ``VDD``
+     - 1
+     - inout
+     - POWER
+   * - ``VDDA``
+     - 2
+     - inout
+     - POWER
+   * - ``VSS``
+     - 3
+     - inout
+     - GROUND
+   * - ``VBUF``
+     - 4
+     - output
+     - ANALOG
+   * - ``VRAMP``
+     - 5
+     - output
+     - ANALOG
+   * - ``RST``
+     - 6
+     - input
+     - SIGNAL
+   * - ``VSEN``
+     - 7
+     - output
+     - ANALOG
+
+``views/tvc_buffered.sym`` draws the supplies, RST and VSS on the left and VBUF, VRAMP and VSEN on the right, and includes ``build/spice/tvc_buffered.spice`` when a schematic that uses it is netlisted. ``views/tvc_buffered_tb.sch`` places it as the supply bench does, with VDD and VDDA from two 3.3 V sources, RST at VDD and 2 pF on VBUF, and prints ``idd_ua``, ``idda_ua`` and ``vbuf_mv``. ``tests/test_symbol.py`` holds the symbol's pins to ``PORTS`` and to the netlist's ``*.PININFO`` line, fails on a symbol with VDD and VDDA swapped and on one without VSEN, and runs the testbench against ``signoff sim signoff/tvc_buffered.toml supply --corner tt --schematic``, the currents within 1e-4 uA and VBUF within 0.01 mV. The supply deck's nodeset names only the top's nets (VSEN, VBUF, IBIAS), which the schematic and the extracted netlist share.
+
+``views/tvc_buffered.lef`` is the block's abstract, CLASS BLOCK, 287.15 by 242.87 um, written by ``python3 -m petrel.lef designs/tvc_buffered.toml build/lef/tvc_buffered.lef``. VDDA is POWER beside VDD. ``signoff run signoff/tvc_buffered.toml`` checks it against the layout, its ``[[rebuilt]]`` entry requires the committed copy to equal the one just built, and ``tests/test_lef.py`` holds its pins and size as it does the other blocks'.

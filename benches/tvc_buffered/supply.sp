@@ -15,5 +15,14 @@ let idda_ua = -1e6 * i(vdda)
 let vbuf_mv = 1000 * v(vbuf)
 let offset_mv = 1000 * (v(vbuf) - v(vsen))
 print idd_ua idda_ua vbuf_mv offset_mv
+* the buffer's offset at both ends of the range with R flat, beside the tempco bench's with R's coefficient
+option temp=0
+op
+let offset_0c_mv = 1000 * (v(vbuf) - v(vsen))
+print offset_0c_mv
+option temp=100
+op
+let offset_100c_mv = 1000 * (v(vbuf) - v(vsen))
+print offset_100c_mv
 .endc
 .end
