@@ -205,13 +205,8 @@ class Floorplan:
     def _starts(self, pin, px, py):
         """Where the pin's metal 3 begins: the via2 of a metal 2 pin, the jogged via2 of a metal 1 pin."""
         polygon = db.Region(pin.polygon)
-        if pin.layer == "metal3":
-            # a placed block's port is its metal 3 track, which the column's via3 lands on
-            for x in _along(px):
-                if (db.Region(_box(centred(x, py, WIRE, WIRE))) - polygon).is_empty():
-                    yield x, []
-            return
-        if pin.layer == "metal4":
+        # a placed block's port is its metal 3 track, which the column's via3 lands on
+        if pin.layer in ("metal3", "metal4"):
             for x in _along(px):
                 if (db.Region(_box(centred(x, py, WIRE, WIRE))) - polygon).is_empty():
                     yield x, []

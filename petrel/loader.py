@@ -26,7 +26,7 @@ def block_from_table(table, where):
     kind = table.get("block")
     if not isinstance(kind, str) or kind not in BLOCKS:
         raise ParameterError(f"{where}: 'block' must be one of {', '.join(BLOCKS)}, not {kind!r}")
-    return BLOCKS[kind].from_table(table, where, load_primitive if kind != "tvc_buffered" else load)
+    return BLOCKS[kind].from_table(table, where, load)
 
 
 def load_primitive(path):
