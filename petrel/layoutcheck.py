@@ -309,13 +309,15 @@ def placed_cells(top):
 def blocks_and_cells(top):
     """The blocks down from top, top first, and the cells that they place.
 
-    A block may place blocks, whose own cells and top levels are then checked as the block's are.
+    A block may place blocks, whose own cells and top levels are then checked as the block's are. A placed
+    cell counts as a block when it places two or more cells of its own; one that wraps a single drawn
+    cell is checked whole, under its own name.
     """
     blocks, cells, stack = [top], [], placed_cells(top)
     while stack:
         cell = stack.pop(0)
         inner = placed_cells(cell)
-        if inner:
+        if len(inner) > 1:
             blocks.append(cell)
             stack += inner
         else:
