@@ -214,5 +214,5 @@ The plan's sections on the buffered converter's benches, the folded-cascode vari
      - The budget rows added up to 61 minutes against the whole run's 60, and the measured 31 to 39 minutes before the new blocks plus their rows gave 60 to 68 minutes on an idle 2-core machine.
      - medium
      - The rows are re-balanced to 54 minutes, and a block is added only when the measured whole still fits; the costliest runs are moved into one pass first when it does not.
-     - The CI time on two cores in the README, measured on a clean clone with the buffered converter's sign-off added (CI_TIME).
+     - The CI time on two cores in the README, measured on a clean clone with the buffered converter's sign-off added (2,227 s at 0bb2f0d, with 630 s for the buffered converter's sign-off against its row of 5 minutes).
 

@@ -116,7 +116,7 @@ The tempco bench solves with ngspice's default sparse solver. KLU took 26 s for 
 Results
 -------
 
-``signoff run signoff/tvc_buffered.toml -j 4`` at 87b92c4 on 2026-12-24 passed drc, lvs, pex, lef, rebuilt and lock on the block's layout, held the extracted netlist to every row at the five corners, 3.3 V and 27 C, caught both faults, and ended in SIGNOFF PASS (412 s on four cores, 237 s of it the benches). The figures are the worst of the five corners unless a temperature or the samples are named.
+``signoff run signoff/tvc_buffered.toml -j 4`` at 87b92c4 on 2026-12-24 passed drc, lvs, pex, lef, rebuilt and lock on the block's layout, held the extracted netlist to every row at the five corners, 3.3 V and 27 C, caught both faults, and ended in SIGNOFF PASS (412 s on four cores, 237 s of it the benches). The figures are the worst of the five corners unless a temperature or the samples are named. The clean-clone CI run at 0bb2f0d gave the same figures to 1e-4, except the settling times, which moved by up to 0.3 % (53.27 us at fs and 0 C).
 
 .. list-table:: Rows of the specification, extracted block
    :header-rows: 1
@@ -206,7 +206,7 @@ VBUF's line regulation and settling time differ from VSEN's by at most 0.003 mV 
 
 The rejection of VDD at 1 kHz, 53 dB, is the converter's own: VSEN moves by the same 2.2 mV/V as VBUF in the line bench. At 375 kHz the ripple on VDD reaches VBUF attenuated by only 8.4 dB, and that on VDDA by 14.3 dB, because the converter's current sources and the buffer's loop both have little gain left there. A counter clock coupled into either supply will therefore appear at the comparator's input nearly whole, which the comparator's design must allow for. A step of both supplies by 0.3 V in 1 us moves VBUF by about 100 mV, and VBUF is back within 1 mV 24 us later.
 
-``make check-buffered`` (``petrel/bufferedcheck.py``) holds the tempco bench's figures, which signoff takes as printed, to second calculations at the five corners: the slopes at VSEN and at VBUF to the converter's own tempco run in ``signoff/tvc.toml`` within 0.5 % and 1 %, VSEN's fit error to the converter's within 0.05 C, the buffer's offset to the supply deck's operating point within 0.02 mV, its drift to the supply deck's offsets at 0 and 100 C with R flat within 30 %, and the one-point trim at VBUF to the converter's at VSEN within 1.1 times the buffer's drift plus 0.002 C. The offset sigma is held to the op-amp's hand figure from the gate areas and the kit's threshold mismatch (2.479 mV) within 30 %. In the run above it read 2.314 mV, 6.7 % below, and the drift came out 1 to 9 % below the supply deck's figure with R flat. ``tests/test_bufferedcheck.py`` runs it just inside and just past each tolerance on both sides, with either end of the drift the farther, and on a missing row, a missing corner, a missing sigma, a garbled table and an absent one.
+``make check-buffered`` (``petrel/bufferedcheck.py``) holds the tempco bench's figures, which signoff takes as printed, to second calculations at the five corners: the slopes at VSEN and at VBUF to the converter's own tempco run in ``signoff/tvc.toml`` within 0.5 % and 1 %, VSEN's fit error to the converter's within 0.05 C, the buffer's offset to the supply deck's operating point within 0.02 mV, its drift to the supply deck's offsets at 0 and 100 C with R flat within 30 %, and the one-point trim at VBUF to the converter's at VSEN within 1.1 times the buffer's drift plus 0.002 C. The offset sigma is held to the op-amp's hand figure from the gate areas and the kit's threshold mismatch (2.479 mV) within 30 %. In the clean-clone CI run at 0bb2f0d the sigma read 2.314 mV, 6.7 % below the hand figure, the drift came out 1 to 9 % below the supply deck's figure with R flat, and the trim at VBUF lay at most 0.023 C from the converter's, against a bound of 0.025 C at ss. ``tests/test_bufferedcheck.py`` runs it just inside and just past each tolerance on both sides, with either end of the drift the farther, and on a missing row, a missing corner, a missing sigma, a garbled table and an absent one.
 
 Crossings
 ---------
