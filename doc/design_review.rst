@@ -154,7 +154,7 @@ The plan for extraction with wiring resistance, the Verilog-A model's comparison
      - The buffered converter, judged by the converter's rows on one supply, would draw the converter's 0.31 uA and the buffer's 5 uA, about 5.3 uA at 27 C against the 1 uA supply row and about 6.2 uA at 100 C against the start-up leakage row, which no design can meet.
      - high
      - The buffered cell has separate supply ports (VDD for the converter, VDDA for the buffer), the 1 uA row is measured on VDD, and its configuration judges only the rows that the buffer can move.
-     - ``signoff/tvc_buffered.toml`` measures supply_current on VDD (0.383 to 0.384 uA at the five corners after extraction) and buffer_supply_current on VDDA beside it, and judges sensitivity, linearity, line regulation, settling and mismatch at VBUF (the buffered converter's design note, Results).
+     - ``signoff/tvc_buffered.toml`` measures supply_current on VDD (0.383 to 0.384 uA at the five corners after extraction, clean-clone CI run at 0bb2f0d) and buffer_supply_current on VDDA beside it, and judges sensitivity, linearity, line regulation, settling and mismatch at VBUF (the buffered converter's design note, Results).
    * - 2
      - An extracted netlist writes each res_xhigh_po unit with a literal l=, so a bench stepping R's length parameter would find none and run with R flat.
      - high
