@@ -72,8 +72,13 @@ $(EXTRACTED): build/gds/tvc.gds build/spice/tvc.spice
 test: layouts $(EXTRACTED)
 	$(PYTHON) -m pytest tests -q
 
+# each run's printout is kept in build/verdicts, whose failed lines .ci/run repeats at its end
 signoff: layouts $(EXTRACTED)
-	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+	mkdir -p build/verdicts
+	status=0; for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml > build/verdicts/$$config.txt 2>&1 || status=1; \
+		cat build/verdicts/$$config.txt; \
+	done; exit $$status
 
 # the converter's sample rows over 500 mismatch samples on the extracted netlist, outside CI
 mc500: layouts
