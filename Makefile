@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BLOCKS := tvc opamp tvc_buffered
 # blocks with a schematic and no layout yet
-SCHEMATICS :=
+SCHEMATICS := opamp_folded
 DESIGNS := $(filter-out $(BLOCKS:%=designs/%.toml) $(SCHEMATICS:%=designs/%.toml), $(wildcard designs/*.toml))
 CELLS := $(basename $(notdir $(DESIGNS)))
 NETLISTS := $(BLOCKS:%=build/spice/%.spice)
@@ -13,9 +13,11 @@ LEFS := $(BLOCKS:%=build/lef/%.lef)
 # the converter as extracted, under its own name, for the op-amp's start-up bench
 EXTRACTED := build/extracted/tvc_extracted.spice
 SOURCES := $(wildcard petrel/*.py petrel/templates/*.j2)
-CONFIGS := primitives tvc opamp tvc_buffered
+CONFIGS := primitives tvc opamp tvc_buffered opamp_folded
+# the folded-cascode op-amp runs the Miller op-amp's benches, with its own cell in the op-amp's place
+FOLDED_BENCHES := $(patsubst benches/opamp/%.sp,build/benches/opamp_folded/%.sp,$(wildcard benches/opamp/*.sp))
 
-.PHONY: all setup layouts primitives check-primitives check-layout check-hand check-wiring check-ir check-opamp check-buffered test signoff mc500 clean
+.PHONY: all setup layouts primitives check-primitives check-layout check-hand check-wiring check-ir check-opamp check-opamp-folded check-buffered test signoff mc500 clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -27,7 +29,15 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-layouts: $(GDS) $(BLOCK_GDS) $(NETLISTS) $(SCHEMATIC_NETLISTS) $(MODELS) $(LEFS)
+layouts: $(GDS) $(BLOCK_GDS) $(NETLISTS) $(SCHEMATIC_NETLISTS) $(MODELS) $(LEFS) $(FOLDED_BENCHES)
+
+# each deck's one instance of the op-amp is renamed; the deck is otherwise the Miller op-amp's
+$(FOLDED_BENCHES): build/benches/opamp_folded/%.sp: benches/opamp/%.sp
+	mkdir -p $(@D)
+	sed -e '1a * written by make from $<, with opamp_folded in the op-amp'"'"'s place' \
+		-e 's/^\(xopamp .*\) opamp$$/\1 opamp_folded/' $< > $@.tmp
+	test "$$(grep -c ' opamp_folded$$' $@.tmp)" = 1 && ! grep -q ' opamp$$' $@.tmp
+	mv $@.tmp $@
 
 # the primitives alone, which their planted faults rebuild without the blocks that place them
 primitives: $(GDS)
@@ -98,6 +108,9 @@ check-ir:
 
 check-opamp:
 	$(PYTHON) -m petrel.opampcheck build/signoff/opamp/spec/values.csv
+
+check-opamp-folded:
+	$(PYTHON) -m petrel.opampcheck build/signoff/opamp_folded/spec/values.csv designs/opamp_folded.toml
 
 check-buffered:
 	$(PYTHON) -m petrel.bufferedcheck build/signoff/tvc_buffered/spec/values.csv build/signoff/tvc/spec/values.csv

@@ -3,6 +3,7 @@ from .kit import ParameterError
 from .mim import Mim
 from .mirror import Mirror
 from .opamp import OpAmp
+from .opamp_folded import FoldedOpAmp
 from .pair import Pair
 from .params import read_toml
 from .resistors import ResistorArray
@@ -10,7 +11,7 @@ from .rings import Ring
 from .tvc import Converter
 
 PRIMITIVES = {"mirror": Mirror, "ring": Ring, "resistor": ResistorArray, "mim": Mim, "pair": Pair}
-BLOCKS = {"tvc": Converter, "opamp": OpAmp, "tvc_buffered": BufferedConverter}
+BLOCKS = {"tvc": Converter, "opamp": OpAmp, "tvc_buffered": BufferedConverter, "opamp_folded": FoldedOpAmp}
 
 
 def primitive_from_table(table, where):

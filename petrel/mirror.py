@@ -47,10 +47,11 @@ class Mirror(UnitRow):
     output_units: list
     cascoded: list
     ring_width: int
+    mid_ports: bool = False
 
     REQUIRED = ("primitive", "name", "kit", "polarity", "unit_w", "unit_l", "fingers",
                 "input_units", "output_units")
-    OPTIONAL = ("cascoded", "ring_width")
+    OPTIONAL = ("cascoded", "ring_width", "mid_ports")
 
     @classmethod
     def from_table(cls, table, where):
@@ -70,7 +71,13 @@ class Mirror(UnitRow):
                 or not all(isinstance(c, bool) for c in cascoded)):
             raise ParameterError(f"{where}: 'cascoded' must be a list of true or false, one for each output")
         ring_width = ring_width_of(table, kit, where)
-        return cls(name, kit, polarity, w, l, fingers, input_units, output_units, cascoded, ring_width)
+        # the cascodes' sources as ports, where a folded stage drains into them
+        mid_ports = table.get("mid_ports", False)
+        if not isinstance(mid_ports, bool):
+            raise ParameterError(f"{where}: 'mid_ports' must be true or false")
+        if mid_ports and not any(cascoded):
+            raise ParameterError(f"{where}: 'mid_ports' needs a cascoded output")
+        return cls(name, kit, polarity, w, l, fingers, input_units, output_units, cascoded, ring_width, mid_ports)
 
     # nets
 
@@ -83,6 +90,8 @@ class Mirror(UnitRow):
 
     def ports(self):
         ports = ["IN"] + self.outputs()
+        if self.mid_ports:
+            ports += [self.branch_drain(b) for b, c in zip(self.outputs(), self.cascoded) if c]
         if any(self.cascoded):
             ports.append("CASC")
         return ports + [self.rail]
