@@ -79,8 +79,11 @@ $(EXTRACTED): build/gds/tvc.gds build/spice/tvc.spice
 		build/extracted/tvc/tvc.spice > $@
 	test "$$(grep -c -e '^\.subckt tvc_extracted ' -e '^\.ends tvc_extracted$$' $@)" = 2
 
+# two processes: the planted faults, which rebuild cells in copies, beside the rest
 test: layouts $(EXTRACTED)
-	$(PYTHON) -m pytest tests -q
+	$(PYTHON) -m pytest tests/test_faults.py -q -p no:cacheprovider > build/test_faults.txt 2>&1 & faults=$$!; \
+	status=0; $(PYTHON) -m pytest tests -q -p no:cacheprovider --ignore=tests/test_faults.py || status=1; \
+	wait $$faults || status=1; cat build/test_faults.txt; exit $$status
 
 # each run's printout is kept in build/verdicts, whose failed lines .ci/run repeats at its end
 signoff: layouts $(EXTRACTED)

@@ -204,7 +204,7 @@ The plan's sections on the buffered converter's benches, the folded-cascode vari
      - The folded-cascode follower's floor at 100 C, about 0.26 V before margin, lies where Vsen is lowest (0.29 V at sf), so the variant would bend the hot end of Vsen's line at the buffer's output.
      - high
      - The floor is stated at 100 C, and the variant may buffer Vsen only after it passes the buffered converter's sensitivity and linearity rows at the hot corners; until then the block that a tag uses keeps the Miller op-amp.
-     - ``designs/tvc_buffered.toml`` places the Miller op-amp (``opamp``), and the loader refuses any other kind of cell there. The variant's range row at 100 C and its run in the buffered converter's place are later work (``opamp_folded:*`` and ``later:folded_cascode`` on the pending list).
+     - ``designs/tvc_buffered.toml`` places the Miller op-amp (``opamp``), and the loader refuses any other kind of cell there. The variant's schematic is held to its range row at 0, 27 and 100 C in ``signoff/opamp_folded.toml`` (``input_range_low_temp``): 194.9 to 200.0 mV at 100 C over the five corners, missed, with three single-stage attempts in its design note (Output floor). Its run in the buffered converter's place waits for its layout (``opamp_folded:spec:*`` on the pending list).
    * - 4
      - With the buffered Vsen on the comparator's input, the buffer's offset and drift would enter the comparator's trip rows and be counted twice, and the input-range row would ask for 80 mV on an input that never goes below 0.29 V.
      - high

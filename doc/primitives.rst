@@ -25,6 +25,8 @@ Ratioed current mirror
      - list of unit counts, one for each output
    * - ``cascoded``
      - optional list of true or false, one for each output
+   * - ``mid_ports``
+     - optional, true to make the sources of the cascodes ports (default false). It needs a cascoded output.
    * - ``ring_width``
      - optional, width of the guard ring (default 0.8 um, at least 0.6 um)
 
@@ -37,6 +39,8 @@ Ratioed current mirror
      - input, gate and drain of the input units
    * - ``OUT1`` ... ``OUTn``
      - outputs; for a cascoded output, the cascode's drain
+   * - ``MID1`` ... ``MIDn``
+     - only with ``mid_ports``, one for each cascoded output and numbered as it, after the outputs. Each is the drain of its output's first-row units and the source of its cascodes.
    * - ``CASC``
      - gate of the cascode devices, only when an output is cascoded
    * - ``VSS`` or ``VDD``
@@ -218,7 +222,7 @@ M2 is the B unit of ``pair_tvc_core``, one 80/4 um unit as in the plan's table o
 Cells
 -----
 
-.. list-table:: Cells of ``signoff/primitives.toml``, figures from ``signoff run signoff/primitives.toml`` on 2026-12-22, the op-amp's cells on 2026-12-23
+.. list-table:: Cells of ``signoff/primitives.toml``, figures from ``signoff run signoff/primitives.toml`` on 2026-12-22, the op-amp's cells on 2026-12-23 and the folded-cascode op-amp's mirrors on 2026-12-24
    :header-rows: 1
 
    * - cell
@@ -256,6 +260,18 @@ Cells
    * - ``mirror_opamp_load``
      - NMOS 1:1, the op-amp's input-pair load, 2 units of 5/2 um a side
      - 313
+     - pass
+   * - ``mirror_folded_p``
+     - PMOS 1:12:1:1, the folded-cascode op-amp's tail, the sinks' diode and the NMOS cascode bias, unit 8/4 um
+     - 1,780
+     - pass
+   * - ``mirror_folded_sink``
+     - NMOS 1:8:8:1, OUT1 and OUT2 cascoded with the cascodes' sources as ports (MID1, MID2), the folded-cascode op-amp's sinks under the folds and the PMOS cascode bias current, unit 5/2 um
+     - 1,704
+     - pass
+   * - ``mirror_folded_load``
+     - PMOS 0:1:1, no input units (IN is the gate only), both outputs cascoded, the folded-cascode op-amp's load, unit 6/3 um
+     - 552
      - pass
    * - ``ring_ptap_small``
      - p+ tap ring, 10 x 10 um inside, around one NMOS of 2/1 um x 2 fingers
@@ -295,6 +311,59 @@ Cells
      - pass
 
 The five op-amp cells were added on 2026-12-23. The op-amp was sized again the same day, for the passives' extremes (the op-amp's design note, Crossings), which changed ``mirror_opamp_p`` from 1:5:16 to 1:5:15, ``res_opamp_null`` and ``mim_opamp_miller``. Their areas and figures come from ``signoff run signoff/primitives.toml`` on the resized cells, on 2026-12-23, which ended in SIGNOFF PASS. Each output of the three mirrors meets the mirror_ratio row at its working current (73.5 nA into ``mirror_opamp_bias``, 147 nA into ``mirror_opamp_p``, 0.39 uA into ``mirror_opamp_load``). ``res_opamp_null`` reads a ratio error of 0.0024 % at 1 uA and 75.75 kOhm, 0.23 % above its hand figure, and ``mim_opamp_miller`` a bottom-plate share of 3.20 % and 0.881 pF, 4.2 % above its hand figure. Under the kit's mismatch (stretch rows, 30 samples at tt, 3 sigma about the mean) ``mirror_opamp_bias`` spreads by -2.4 to 2.3 %, ``mirror_opamp_p`` by -11.3 to 11.8 % (OUT1) and -11.2 to 10.5 % (OUT2), ``mirror_opamp_load`` by -15.2 to 13.7 %, and the first unit of ``res_opamp_null`` by -5.9 to 6.6 %.
+
+The three mirrors of the folded-cascode op-amp were added on 2026-12-24. ``mirror_folded_sink`` sets ``mid_ports``, so the sources of its cascodes are the ports MID1 and MID2, where the input pair's drains fold into the sinks. ``mirror_folded_load`` has no input units, as ``mirror_tvc_out``. Their areas and figures come from ``signoff run signoff/primitives.toml`` on 2026-12-24, which ended in SIGNOFF PASS. Every output meets the mirror_ratio row at its working current (147 nA into ``mirror_folded_p`` and ``mirror_folded_sink``, 0.3 uA into a PMOS diode of one 6/3 um unit outside ``mirror_folded_load``) at the five corners and 0, 27 and 100 C. The table gives each output's worst figure and its spread under the kit's mismatch (stretch rows ``mismatch_folded_p_out1`` and so on, 30 samples at tt, 3 sigma about the mean).
+
+.. list-table:: The folded-cascode op-amp's mirrors, ``signoff run signoff/primitives.toml`` on 2026-12-24
+   :header-rows: 1
+
+   * - output
+     - ratio
+     - worst ratio_error_pct (%)
+     - at
+     - mismatch, 3 sigma (%)
+   * - ``mirror_folded_p`` OUT1
+     - 12
+     - 0.0038
+     - fs, 0 C
+     - -12.7 to 14.3
+   * - ``mirror_folded_p`` OUT2
+     - 1
+     - 0.0019
+     - fs, 0 C
+     - -17.6 to 18.9
+   * - ``mirror_folded_p`` OUT3
+     - 1
+     - 0.0034
+     - fs, 0 C
+     - -16.1 to 18.2
+   * - ``mirror_folded_sink`` OUT1
+     - 8
+     - 0.0103
+     - sf, 100 C
+     - -16.3 to 17.6
+   * - ``mirror_folded_sink`` OUT2
+     - 8
+     - 0.0090
+     - sf, 100 C
+     - -16.5 to 18.2
+   * - ``mirror_folded_sink`` OUT3
+     - 1
+     - 0.0016
+     - every corner, 0 C
+     - -21.0 to 22.3
+   * - ``mirror_folded_load`` OUT1
+     - 1
+     - 0.031
+     - sf, 0 C
+     - -14.7 to 15.6
+   * - ``mirror_folded_load`` OUT2
+     - 1
+     - 0.032
+     - sf, 0 C
+     - -17.3 to 19.7
+
+The spread of ``mirror_folded_load`` includes the mismatch of the diode outside the cell.
 
 The pairs are listed under Matched pairs above. The converter's PMOS mirror alone is larger than the plan's 10,000 um² for the converter's core and sensor. Its units are the 80/4 um PMOS units of the plan's Vsen spread estimate, and the converter's sizing must weigh that area against the spread.
 
@@ -353,7 +422,9 @@ The entries are [[fault]] entries of ``signoff/primitives.toml``, and ``tests/te
 Mirror bench
 ------------
 
-``benches/primitives/mirror.sp`` instantiates the signed-off mirrors and prints ``ratio_error_pct`` once for every output, as 100 |I_out/(ratio I_in) - 1|. Each input is driven by an ideal current (1 uA for the small mirrors, 70 nA for the converter's, and the op-amp's working currents for its three mirrors), measured in a 0 V source. A plain output is held at the input's gate voltage by an E source. A cascoded output is held at 0.6 V, the top of the converter's Vsen range, and CASC is taken from a diode-connected replica of one unit whose source is held at V(IN), so that the cascode keeps the drain of the mirror device near the input's gate voltage.
+``benches/primitives/mirror.sp`` instantiates the signed-off mirrors and prints ``ratio_error_pct`` once for every output, as 100 |I_out/(ratio I_in) - 1|. Each input is driven by an ideal current (1 uA for the small mirrors, 70 nA for the converter's, and the working currents of the two op-amps for their mirrors), measured in a 0 V source. A plain output is held at the input's gate voltage by an E source. A cascoded PMOS output is held at 0.6 V, the top of the converter's Vsen range, and CASC is taken from a diode-connected replica of one unit whose source is held at V(IN), so that the cascode keeps the drain of the mirror device near the input's gate voltage.
+
+The cascoded outputs of ``mirror_folded_sink`` are held at 1.65 V, the middle of the supply, and its CASC comes from an NMOS replica of one 5/2 um unit at 147 nA in the same way. Its MID ports are joined to nothing outside the cell, so each cascode alone holds the drains below it. The deck prints their offset from V(IN), which stayed within 0.24 mV at every corner and temperature of the 2026-12-24 run. The drains under the cascodes of ``mirror_folded_load`` stayed within 1.8 mV of V(IN). That cell takes its gate from a 6/3 um PMOS diode in the bench, as ``mirror_tvc_out`` takes its gate from a diode of four units.
 
 .. list-table:: ratio_error_pct, extracted netlists, ``signoff sim signoff/primitives.toml mirror --corner C`` for each corner (0, 27 and 100 C)
    :header-rows: 1

@@ -13,13 +13,24 @@ from .params import read_toml
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"
 CHARGE = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
 TYPICAL = "tt"
+# the thermal noise factor of a MOS channel, 2/3 in strong inversion and n/2 (about 0.65) in weak
+GAMMA = 2 / 3
 
 # (row, second calculation, how they are compared, tolerance)
 PAIRS = (
     ("phase_margin", "phase_margin_open", "difference", 5.0),
     ("thd", "thd_fourier", "difference", 2.0),
     ("unity_gain_bandwidth", "loop_crossover", "ratio", 0.10),
+)
+# the folded cascode's bandwidth in the open-loop run drives INN from a source, while in the loop INN's
+# gate loads the output, so its second calculation scales the open-loop figure by the load's share
+FOLDED_PAIRS = (
+    ("phase_margin", "phase_margin_open", "difference", 5.0),
+    ("thd", "thd_fourier", "difference", 2.0),
+    ("unity_gain_bandwidth", "loop_crossover", "loaded ratio", 0.10),
 )
 NOISE_ROW = "noise_density"
 NOISE_TOLERANCE = 0.20
@@ -70,6 +81,31 @@ def hand_noise(sizing):
     if not (gm > 0 and current > 0):
         raise CheckError(f"gm_pair_us and id_pair_ua must be positive, not {gm * 1e6:g} and {current * 1e6:g}")
     return 1e9 * math.sqrt(8 * CHARGE * current) / gm
+
+
+def hand_noise_folded(sizing, temperature=27.0):
+    """Output noise density in nV/rtHz of the folded buffer below its bandwidth: the channel noise
+    4kT gamma g_m of the two pair devices, the two sinks and the two load devices, referred to the
+    input by the pair's g_m. The cascodes' own noise returns through their sources and is left out."""
+    try:
+        gm_pair, gm_sink, gm_load = (float(sizing[key]) * 1e-6 for key in ("gm_pair_us", "gm_sink_us", "gm_load_us"))
+    except (KeyError, TypeError, ValueError):
+        raise CheckError("the op-amp's sizing has no gm_pair_us, gm_sink_us and gm_load_us") from None
+    if not (gm_pair > 0 and gm_sink > 0 and gm_load > 0):
+        raise CheckError("gm_pair_us, gm_sink_us and gm_load_us must be positive")
+    thermal = 4 * BOLTZMANN * (temperature + KELVIN) * GAMMA
+    return 1e9 * math.sqrt(thermal * 2 * (gm_pair + gm_sink + gm_load)) / gm_pair
+
+
+def load_share(sizing):
+    """(C_L + C_out) / (C_L + C_out + C_in): the loop's unity-gain frequency against the open-loop run's."""
+    try:
+        load, output, gate = (float(sizing[key]) for key in ("load_pf", "output_ff", "input_ff"))
+    except (KeyError, TypeError, ValueError):
+        raise CheckError("the op-amp's sizing has no load_pf, output_ff and input_ff") from None
+    if not (load > 0 and output >= 0 and gate >= 0):
+        raise CheckError("load_pf must be positive, and output_ff and input_ff not negative")
+    return (1e3 * load + output) / (1e3 * load + output + gate)
 
 
 def threshold_coefficient(models, device):
@@ -126,14 +162,14 @@ def hand_offset(design, folder, models):
     return math.sqrt(pair_variance + (gm_load / gm_pair) ** 2 * load_variance)
 
 
-def compare(values, noise, offset):
+def compare(values, noise, offset, pairs=PAIRS, share=1.0, offset_rows=OFFSET_ROWS):
     """One line per comparison, and the list of problems."""
     lines, problems = [], []
-    names = {name for pair in PAIRS for name in pair[:2]}
+    names = {name for pair in pairs for name in pair[:2]}
     corners = sorted({where for row, where in values if row in names})
     if not corners:
         problems.append(f"no figure of {', '.join(sorted(names))} in the table")
-    for row, second, kind, tolerance in PAIRS:
+    for row, second, kind, tolerance in pairs:
         for where in corners:
             if (row, where) not in values or (second, where) not in values:
                 missing = row if (row, where) not in values else second
@@ -147,7 +183,7 @@ def compare(values, noise, offset):
                 if not other > 0:
                     problems.append(f"{second} at {where} is {other:g}, not positive")
                     continue
-                departure = first / other - 1
+                departure = first * (share if kind == "loaded ratio" else 1) / other - 1
                 shown, bound = f"{100 * departure:+.2f} %", f"{100 * tolerance:g} %"
             verdict = "agrees" if abs(departure) <= tolerance else "DIFFERS"
             lines.append(f"{row:<22} {where:<8} {first:>10.4g} {other:>10.4g} {shown:>10}  {verdict}")
@@ -162,7 +198,7 @@ def compare(values, noise, offset):
         against_hand(lines, problems, NOISE_ROW, measured, noise, NOISE_TOLERANCE,
                      f"{measured:g} nV/rtHz against {noise:g}")
 
-    for row in OFFSET_ROWS:
+    for row in offset_rows:
         found = [(value, int(match[1])) for (name, where), value in values.items()
                  if name == row and (match := SIGMA_WHERE.fullmatch(where))]
         if len(found) != 1:
@@ -197,9 +233,14 @@ def main(argv=None):
         sizing = design.get("sizing")
         if not isinstance(sizing, dict):
             raise CheckError(f"{design_path} has no [sizing] table")
-        noise = hand_noise(sizing)
-        offset = hand_offset(design, design_path.parent, models)
-        lines, problems = compare(read_values(argv[0]), noise, offset)
+        if design.get("block") == "opamp_folded":
+            # no offset rows until the folded cascode is drawn and sampled after extraction
+            lines, problems = compare(read_values(argv[0]), hand_noise_folded(sizing), None, FOLDED_PAIRS,
+                                      load_share(sizing), ())
+        else:
+            noise = hand_noise(sizing)
+            offset = hand_offset(design, design_path.parent, models)
+            lines, problems = compare(read_values(argv[0]), noise, offset)
     except (CheckError, ValueError) as error:
         lines, problems = [], [str(error)]
     print(f"{'row':<22} {'where':<8} {'figure':>10} {'second':>10} {'departure':>10}")

@@ -129,3 +129,13 @@ def test_no_miller_cap_leaves_the_capacitor_out_of_both_views(tmp_path):
 def test_recorded_ramp_attempts_still_apply(tmp_path, patch):
     # the attempts of the design note's ramp faults are records, run by hand, so they must stay appliable
     planted_copy(tmp_path, patch)
+
+
+def test_unfolded_cascodes_drains_the_pair_above_the_cascodes(tmp_path):
+    copy = planted_copy(tmp_path, "unfolded_cascodes.patch")
+    built = run(copy, "petrel.build", "designs/opamp_folded.toml", "--out", "build")
+    assert built.returncode == 0, built.stderr
+    lines = (copy / "build" / "spice" / "opamp_folded.spice").read_text().splitlines()
+    assert "Xpair OUT D1 INN INP TAIL VDD pair_opamp_p" in lines
+    # the cascodes stay, with nothing but the sinks below them
+    assert "Xsink NB D1 OUT VCP F1 F2 VCN VSS mirror_folded_sink" in lines

@@ -176,3 +176,76 @@ def test_corner_without_phase_margin_is_still_compared(capsys):
 def test_usage(capsys):
     assert main([]) == 2
     assert capsys.readouterr().out == ""
+
+
+# the folded cascode
+
+FOLDED = CASES / "folded.toml"
+BOLTZMANN = 1.380649e-23
+
+
+def folded_noise_by_hand():
+    # 4kT (2/3) g_m of two pair devices (18 uS), two sinks (22 uS) and two loads (4.5 uS), over the pair's g_m
+    return 1e9 * math.sqrt(4 * BOLTZMANN * 300.15 * 2 / 3 * 2 * 44.5e-6) / 18e-6
+
+
+def test_folded_figures_that_agree_pass(capsys):
+    # 9.9 % above and below the loaded share at ss and ff, and the noise 19.9 % above the hand figure
+    status, out = run(capsys, "folded_agree.csv", FOLDED)
+    assert status == 0, out
+    assert out.splitlines()[-1] == "opampcheck: pass (10 figures agree with their second calculation)"
+
+
+def test_folded_noise_is_held_to_the_pair_sinks_and_load_by_hand(capsys):
+    status, out = run(capsys, "folded_agree.csv", FOLDED)
+    line = next(line for line in out.splitlines() if line.startswith("noise_density"))
+    assert float(line.split()[3]) == pytest.approx(folded_noise_by_hand(), rel=1e-3)
+
+
+def test_folded_bandwidth_is_scaled_by_the_load_share(capsys):
+    # 2 pF and 2 fF against 2 pF, 2 fF and the 248 fF gate of INN
+    status, out = run(capsys, "folded_agree.csv", FOLDED)
+    line = next(line for line in out.splitlines() if line.startswith("unity_gain_bandwidth") and " tt " in line)
+    figure, second = float(line.split()[2]), float(line.split()[3])
+    assert figure * 2002 / 2250 / second == pytest.approx(1, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, row, where", [
+    ("folded_bandwidth_high.csv", "unity_gain_bandwidth", "ss"),
+    ("folded_bandwidth_low.csv", "unity_gain_bandwidth", "ff"),
+    # the open-loop figure equal to the crossover, as if the input's gate loaded nothing
+    ("folded_bandwidth_unloaded.csv", "unity_gain_bandwidth", "tt"),
+    ("folded_noise_high.csv", "noise_density", "tt"),
+    ("folded_noise_low.csv", "noise_density", "tt"),
+])
+def test_folded_figure_past_its_tolerance_fails(capsys, case, row, where):
+    status, out = run(capsys, case, FOLDED)
+    assert status == 1
+    found = failures(out)
+    assert len(found) == 1 and found[0].startswith(f"opampcheck: FAIL {row} at {where}: "), out
+
+
+@pytest.mark.parametrize("design, says", [
+    ("folded_no_sink_gm.toml", "sizing has no gm_pair_us, gm_sink_us and gm_load_us"),
+    ("folded_no_input.toml", "sizing has no load_pf, output_ff and input_ff"),
+])
+def test_folded_design_without_the_hand_figure_fails(capsys, design, says):
+    status, out = run(capsys, "folded_agree.csv", CASES / design)
+    assert status == 1
+    found = failures(out)
+    assert len(found) == 1 and says in found[0], out
+
+
+def test_folded_table_without_a_second_calculation_fails(capsys):
+    status, out = run(capsys, "missing_second.csv", FOLDED)
+    assert status == 1 and any("loop_crossover: no figure at ff" in line for line in failures(out))
+
+
+def test_committed_folded_design_gives_its_hand_figures():
+    from petrel.opampcheck import hand_noise_folded, load_share
+    sizing = tomllib.loads((ROOT / "designs" / "opamp_folded.toml").read_text())["sizing"]
+    gm = [sizing[key] * 1e-6 for key in ("gm_pair_us", "gm_sink_us", "gm_load_us")]
+    expected = 1e9 * math.sqrt(4 * BOLTZMANN * 300.15 * 2 / 3 * 2 * sum(gm)) / gm[0]
+    assert hand_noise_folded(sizing) == pytest.approx(expected)
+    capacitance = 1e3 * sizing["load_pf"] + sizing["output_ff"]
+    assert load_share(sizing) == pytest.approx(capacitance / (capacitance + sizing["input_ff"]))

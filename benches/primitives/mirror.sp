@@ -93,6 +93,50 @@ Eout1_opamp_p out1_opamp_p_held 0 in_opamp_p 0 1
 Vout2_opamp_p out2_opamp_p out2_opamp_p_held 0
 Eout2_opamp_p out2_opamp_p_held 0 in_opamp_p 0 1
 
+* mirror_folded_p, 1:12:1:1 at the folded op-amp's 147 nA
+Vin_folded_p in_folded_p in_folded_p_sink 0
+Iin_folded_p in_folded_p_sink 0 147n
+xfolded_p in_folded_p out1_folded_p out2_folded_p out3_folded_p vdd mirror_folded_p
+Vout1_folded_p out1_folded_p out1_folded_p_held 0
+Eout1_folded_p out1_folded_p_held 0 in_folded_p 0 1
+Vout2_folded_p out2_folded_p out2_folded_p_held 0
+Eout2_folded_p out2_folded_p_held 0 in_folded_p 0 1
+Vout3_folded_p out3_folded_p out3_folded_p_held 0
+Eout3_folded_p out3_folded_p_held 0 in_folded_p 0 1
+
+* mirror_folded_sink, 1:8:8:1 at the folded op-amp's 147 nA
+* the cascoded outputs are held at mid-supply, and each MID port is joined to nothing outside
+* the cell, so that its cascode alone sets the drain of the row-one units
+Iin_folded_sink vdd in_folded_sink_feed 147n
+Vin_folded_sink in_folded_sink_feed in_folded_sink 0
+xfolded_sink in_folded_sink out1_folded_sink out2_folded_sink out3_folded_sink mid1_folded_sink mid2_folded_sink casc_folded_sink 0 mirror_folded_sink
+Vout1_folded_sink out1_folded_sink_held out1_folded_sink 0
+Vdrain1_folded_sink out1_folded_sink_held 0 1.65
+Vout2_folded_sink out2_folded_sink_held out2_folded_sink 0
+Vdrain2_folded_sink out2_folded_sink_held 0 1.65
+Vout3_folded_sink out3_folded_sink_held out3_folded_sink 0
+Eout3_folded_sink out3_folded_sink_held 0 in_folded_sink 0 1
+
+* cascode bias, one unit at 147 nA
+Ereplica_folded_sink replica_folded_sink 0 in_folded_sink 0 1
+xreplica_folded_sink casc_folded_sink casc_folded_sink replica_folded_sink 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
+Ireplica_folded_sink vdd casc_folded_sink 147n
+
+* mirror_folded_load, 0:1:1 at 0.3 uA a side, its gate from a diode of one unit outside the cell
+Vin_folded_load in_folded_load in_folded_load_sink 0
+Iin_folded_load in_folded_load_sink 0 0.3u
+xdiode_folded_load in_folded_load in_folded_load vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3
+xfolded_load in_folded_load out1_folded_load out2_folded_load casc_folded_load vdd mirror_folded_load
+Vout1_folded_load out1_folded_load out1_folded_load_held 0
+Vdrain1_folded_load out1_folded_load_held 0 0.6
+Vout2_folded_load out2_folded_load out2_folded_load_held 0
+Vdrain2_folded_load out2_folded_load_held 0 0.6
+
+* cascode bias, one unit at 0.3 uA
+Ereplica_folded_load replica_folded_load 0 in_folded_load 0 1
+xreplica_folded_load casc_folded_load casc_folded_load replica_folded_load vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3
+Ireplica_folded_load casc_folded_load 0 0.3u
+
 .control
 set num_threads=1
 op
@@ -119,11 +163,25 @@ let i_out1_opamp_load = i(vout1_opamp_load)
 let i_in_opamp_p = i(vin_opamp_p)
 let i_out1_opamp_p = i(vout1_opamp_p)
 let i_out2_opamp_p = i(vout2_opamp_p)
+let i_in_folded_p = i(vin_folded_p)
+let i_out1_folded_p = i(vout1_folded_p)
+let i_out2_folded_p = i(vout2_folded_p)
+let i_out3_folded_p = i(vout3_folded_p)
+let i_in_folded_sink = i(vin_folded_sink)
+let i_out1_folded_sink = i(vout1_folded_sink)
+let i_out2_folded_sink = i(vout2_folded_sink)
+let i_out3_folded_sink = i(vout3_folded_sink)
+let i_in_folded_load = i(vin_folded_load)
+let i_out1_folded_load = i(vout1_folded_load)
+let i_out2_folded_load = i(vout2_folded_load)
 print i_in_n_small i_out1_n_small i_in_tvc_n i_out1_tvc_n
 print i_in_p_small i_out1_p_small i_out2_p_small i_in_tvc_p i_out1_tvc_p i_out2_tvc_p
 print i_in_tvc_out i_out1_tvc_out i_out2_tvc_out i_out3_tvc_out
 print i_in_opamp_bias i_out1_opamp_bias i_in_opamp_load i_out1_opamp_load
 print i_in_opamp_p i_out1_opamp_p i_out2_opamp_p
+print i_in_folded_p i_out1_folded_p i_out2_folded_p i_out3_folded_p
+print i_in_folded_sink i_out1_folded_sink i_out2_folded_sink i_out3_folded_sink
+print i_in_folded_load i_out1_folded_load i_out2_folded_load
 
 * cascode headroom and mirror drains
 let casc_p_small_sd_v = v(in_p_small) - v(out2_p_small)
@@ -131,8 +189,15 @@ let casc_tvc_p_sd_v = v(in_tvc_p) - v(out1_tvc_p)
 let mid2_p_small_offset_mv = 1000 * (v(xp_small.mid2) - v(in_p_small))
 let mid1_tvc_p_offset_mv = 1000 * (v(xtvc_p.mid1) - v(in_tvc_p))
 let mid2_tvc_p_offset_mv = 1000 * (v(xtvc_p.mid2) - v(in_tvc_p))
-print casc_p_small_sd_v casc_tvc_p_sd_v
+let casc_folded_sink_ds_v = v(out1_folded_sink) - v(in_folded_sink)
+let casc_folded_load_sd_v = v(in_folded_load) - v(out1_folded_load)
+let mid1_folded_sink_offset_mv = 1000 * (v(mid1_folded_sink) - v(in_folded_sink))
+let mid2_folded_sink_offset_mv = 1000 * (v(mid2_folded_sink) - v(in_folded_sink))
+let mid1_folded_load_offset_mv = 1000 * (v(xfolded_load.mid1) - v(in_folded_load))
+let mid2_folded_load_offset_mv = 1000 * (v(xfolded_load.mid2) - v(in_folded_load))
+print casc_p_small_sd_v casc_tvc_p_sd_v casc_folded_sink_ds_v casc_folded_load_sd_v
 print mid2_p_small_offset_mv mid1_tvc_p_offset_mv mid2_tvc_p_offset_mv
+print mid1_folded_sink_offset_mv mid2_folded_sink_offset_mv mid1_folded_load_offset_mv mid2_folded_load_offset_mv
 
 * ratio errors, one line per output branch, and the signed deviation of each output under its own name
 echo mirror_n_small OUT1
@@ -187,6 +252,38 @@ echo mirror_opamp_p OUT2
 let ratio_error_pct = 100 * abs(i_out2_opamp_p / (15 * i_in_opamp_p) - 1)
 let deviation_opamp_p_out2_pct = 100 * (i_out2_opamp_p / (15 * i_in_opamp_p) - 1)
 print ratio_error_pct deviation_opamp_p_out2_pct
+echo mirror_folded_p OUT1
+let ratio_error_pct = 100 * abs(i_out1_folded_p / (12 * i_in_folded_p) - 1)
+let deviation_folded_p_out1_pct = 100 * (i_out1_folded_p / (12 * i_in_folded_p) - 1)
+print ratio_error_pct deviation_folded_p_out1_pct
+echo mirror_folded_p OUT2
+let ratio_error_pct = 100 * abs(i_out2_folded_p / (1 * i_in_folded_p) - 1)
+let deviation_folded_p_out2_pct = 100 * (i_out2_folded_p / (1 * i_in_folded_p) - 1)
+print ratio_error_pct deviation_folded_p_out2_pct
+echo mirror_folded_p OUT3
+let ratio_error_pct = 100 * abs(i_out3_folded_p / (1 * i_in_folded_p) - 1)
+let deviation_folded_p_out3_pct = 100 * (i_out3_folded_p / (1 * i_in_folded_p) - 1)
+print ratio_error_pct deviation_folded_p_out3_pct
+echo mirror_folded_sink OUT1
+let ratio_error_pct = 100 * abs(i_out1_folded_sink / (8 * i_in_folded_sink) - 1)
+let deviation_folded_sink_out1_pct = 100 * (i_out1_folded_sink / (8 * i_in_folded_sink) - 1)
+print ratio_error_pct deviation_folded_sink_out1_pct
+echo mirror_folded_sink OUT2
+let ratio_error_pct = 100 * abs(i_out2_folded_sink / (8 * i_in_folded_sink) - 1)
+let deviation_folded_sink_out2_pct = 100 * (i_out2_folded_sink / (8 * i_in_folded_sink) - 1)
+print ratio_error_pct deviation_folded_sink_out2_pct
+echo mirror_folded_sink OUT3
+let ratio_error_pct = 100 * abs(i_out3_folded_sink / (1 * i_in_folded_sink) - 1)
+let deviation_folded_sink_out3_pct = 100 * (i_out3_folded_sink / (1 * i_in_folded_sink) - 1)
+print ratio_error_pct deviation_folded_sink_out3_pct
+echo mirror_folded_load OUT1
+let ratio_error_pct = 100 * abs(i_out1_folded_load / (1 * i_in_folded_load) - 1)
+let deviation_folded_load_out1_pct = 100 * (i_out1_folded_load / (1 * i_in_folded_load) - 1)
+print ratio_error_pct deviation_folded_load_out1_pct
+echo mirror_folded_load OUT2
+let ratio_error_pct = 100 * abs(i_out2_folded_load / (1 * i_in_folded_load) - 1)
+let deviation_folded_load_out2_pct = 100 * (i_out2_folded_load / (1 * i_in_folded_load) - 1)
+print ratio_error_pct deviation_folded_load_out2_pct
 .endc
 
 .end

@@ -2,17 +2,17 @@
 
 petrel-cells is a library of thick-oxide analog layout primitives for SKY130, and of the blocks built from them, for battery-assisted UHF sensor tags that run from a 3.0 to 3.6 V lithium cell. Every device is a 5 V gate-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5) run at 3.3 V. Each primitive is described by one parameter set in `designs/`, from which the library writes a SPICE subcircuit and a Magic Tcl script that places the kit's own device generators, draws the primitive's guard ring and dummies, and wires it. Magic runs the script in batch and writes the layout.
 
-The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator and start-up is sized (`python3 -m petrel.sizing`), laid out whole from the primitives, and held to its specification after extraction in `signoff/tvc.toml`. It comes with an xschem symbol and testbench, a LEF and a Verilog-A model, each held to the laid-out converter (`doc/views.rst`). The two-stage Miller op-amp that buffers Vsen is sized (`python3 -m petrel.opamp_sizing`), laid out whole from the primitives, biased from the converter's IBIAS, and held to its specification after extraction in `signoff/opamp.toml`, with the same views as the converter (`doc/opamp.rst`, `doc/views.rst`). The buffered converter, the block that a tag uses, places the laid-out converter and op-amp whole in one top cell with the op-amp following Vsen in unity gain, and is held to its specification after extraction in `signoff/tvc_buffered.toml`, with a symbol, testbench and LEF (`doc/tvc_buffered.rst`). What is not built or not met yet is listed in `signoff/pending`.
+The primitives drawn so far are the ratioed current mirror (NMOS and PMOS, with optional cascoded outputs), the p-tap and n-well guard rings, which are signed off around one transistor each, the res_xhigh_po resistor array (series or parallel, with end dummies), the shielded cap_mim_m3_1 capacitor, and the interdigitated, common-centroid and centred matched pairs. The temperature-to-voltage converter with its ramp generator and start-up is sized (`python3 -m petrel.sizing`), laid out whole from the primitives, and held to its specification after extraction in `signoff/tvc.toml`. It comes with an xschem symbol and testbench, a LEF and a Verilog-A model, each held to the laid-out converter (`doc/views.rst`). The two-stage Miller op-amp that buffers Vsen is sized (`python3 -m petrel.opamp_sizing`), laid out whole from the primitives, biased from the converter's IBIAS, and held to its specification after extraction in `signoff/opamp.toml`, with the same views as the converter (`doc/opamp.rst`, `doc/views.rst`). The buffered converter, the block that a tag uses, places the laid-out converter and op-amp whole in one top cell with the op-amp following Vsen in unity gain, and is held to its specification after extraction in `signoff/tvc_buffered.toml`, with a symbol, testbench and LEF (`doc/tvc_buffered.rst`). The folded-cascode op-amp, a single-stage variant with the Miller op-amp's ports, is sized (`python3 -m petrel.opamp_folded_sizing`) and its schematic is held to the op-amp's specification in `signoff/opamp_folded.toml` with the Miller op-amp's benches; it is not laid out yet, and its input range row is out of reach (`doc/opamp_folded.rst`). What is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Python packages, builds every layout and netlist from `designs/`, extracts the converter for the op-amp's start-up bench, and runs `signoff run` on `signoff/primitives.toml`, `signoff/tvc.toml`, `signoff/opamp.toml` and `signoff/tvc_buffered.toml` |
-| `make test` | installs the Python packages, builds the layouts, extracts the converter, and runs the tests with pytest; the converter's tests extract its layout with `signoff extract` |
+| `make` | installs the Python packages, builds every layout and netlist from `designs/`, extracts the converter for the op-amp's start-up bench, and runs `signoff run` on `signoff/primitives.toml`, `signoff/tvc.toml`, `signoff/opamp.toml`, `signoff/tvc_buffered.toml` and `signoff/opamp_folded.toml` |
+| `make test` | installs the Python packages, builds the layouts, extracts the converter, and runs the tests with pytest in two processes, the planted faults beside the rest; the converter's tests extract its layout with `signoff extract` |
 | `make mc500` | runs the converter's mismatch rows (vsen_sigma and the accuracy after trim) over 500 samples on the extracted netlist, outside CI, and writes `doc/studies/mc500/` |
 
-`make layouts` builds only the layouts, netlists, the blocks' LEFs and the converter's compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them, including the devices of any cell drawn flat in a block's top cell; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` (or `designs/opamp.toml`, `designs/tvc_buffered.toml`) prints a block's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners, `make check-opamp` holds the op-amp's phase margin, THD, bandwidth, noise and offset sigma of the last `signoff run signoff/opamp.toml` to their second calculation, and `make check-buffered` holds the buffered converter's slopes, fit error, offset, offset drift, trim and offset sigma of the last `signoff run signoff/tvc_buffered.toml` to the converter's own run, the supply deck and the op-amp's hand figure. `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the Verilog-A model's coefficients `views/tvc_coefficients.vams` (26 minutes with `--jobs 3`, as the extracted netlist carries its wiring resistance), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone. `python3 -m petrel.trim points RUN CSV` copies the nominal Vsen of a tempco run into `views/tvc_decoding.csv`, and `python3 -m petrel.trim fit CSV TOML` writes the decoding's constants `views/tvc_decoding.toml`, which the tempco bench reads for its trim figures.
+`make layouts` builds only the layouts, netlists, the blocks' LEFs and the converter's compiled Verilog-A model (under `build/`), and `make check-layout` runs the project's own layout check on them, including the devices of any cell drawn flat in a block's top cell; `make primitives` and `make check-primitives` do the same for the primitives alone, which their planted faults use. `python3 -m petrel.plan designs/tvc.toml` (or `designs/opamp.toml`, `designs/tvc_buffered.toml`) prints a block's floorplan: each cell's box and area, and each net's track and length of routing. `make check-hand` holds the resistances and capacitances of the last `signoff run signoff/primitives.toml` to their hand calculation, `make check-wiring` holds the two sides of each common-centroid pair to equal wiring capacitance in its extracted netlist, `make check-ir` holds the converter's current in R, in the extracted netlist of the last `signoff run signoff/tvc.toml`, to the model of equation (1) within 10 % at the five corners, `make check-opamp` holds the op-amp's phase margin, THD, bandwidth, noise and offset sigma of the last `signoff run signoff/opamp.toml` to their second calculation, `make check-opamp-folded` does the same for the folded cascode's margin, THD, bandwidth and noise of the last `signoff run signoff/opamp_folded.toml`, and `make check-buffered` holds the buffered converter's slopes, fit error, offset, offset drift, trim and offset sigma of the last `signoff run signoff/tvc_buffered.toml` to the converter's own run, the supply deck and the op-amp's hand figure. `python3 -m petrel.vamodel characterise` extracts the converter, runs its characterisation at the five corners into `views/tvc_model_runs.csv` and writes the Verilog-A model's coefficients `views/tvc_coefficients.vams` (26 minutes with `--jobs 3`, as the extracted netlist carries its wiring resistance), and `python3 -m petrel.vamodel fit` writes the coefficients from the committed runs alone. `python3 -m petrel.trim points RUN CSV` copies the nominal Vsen of a tempco run into `views/tvc_decoding.csv`, and `python3 -m petrel.trim fit CSV TOML` writes the decoding's constants `views/tvc_decoding.toml`, which the tempco bench reads for its trim figures.
 
 ## Tools
 
@@ -26,7 +26,7 @@ The Python packages are listed in `requirements.txt`.
 | --- | --- |
 | `petrel/` | the Python package: parameter sets, primitives, layout and netlist writer, own layout check |
 | `petrel/templates/` | Jinja2 templates of the SPICE subcircuit and the Magic script |
-| `designs/` | parameter sets of the signed-off cells, of the converter (written by `python3 -m petrel.sizing`) and of the op-amp with its Miller capacitor and nulling resistor (written by `python3 -m petrel.opamp_sizing`), and of the buffered converter, which names the two blocks and their wiring |
+| `designs/` | parameter sets of the signed-off cells, of the converter (written by `python3 -m petrel.sizing`) and of the op-amp with its Miller capacitor and nulling resistor (written by `python3 -m petrel.opamp_sizing`), of the buffered converter, which names the two blocks and their wiring, and of the folded-cascode op-amp with its PMOS bias mirror (written by `python3 -m petrel.opamp_folded_sizing`) |
 | `benches/` | ngspice decks and bench commands that `signoff` runs |
 | `signoff/` | configurations, the locked limits files and the pending list |
 | `views/` | the xschem symbols, testbenches and LEFs of the converter, the op-amp and the buffered converter, the converter's Verilog-A model with its coefficients and characterisation runs, and the decoding of Vsen with its points |
@@ -35,6 +35,6 @@ The Python packages are listed in `requirements.txt`.
 
 ## CI
 
-`.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand`, `make check-wiring`, `make check-ir`, `make check-opamp` and `make check-buffered`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, when the sides of a common-centroid pair are wired unlike, when the extracted converter's current leaves its model, or when an op-amp or buffered converter figure departs from its second calculation.
+`.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand`, `make check-wiring`, `make check-ir`, `make check-opamp`, `make check-opamp-folded` and `make check-buffered`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, when the sides of a common-centroid pair are wired unlike, when the extracted converter's current leaves its model, or when an op-amp or buffered converter figure departs from its second calculation.
 
 A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 2227 s on 2026-12-24 at commit 0bb2f0d, while a short pytest run of the same work used other cores, of which pytest took 310 s and `signoff run signoff/tvc_buffered.toml` about 630 s (370 s of benches, 40 mismatch samples of the tempco bench among them, and 210 s of its two fault entries), more than the 5 minutes that the plan's budget gives it. The same run at db37817, which adds the tempco bench's tests, took 2225 s with pytest at 285 s, and at d1ef3d1 (documents only since db37817) 2513 s on two cores while a second sign-off run used other cores; with all eight cores of this machine 079522e, which adds only the verdict lines below, took 1134 s. The project's CI failed on d1ef3d1 with exit 2 after 1071 s in one of the primitives', the converter's and the op-amp's sign-off runs, which the printed part of its output did not name; the runs above at the same commit did not repeat it, and `.ci/run` now repeats each run's failed lines and verdict from `build/verdicts` at its end. A clean-clone run of ca3b841 on two cores took 3017 s, pytest 397 s, with the other cores idle; the next commit only adds the signoff's error lines to what that end repeats. The run before the buffered converter took 1536 s at b328a11; the runs before it, at 7cc3df7 with the same circuits and its gain, THD and input-range gates at five corners, and at 3b769b3 with the op-amp's first sizing, took 1678 s and 1700 s while other runs of the same work used the machine's other cores. The rest is the layout build with the blocks' LEFs and the converter's compiled model, the extraction of the converter for the op-amp's start-up bench, `signoff run signoff/primitives.toml` on 23 cells with its eighteen fault entries (392 s of benches and faults at 0bb2f0d, most of it the pairs' mismatch samples with wiring resistance), `signoff run signoff/tvc.toml` on the extracted converter with its seven fault entries (513 s), 40 mismatch samples of Vsen, from which the same runs give the accuracy after trim, and the comparison of the Verilog-A model with the extracted converter (the tempco, crossing and model benches each sweep the temperature in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), `signoff run signoff/opamp.toml` on the extracted op-amp at the five corners and the passives' two extremes, with 40 mismatch samples of its offset and its three fault entries (349 s), and the hand calculation, wiring, I_r, op-amp and buffered converter checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l against ramp_linearity) escapes, and the op-amp's ends in `SIGNOFF OPEN`, because the locked noise goal names a figure that signoff does not give (a 'tool:' row of `signoff/pending`), while every row is met. The buffered converter's run ends in `SIGNOFF PASS`. `make mc500` is not part of CI.
