@@ -49,14 +49,14 @@ The folded-cascode op-amp does the Miller op-amp's job with one gain stage. A PM
      - two pfet_g5v0d10v5 of 10/2 um, diode-connected and stacked
      - PMOS cascode bias, two diodes below VDD at 147 nA
 
-The sense is set by the mirror. A rise of INP cuts B's current into F1, so its cascode takes more current from D1, the load mirrors that into OUT, and OUT rises. A rise of INN cuts A's current into F2, so its cascode takes more from OUT. The load is the wide-swing mirror, with its gates on the cascode's drain D1, but its cascodes are biased low on purpose. In unity gain OUT lies between 0.15 and 1.25 V, so the PMOS output branch holds 2 to 3 V. At ff the kit's pfet_g5v0d10v5 model gives a substantial current from drain to body at that drain-source voltage (50 nA of 0.46 uA, about 11 %, at 2.5 V in a trial of 4/2 um units), and that current follows OUT like a conductance. The first trial, with VCP one diode below VDD and load units of 4/2 um, read 49 dB of open-loop gain at ff against 77 dB at tt. Two stacked diodes put VCP about 0.8 V lower, so that the load and its cascode share the voltage, and raised it only to 58 dB. Load units of 8/4 um raised it to 80 dB, and the design's 6/3 um units give 78 to 81 dB at the seven corners. The left PMOS cascode stays in saturation with VCP that low: 155 to 161 mV across it at 0 C, 171 to 176 mV at 27 C and 213 to 217 mV at 100 C over the five corners (operating points of the sizing's deck at 0.5 V, 2026-12-24).
+The sense is set by the mirror. A rise of INP cuts B's current into F1, so its cascode takes more current from D1, the load mirrors that into OUT, and OUT rises. A rise of INN cuts A's current into F2, so its cascode takes more from OUT. The load is the wide-swing mirror, with its gates on the cascode's drain D1, but its cascodes are biased low on purpose. In unity gain OUT lies between 0.15 and 1.25 V, so the PMOS output branch holds 2 to 3 V. At ff the kit's pfet_g5v0d10v5 model gives a substantial current between drain and body at that drain-source voltage (50 nA of 0.46 uA, about 11 %, at 2.5 V in a trial of 4/2 um units), and that current follows OUT like a conductance. The first trial, with VCP one diode below VDD and load units of 4/2 um, read 49 dB of open-loop gain at ff against 77 dB at tt. Two stacked diodes put VCP about 1 V lower, so that the load and its cascode share the voltage, and raised it only to 58 dB. Load units of 8/4 um raised it to 80 dB, and the design's 6/3 um units give 78 to 81 dB at the seven corners. With VCP that low the left PMOS cascode keeps 155 to 161 mV across it at 0 C, 171 to 176 mV at 27 C and 213 to 217 mV at 100 C over the five corners (operating points of the sizing's deck at 0.5 V, 2026-12-24).
 
 Bias
 ----
 
 The cell takes its bias only from the converter's IBIAS, as the Miller op-amp does, and every bench drives IBIAS from the converter. IBIAS flows into ``mirror_opamp_bias``, whose output sinks twice IBIAS (147 nA) from the diode of ``mirror_folded_p``. That mirror gives the tail 12 units (1.76 uA at tt), and one unit each to the sinks' diode NB and to the VCN diode. The sink mirror gives each fold 8 times NB (1.18 uA), and its third output of one unit feeds the two stacked VCP diodes. Each fold therefore carries the pair's 0.91 uA and its cascode's 0.30 uA at tt (sizing). The bias branches together draw about 0.66 uA of the 3.1 uA at tt.
 
-The VCN diode sets the folds' voltage. It is narrow and long (2/10 um), so at 147 nA it sits in strong inversion, while the cascodes (8 units of 5/2 um at 0.3 uA) are in weak inversion. The difference of their gate-source voltages leaves F1 and F2 at 165 mV at tt and 27 C, 150 to 158 mV at 0 C and 196 to 208 mV at 100 C over the five corners (operating points of the sizing's deck at 0.5 V, 2026-12-24). The folds' voltage rises with temperature, as the sinks' saturation voltage of about 4 kT/q does.
+The VCN diode sets the folds' voltage. It is narrow and long (2/10 um), so at 147 nA its gate sits 104 to 107 mV above its threshold, while the cascodes' gates (8 units of 5/2 um at 0.3 uA) sit 128 to 131 mV below theirs, at the five corners and 27 C. The difference of their gate-source voltages leaves F1 and F2 at 165 mV at tt and 27 C, 150 to 158 mV at 0 C and 196 to 208 mV at 100 C over the five corners (operating points of the sizing's deck at 0.5 V, 2026-12-24). The folds' voltage rises with temperature, as the sinks' saturation voltage of about 4 kT/q does.
 
 Sizing
 ------
@@ -252,7 +252,7 @@ Three attempts that keep the cell a single stage with no Miller capacitor were r
      - 183.7
      - gain 69.5 dB, missed
 
-Lowering V_F by 63 mV moved the floor by only 24 mV and cost 7 dB of gain and 18 % of bandwidth, because the cascode's gate drive falls with VCN and its g_m with it. At the widest diode the sink itself sets the floor, with the fold at about 96 mV when the error passes 1 mV. Wider sinks lower the cascode's gate-source voltage, so V_F rises again, and their capacitance on the folds costs the margin. The lowest floor that meets every other row is 181.0 mV (attempt 3), with 18 kHz of bandwidth left at the cold extreme. The design keeps the 2/10 um diode, which leaves 12 % of bandwidth there for the layout's capacitance. Reaching 80 mV would need the fold and its cascode to share less than 80 mV at 100 C, about 2.5 kT/q, where neither is saturated in weak inversion. A second gain stage would meet it, but that is the Miller op-amp again.
+Lowering V_F by 63 mV moved the floor by only 24 mV and cost 7 dB of gain and 18 % of bandwidth at the cold extreme. These costs were not analysed further. At the widest diode the sink itself sets the floor, with the fold at about 96 mV when the error passes 1 mV. Wider sinks lower the cascode's gate-source voltage, so V_F rises again, and their capacitance on the folds costs the margin. The lowest floor that meets every other row is 181.0 mV (attempt 3), with 18 kHz of bandwidth left at the cold extreme. The design keeps the 2/10 um diode, which leaves 12 % of bandwidth there for the layout's capacitance. Reaching 80 mV would need the fold and its cascode to share less than 80 mV at 100 C, about 2.5 kT/q, where neither is saturated in weak inversion. A second gain stage would meet it, but that is the Miller op-amp again.
 The row stays on ``signoff/pending`` as unmet with its best figure.
 
 Against the Miller op-amp
@@ -323,7 +323,7 @@ Faults
    * - ``unfolded_cascodes``
      - ``tests/faults/unfolded_cascodes.patch``
      - the pair drains straight into D1 and OUT, above the NMOS cascodes, so the output sees the pair's drain resistance
-     - ``dc_gain_gate``: 48.51 to 48.78 dB at the seven corners against 70 dB
+     - ``dc_gain_gate``: 48.55 to 48.80 dB at the seven corners against 70 dB
 
 Open
 ----
