@@ -1,14 +1,10 @@
 from dataclasses import dataclass
-from pathlib import Path
 
-from .kit import ParameterError
 from .mirror import Mirror
-from .opamp import DEVICE_KEYS, PININFO, PORTS, Device
+from .opamp import PININFO, PORTS, load_cells, load_device
 from .pair import Pair
-from .params import check_keys, header, length_nm
+from .params import check_keys, header
 from .render import spice
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # the cells in the netlist's order: bias, input pair, folds, load
 CELLS = ("bias_n", "bias_p", "pair", "sink", "load")
@@ -58,36 +54,9 @@ class FoldedOpAmp:
         """load reads a cell's parameter file; the loader passes its own, so that imports run one way."""
         check_keys(table, cls.REQUIRED, cls.OPTIONAL, where)
         name, kit = header(table, where)
-        cells = table["cells"]
-        if not isinstance(cells, dict):
-            raise ParameterError(f"{where}: 'cells' must be a table of {', '.join(CELLS)}")
-        check_keys(cells, CELLS, (), f"{where}: cells")
-        parts = {}
-        for key in CELLS:
-            if not isinstance(cells[key], str):
-                raise ParameterError(f"{where}: cells: '{key}' must name a cell, not {cells[key]!r}")
-            part = load(ROOT / "designs" / f"{cells[key]}.toml")
-            kind, polarity, nets = SHAPES[key]
-            if (not isinstance(part, kind) or len(part.ports()) != len(nets)
-                    or getattr(part, "polarity", None) != polarity):
-                wanted = " ".join(filter(None, (polarity, kind.__name__.lower())))
-                raise ParameterError(f"{where}: cells: '{key}' = {cells[key]} is not a {wanted} with ports "
-                                     f"for {' '.join(nets)}")
-            parts[key] = part
-        devices = {}
-        for key in DEVICES:
-            entry = table[key]
-            if not isinstance(entry, dict):
-                raise ParameterError(f"{where}: '{key}' must be a table of {', '.join(DEVICE_KEYS)}")
-            check_keys(entry, DEVICE_KEYS, (), f"{where}: {key}")
-            polarity = DIODES[key][0]
-            for item in ("w", "l"):
-                length_nm(entry, item, kit.mos[polarity][f"{item}_min_nm"], kit, f"{where}: {key}")
-            fingers = entry["fingers"]
-            if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-                raise ParameterError(f"{where}: {key}: 'fingers' must be a whole number of at least 1")
-            devices[key] = Device(entry["w"], entry["l"], fingers)
-        return cls(name, kit, dict(cells), devices, where, parts)
+        parts = load_cells(table, where, load, SHAPES)
+        devices = {key: load_device(table, key, kit, DIODES[key][0], where) for key in DEVICES}
+        return cls(name, kit, dict(table["cells"]), devices, where, parts)
 
     def ports(self):
         return [name for name, _ in PORTS]

@@ -1,18 +1,16 @@
 import cmath
 import math
-import os
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 import sympy
 
-from .irmodel import CORNERS, MODELS, SpiceError, run, thermal_voltage
+from .irmodel import CORNERS, SpiceError, thermal_voltage
 from .loader import load
 from .opamp_folded import FoldedOpAmp
-from .opamp_sizing import POINT
+from .opamp_sizing import operating_point
 from .sizing import toml_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,26 +158,6 @@ def probes(opamp):
             "vf": "v(xopamp.f2)", "ibias": "i(vbias)", "idd": "-i(vdda) + i(vbias)"}
 
 
-def operating_point(opamp, converter_netlist, opamp_netlist, corner):
-    expressions = probes(opamp)
-    lets = []
-    for name, expression in expressions.items():
-        lets += [f"let {name} = {expression}", f"print {name}"]
-    deck = POINT.format(corner=corner, models=os.path.expandvars(MODELS), converter=converter_netlist,
-                        opamp=opamp_netlist, temperature=TEMPERATURE, input=INPUT, lets="\n".join(lets))
-    deck = deck.replace(" ibias_in opamp\n", " ibias_in opamp_folded\n")
-    with tempfile.TemporaryDirectory() as folder:
-        values = run(deck, folder)
-    missing = [name for name in expressions if name not in values]
-    if missing:
-        raise SpiceError(f"{corner}: no {missing[0]} in the ngspice output")
-    point = {name: values[name] for name in expressions}
-    bad = [name for name, v in point.items() if not (np.isfinite(v) and v > 0)]
-    if bad:
-        raise SpiceError(f"{corner}: {bad[0]} = {point[bad[0]]:g} is not positive")
-    return point
-
-
 def points(tail):
     """Operating points at the five corners with tail units in the tail."""
     result, bias_p = table(tail)
@@ -195,7 +173,8 @@ def points(tail):
         opamp_netlist.write_text(trial.netlist())
         with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
             return dict(zip(CORNERS, pool.map(
-                lambda corner: operating_point(trial, converter_netlist, opamp_netlist, corner), CORNERS)))
+                lambda corner: operating_point(trial, converter_netlist, opamp_netlist, corner, probes(trial)),
+                CORNERS)))
 
 
 def tail_units(point, tail, bandwidth=BANDWIDTH, load_capacitance=LOAD):

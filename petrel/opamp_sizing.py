@@ -131,7 +131,7 @@ Vsupply vdd 0 3.3
 Vdda vdda 0 3.3
 xtvc vdd 0 vsen vramp vdd ibias tvc
 Vbias ibias ibias_in 0
-xopamp vdda 0 inp out out ibias_in opamp
+xopamp vdda 0 inp out out ibias_in {cell}
 Vin inp 0 {input}
 .nodeset v(xtvc.pg)=2.4 v(xtvc.ng)=0.65
 .control
@@ -169,13 +169,15 @@ def probes(opamp):
             "ibias": "i(vbias)", "idd": "-i(vdda) + i(vbias)"}
 
 
-def operating_point(opamp, converter_netlist, opamp_netlist, corner):
-    expressions = probes(opamp)
+def operating_point(opamp, converter_netlist, opamp_netlist, corner, expressions=None):
+    """The figures of expressions (by default the Miller op-amp's probes) at one corner in unity gain."""
+    expressions = probes(opamp) if expressions is None else expressions
     lets = []
     for name, expression in expressions.items():
         lets += [f"let {name} = {expression}", f"print {name}"]
     deck = POINT.format(corner=corner, models=os.path.expandvars(MODELS), converter=converter_netlist,
-                        opamp=opamp_netlist, temperature=TEMPERATURE, input=INPUT, lets="\n".join(lets))
+                        opamp=opamp_netlist, cell=opamp.name, temperature=TEMPERATURE, input=INPUT,
+                        lets="\n".join(lets))
     with tempfile.TemporaryDirectory() as folder:
         values = run(deck, folder)
     missing = [name for name in expressions if name not in values]

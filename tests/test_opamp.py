@@ -53,7 +53,7 @@ def connections(netlist, key):
     """{port: net} of the instance of the cell named by the design's key."""
     opamp, _, found = netlist
     cell = opamp.cells[key]
-    instances = [nets for nets, name, _ in map(split, found["opamp"][1]) if name == cell]
+    instances = [nets for nets, name, _ in map(split, found[opamp.name][1]) if name == cell]
     assert len(instances) == 1
     nets = instances[0]
     assert len(nets) == len(found[cell][0])

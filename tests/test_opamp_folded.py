@@ -12,7 +12,7 @@ from petrel.opamp_folded_sizing import (MARGIN, OMEGA, PF, PM, PT, crossing, dc_
                                         fold_pole_needed, open_loop, tail_units)
 from petrel.params import read_toml
 
-from test_opamp import split, subcircuits
+from test_opamp import connections, split, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "opamp_folded.toml"
@@ -25,17 +25,6 @@ def netlist():
     opamp = load(DESIGN)
     text = opamp.netlist()
     return opamp, text, subcircuits(text)
-
-
-def connections(netlist, key):
-    """{port: net} of the instance of the cell named by the design's key."""
-    opamp, _, found = netlist
-    cell = opamp.cells[key]
-    instances = [nets for nets, name, _ in map(split, found["opamp_folded"][1]) if name == cell]
-    assert len(instances) == 1
-    nets = instances[0]
-    assert len(nets) == len(found[cell][0])
-    return dict(zip(found[cell][0], nets))
 
 
 # netlist of designs/opamp_folded.toml
