@@ -37,4 +37,4 @@ The Python packages are listed in `requirements.txt`.
 
 `.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand`, `make check-wiring`, `make check-ir`, `make check-opamp`, `make check-opamp-folded` and `make check-buffered`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, when the sides of a common-centroid pair are wired unlike, when the extracted converter's current leaves its model, or when an op-amp or buffered converter figure departs from its second calculation.
 
-A whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 2227 s on 2026-12-24 at commit 0bb2f0d, while a short pytest run of the same work used other cores, of which pytest took 310 s and `signoff run signoff/tvc_buffered.toml` about 630 s (370 s of benches, 40 mismatch samples of the tempco bench among them, and 210 s of its two fault entries), more than the 5 minutes that the plan's budget gives it. The same run at db37817, which adds the tempco bench's tests, took 2225 s with pytest at 285 s, and at d1ef3d1 (documents only since db37817) 2513 s on two cores while a second sign-off run used other cores; with all eight cores of this machine 079522e, which adds only the verdict lines below, took 1134 s. The project's CI failed on d1ef3d1 with exit 2 after 1071 s in one of the primitives', the converter's and the op-amp's sign-off runs, which the printed part of its output did not name; the runs above at the same commit did not repeat it, and `.ci/run` now repeats each run's failed lines and verdict from `build/verdicts` at its end. A clean-clone run of ca3b841 on two cores took 3017 s, pytest 397 s, with the other cores idle; the next commit only adds the signoff's error lines to what that end repeats. The run before the buffered converter took 1536 s at b328a11; the runs before it, at 7cc3df7 with the same circuits and its gain, THD and input-range gates at five corners, and at 3b769b3 with the op-amp's first sizing, took 1678 s and 1700 s while other runs of the same work used the machine's other cores. The rest is the layout build with the blocks' LEFs and the converter's compiled model, the extraction of the converter for the op-amp's start-up bench, `signoff run signoff/primitives.toml` on 23 cells with its eighteen fault entries (392 s of benches and faults at 0bb2f0d, most of it the pairs' mismatch samples with wiring resistance), `signoff run signoff/tvc.toml` on the extracted converter with its seven fault entries (513 s), 40 mismatch samples of Vsen, from which the same runs give the accuracy after trim, and the comparison of the Verilog-A model with the extracted converter (the tempco, crossing and model benches each sweep the temperature in one ngspice run a corner or sample, with R's temperature coefficient stepped by `alterparam`), `signoff run signoff/opamp.toml` on the extracted op-amp at the five corners and the passives' two extremes, with 40 mismatch samples of its offset and its three fault entries (349 s), and the hand calculation, wiring, I_r, op-amp and buffered converter checks. The primitives' run ends in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l against ramp_linearity) escapes, and the op-amp's ends in `SIGNOFF OPEN`, because the locked noise goal names a figure that signoff does not give (a 'tool:' row of `signoff/pending`), while every row is met. The buffered converter's run ends in `SIGNOFF PASS`. `make mc500` is not part of CI.
+The last whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 4783 s on 2026-12-24 at commit e366549, which adds the folded-cascode op-amp's schematic, and ended green. That is over the plan's 60 minutes and inside CI's limit of 120. In that run every sign-off took about twice its time of the run at ca3b841 (3017 s), the converter's unchanged run 1264 s against 645 s, so the machine ran slower than in that run; the cause was not found. Its parts: pytest 401 s in two processes (966 tests beside the 64 of the planted faults; one process took 397 s at ca3b841, so the second process did not shorten the run on two cores), `signoff run signoff/primitives.toml` on 26 cells with its eighteen fault entries 1089 s, `signoff run signoff/tvc.toml` 1264 s, `signoff run signoff/opamp.toml` 949 s, `signoff run signoff/tvc_buffered.toml` 1116 s, and `signoff run signoff/opamp_folded.toml` on the schematic 165 s. Earlier runs on two cores: 3017 s at ca3b841 with pytest at 397 s, 2227 s at 0bb2f0d with the buffered converter's sign-off added, 1536 s at b328a11 before it; with all eight cores 079522e took 1134 s. The project's CI failed once on d1ef3d1 with exit 2 in a sign-off run that the printed part of its output did not name, which no run here repeated, and `.ci/run` now repeats each run's failed lines and verdict from `build/verdicts` at its end. The primitives' and the buffered converter's runs end in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l against ramp_linearity) escapes, the op-amp's because the locked noise goal names a figure that signoff does not give (a 'tool:' row of `signoff/pending`), and the folded cascode's because it has no layout yet, its input range is out of reach, and it has the same noise goal. `make mc500` is not part of CI.
