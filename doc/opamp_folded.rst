@@ -308,7 +308,7 @@ The folded cascode draws less current for the same bandwidth and is quieter, bec
 Second calculations
 -------------------
 
-``make check-opamp-folded`` runs the op-amp check on the last run's figures with this cell's design file. It holds the probe's phase margin to the open-loop run's within 5 degrees, the THD to ngspice's fourier within 2 dB, and the noise density at 100 kHz at tt to a hand figure within 20 %. The hand figure is the channel noise 4kT (2/3) g_m of the two pair devices, the two sinks and the two load devices, over the pair's g_m, from the sizing's g_m. The cascodes' noise returns through their sources and is left out. The unity-gain frequency of the open-loop run is held to the probe's crossover within 10 % after scaling by (C_L + C_out) / (C_L + C_out + C_in), 0.889 at the sizing. The open-loop run drives INN from a source, while in the loop INN's gate loads OUT, so the two differ by about 12 % before that scaling. In the run above the margins differed by 2.1 degrees, the THDs by less than 0.01 dB, the scaled bandwidths by -1.4 to -1.9 %, and the noise density by +5.0 % (57.35 against 54.61 nV/rtHz). ``tests/test_opampcheck.py`` holds the check to cases just inside and past each tolerance, the scaling left out, and design files without the figures it needs.
+``make check-opamp-folded`` runs the op-amp check on the last run's figures with this cell's design file. It holds the probe's phase margin to the open-loop run's within 5 degrees, the THD to ngspice's fourier within 2 dB, and the noise density at 100 kHz at tt to a hand figure within 20 %. The hand figure is the channel noise 4kT (2/3) g_m of the two pair devices, the two sinks and the two load devices, over the pair's g_m, from the sizing's g_m. The cascodes' noise returns through their sources and is left out. The unity-gain frequency of the open-loop run is held to the probe's crossover within 10 % after scaling by (C_L + C_out) / (C_L + C_out + C_in), 0.889 at the sizing. The open-loop run drives INN from a source, while in the loop INN's gate loads OUT, so the two differ by about 12 % before that scaling. In the run above the margins differed by 2.1 degrees, the THDs by less than 0.01 dB, the scaled bandwidths by -1.4 to -1.9 %, and the noise density by +5.0 % (57.35 against 54.61 nV/rtHz). ``tests/test_opampcheck.py`` holds the check to cases just inside and past each tolerance, the scaling left out, garbled and missing tables, and design files without the figures it needs or with a garbled or negative one.
 
 Faults
 ------

@@ -228,6 +228,8 @@ def test_folded_figure_past_its_tolerance_fails(capsys, case, row, where):
 @pytest.mark.parametrize("design, says", [
     ("folded_no_sink_gm.toml", "sizing has no gm_pair_us, gm_sink_us and gm_load_us"),
     ("folded_no_input.toml", "sizing has no load_pf, output_ff and input_ff"),
+    ("folded_sink_gm_text.toml", "sizing has no gm_pair_us, gm_sink_us and gm_load_us"),
+    ("folded_negative_input.toml", "output_ff and input_ff not negative"),
 ])
 def test_folded_design_without_the_hand_figure_fails(capsys, design, says):
     status, out = run(capsys, "folded_agree.csv", CASES / design)
@@ -249,3 +251,15 @@ def test_committed_folded_design_gives_its_hand_figures():
     assert hand_noise_folded(sizing) == pytest.approx(expected)
     capacitance = 1e3 * sizing["load_pf"] + sizing["output_ff"]
     assert load_share(sizing) == pytest.approx(capacitance / (capacitance + sizing["input_ff"]))
+
+
+@pytest.mark.parametrize("case, says", [
+    ("garbled.csv", "garbled.csv:6: garbled line"),
+    ("not_a_number.csv", "not_a_number.csv:12: value 'n/a' is not a number"),
+    ("no_such_file.csv", "no such file"),
+])
+def test_folded_table_that_cannot_be_compared_fails(capsys, case, says):
+    status, out = run(capsys, case, FOLDED)
+    assert status == 1
+    found = failures(out)
+    assert len(found) == 1 and says in found[0], out
