@@ -37,4 +37,4 @@ The Python packages are listed in `requirements.txt`.
 
 `.ci/run` checks that the tools are present, installs the Python packages, builds every layout, runs `make test`, `make signoff`, `make check-hand`, `make check-wiring`, `make check-ir`, `make check-opamp`, `make check-opamp-folded` and `make check-buffered`, and prints `signoff/pending`. It fails when a test fails, when a sign-off run ends in `SIGNOFF FAIL`, when a figure departs from its hand calculation, when the sides of a common-centroid pair are wired unlike, when the extracted converter's current leaves its model, or when an op-amp or buffered converter figure departs from its second calculation.
 
-The last whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 2504 s on 2026-12-24 at commit 21a6a37, which adds the folded-cascode op-amp's schematic, and ended green. Its parts, in summed check time for the sign-off runs: pytest 172 s in two processes (966 tests in 165 s beside the 64 of the planted faults in 172 s; one process took 397 s at ca3b841), `signoff run signoff/primitives.toml` on 26 cells with its eighteen fault entries 488 s, `signoff run signoff/tvc.toml` 624 s, `signoff run signoff/opamp.toml` 451 s, `signoff run signoff/tvc_buffered.toml` 716 s, and `signoff run signoff/opamp_folded.toml` on the schematic 173 s. The run just before it, at e366549 with the same circuits and tests, took 4783 s with every part slower (pytest 401 s, the converter's unchanged run 1246 s); the cause was not found, and that run is over the plan's 60 minutes, though inside CI's limit of 120. Earlier runs on two cores: 3017 s at ca3b841, 2227 s at 0bb2f0d with the buffered converter's sign-off added, 1536 s at b328a11 before it; with all eight cores 079522e took 1134 s. The project's CI failed once on d1ef3d1 with exit 2 in a sign-off run that the printed part of its output did not name, which no run here repeated, and `.ci/run` now repeats each run's failed lines and verdict from `build/verdicts` at its end. The primitives' and the buffered converter's runs end in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l against ramp_linearity) escapes, the op-amp's because the locked noise goal names a figure that signoff does not give (a 'tool:' row of `signoff/pending`), and the folded cascode's because it has no layout yet, its input range is out of reach, and it has the same noise goal. `make mc500` is not part of CI.
+The last whole run of `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 2985 s on 2026-12-24 at commit 3a03944, which adds the folded-cascode op-amp's schematic, and ended green. Its parts, in summed check time for the sign-off runs: pytest 178 s in two processes (971 tests in 165 s beside the 64 of the planted faults in 178 s; one process took 397 s at ca3b841), `signoff run signoff/primitives.toml` on 26 cells with its eighteen fault entries 509 s, `signoff run signoff/tvc.toml` 656 s, `signoff run signoff/opamp.toml` 596 s, `signoff run signoff/tvc_buffered.toml` 973 s, and `signoff run signoff/opamp_folded.toml` on the schematic 194 s. The same work without the last tests took 2504 s at 21a6a37. A run at e366549 with the same circuits, took 4783 s with every part slower (pytest 401 s, the converter's unchanged run 1246 s); the cause was not found, and that run is over the plan's 60 minutes, though inside CI's limit of 120. Earlier runs on two cores: 3017 s at ca3b841, 2227 s at 0bb2f0d with the buffered converter's sign-off added, 1536 s at b328a11 before it; with all eight cores 079522e took 1134 s. The project's CI failed once on d1ef3d1 with exit 2 in a sign-off run that the printed part of its output did not name, which no run here repeated, and `.ci/run` now repeats each run's failed lines and verdict from `build/verdicts` at its end. The primitives' and the buffered converter's runs end in `SIGNOFF PASS`. The converter's ends in `SIGNOFF OPEN`, because one planted fault (ramp_min_l against ramp_linearity) escapes, the op-amp's because the locked noise goal names a figure that signoff does not give (a 'tool:' row of `signoff/pending`), and the folded cascode's because it has no layout yet, its input range is out of reach, and it has the same noise goal. `make mc500` is not part of CI.
